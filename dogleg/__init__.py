@@ -1,0 +1,3 @@
+"""Sizing, netlists and layout for current-steering DACs on SKY130."""
+
+__version__ = "0.1.0"
