@@ -1,0 +1,36 @@
+PYTHON ?= python3
+VENV := .venv
+BIN := $(VENV)/bin
+DOGLEG := $(BIN)/dogleg
+BUILD := build/dac8
+
+.PHONY: dac8 check test signoff pending clean
+
+dac8: $(VENV)/installed
+	$(DOGLEG) size --out $(BUILD)/sizing.json --work $(BUILD)/sizing_runs
+	$(DOGLEG) netlist --sizing $(BUILD)/sizing.json --out $(BUILD)/netlist
+	$(DOGLEG) layout --sizing $(BUILD)/sizing.json --out $(BUILD)
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -e ".[test]"
+	touch $@
+
+test: $(VENV)/installed
+	$(BIN)/pytest -q
+
+signoff: dac8
+	PATH="$(abspath $(BIN)):$$PATH" signoff run signoff/dac8.toml
+
+check: dac8
+	@status=0; \
+	$(BIN)/pytest -q || status=1; \
+	PATH="$(abspath $(BIN)):$$PATH" signoff run signoff/dac8.toml || status=1; \
+	exit $$status
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,103 @@
+dac8 design review
+==================
+
+The plan of dac8 was reviewed before any design work, and a second set of cases was raised later by reading the plan and the specification. Each finding is listed here with the case that fails, its severity, the fix that the plan now carries and the test or run that covers it. A finding whose test or run does not exist yet says so, and names the issue part that adds it. Items not yet met are also rows of signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 16 22 7 22 28
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R1
+     - The cell stack does not fit at ss_hot.
+     - A minimum switch and cascode (0.42/0.5 um) in a 16-unit cell put the switch source at 2.17 V at ss_hot, and the source leaves saturation (DNL 29 LSB, INL 27 LSB at ss_hot, 6.6 LSB at tt).
+     - high
+     - Cascode and switches at the unit's current density with width in proportion to unit count, the stack headroom equation at ss_hot with 0.1 V margin per device, and switch L >= 0.6 um.
+     - SIZING_R1. The static bench on the schematic at ss_hot and ff_cold does not exist yet; issue 5, part 8 adds it.
+   * - R2
+     - The msb_half_width fault crashes ngspice.
+     - Half of 0.42 um has no pfet_g5v0d10v5 model bin, so ngspice stops, and a crash is no catch.
+     - high
+     - The faulty cell connects 8 of its 16 units and ties the other 8 off as dummies.
+     - Not built yet. The fault needs the full array, netlist and layout, and no open issue names it. It is the pending row dogleg:fault:msb_half_width.
+   * - R3
+     - The sizer_divides fault may not fail inl_yield.
+     - A W*L swap in um2 gives sigma_u 4.2 %, where the row still passes in 83 % of seed sets.
+     - high
+     - The sizer works in metres, and the fault site is the unit search's acceptance test, whose swap accepts every candidate and returns the smallest device.
+     - SIZING_R3. The fault patch and its pytest do not exist yet; issue 4, part 7 adds them.
+   * - R4
+     - The CI time budget does not close.
+     - 256 codes took 63 to 124 s per static run on a stand-in, and 75 such runs came to 141 to 227 core-minutes.
+     - high
+     - Mismatch rows read a 22-code weights bench, sfdr runs at tt only, and each bench has a measured budget.
+     - Not built yet. The weights bench and its check against the full sweep come with issue 5, parts 4 and 6. The timed two-core signoff run needs the first extracted dac8.
+   * - R5
+     - The comparator fault was placed in dac8's configuration.
+     - signoff/dac8.toml has no comparator row, so comparator_layout could never fail an item there.
+     - high
+     - comparator_layout belongs to the comparator's own configuration.
+     - signoff/dac8.toml lists no comparator fault. The comparator and its configuration are not built yet (pending rows dogleg:cell:comparator and dogleg:fault:comparator_layout).
+   * - R6
+     - The bias amplifier cannot reach its output at ss_hot.
+     - The reference cascode gate must reach about 0.42 V at ss_hot, and a single-stage NMOS-input amplifier stops at 0.82 V (full scale 275 uA).
+     - medium
+     - Wide-swing bias with VCP from a replica, a two-stage or folded-cascode amplifier, drain window and margins printed at every corner.
+     - SIZING_R6. The bias bench does not exist yet; issue 5, part 7 adds it.
+   * - R7
+     - The full-scale budget does not close.
+     - 4 x 0.8 % exceeds 3 %. The correct sigma is sigma_u sqrt(1/8 + 1/255) = 0.72 %.
+     - medium
+     - 3.4 sigma to mismatch and the rest allotted by name, with a 16-unit bank if needed.
+     - Not built yet. The sizer test against 0.718 % comes with issue 4.
+   * - R8
+     - The characterisation grid starts below the smallest device.
+     - 0.2 um2 at W = 0.42 um needs L = 0.476 um, which has no model.
+     - medium
+     - Grid from 0.21 um2, every point checked against the kit's bins, Vds = max(Vov + 0.3 V, 1 V).
+     - Not built yet. The refusal test and the characterise run come with issue 3.
+   * - R9
+     - The load-pole allowance ignores the decoder delay.
+     - 40 ns / ln 510 gives 4.4 pF, but with a 3 ns decoder the limit is 3.94 pF.
+     - low
+     - C_out,max = (40 ns - t_d - t_b) / (R_L ln 510) - C_L.
+     - Not built yet. The sizer test against 3.94 pF comes with issue 4.
+   * - R10
+     - The INL bound was taken at 95 % per sample.
+     - At 4.1 % the 29-of-30 row passes only 85 % of the time.
+     - low
+     - The bound holds the per-sample miss to 0.5 %, which gives sigma_u <= 3.3 %.
+     - SIZING_R10.
+
+Second review
+-------------
+
+These cases were raised by reading the plan and the specification. Both held for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 30 20 25
+
+   * - id
+     - finding
+     - failing case
+     - rule now in the plan
+     - status
+   * - S1
+     - No bench reads IOUTN.
+     - A cell_lsb template that returns its complementary switch to AVSS passes LVS and every row, because all rows read IOUTP, yet IOUTN is then stuck between codes 0 and 15.
+     - The static, weights and step benches measure IOUTN against 255 minus the code, and each row's figure is the worse of the two outputs.
+     - Not built yet for dac8. The cell bench benches/msb_cell_dc.sp already steers the cell to each output in turn and prints both currents. The rule stands in the pending rows of the static, weights and step benches.
+   * - S2
+     - The SFDR bench samples only settled values.
+     - A 3 ns lead of the column lines at code 63 to 64 turns every MSB cell off for the skew, a glitch that the end-of-period samples never see.
+     - The FFT is taken of the whole output waveform, resampled on a fine uniform grid over exactly 64 update periods, and spurs are searched up to 10 MHz.
+     - Not built yet. The decoder and the sfdr bench come with issues 5 and 6, and the rule stands in the sfdr pending row.
