@@ -1,0 +1,218 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from dogleg import ngspice
+from dogleg.sizing.kit import PMOS, Corner, corner, model_library
+
+TABLE_LENGTHS_UM = (0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 4.5, 5.0, 5.5, 6.0, 7.0, 8.0, 10.0, 14.0, 20.0)
+TABLE_VSG = tuple(round(0.6 + 0.025 * k, 3) for k in range(109))
+OPERATING_FIELDS = ("id", "gm", "gds", "gmbs", "vth", "vdsat")
+SERVO_STEPS = 10
+
+
+class MeasurementError(RuntimeError):
+    pass
+
+
+@dataclass
+class Point:
+    length_um: float
+    current: float
+    vsg: float
+    vov: float
+    vsd: float
+    gm_id: float
+    gds: float
+    vdsat: float
+
+
+def device(index: int, parameter: str) -> str:
+    return f"@m.x{index}.m{PMOS}[{parameter}]"
+
+
+def preamble(title: str, where: Corner) -> list[str]:
+    return [
+        f"* {title}",
+        f".lib {model_library()} {where.process}",
+        f".temp {where.temperature}",
+    ]
+
+
+def control_start() -> list[str]:
+    return [".control", "set num_threads=1"]
+
+
+def printed(name: str, expression: str) -> list[str]:
+    return [f"let {name} = {expression}", f"print {name}"]
+
+
+def drain_rule(index: int, avdd: float, vsg: str) -> list[str]:
+    # vsd = max(vov + 0.3 V, 1 V)
+    excess = f"excess{index}"
+    return [
+        f"let {excess} = {vsg} - abs({device(index, 'vth')}) - 0.7",
+        f"let drain{index} = {avdd} - 1 - {excess} * ({excess} gt 0)",
+        f"alter vd{index} dc = drain{index}",
+    ]
+
+
+def overdrive_deck(lengths_um, width_um: float, where: Corner) -> str:
+    avdd = where.avdd
+    lines = preamble(f"{PMOS} id against overdrive, W = {width_um} um, {where.name}", where)
+    lines += [f"vdd avdd 0 {avdd}", f"vg g 0 dc {avdd}"]
+    for i, length in enumerate(lengths_um):
+        lines += [
+            f"x{i} d{i} g avdd avdd {PMOS} w={width_um:.2f} l={length:.2f} nf=1",
+            f"vd{i} d{i} 0 dc {avdd - 1}",
+        ]
+
+    lines += control_start()
+    for j, vsg in enumerate(TABLE_VSG):
+        lines.append(f"alter vg dc = {avdd - vsg:.4f}")
+        lines += [f"alter vd{i} dc = {avdd - 1}" for i in range(len(lengths_um))]
+        lines.append("op")
+        for i in range(len(lengths_um)):
+            lines += drain_rule(i, avdd, f"{vsg}")
+        lines.append("op")
+        for i in range(len(lengths_um)):
+            for field in OPERATING_FIELDS:
+                lines += printed(f"{field}_{i}_{j}", device(i, field))
+            lines += printed(f"vsd_{i}_{j}", f"{avdd} - v(d{i})")
+        lines.append("destroy all")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def overdrive_table(work_dir: Path, lengths_um=TABLE_LENGTHS_UM, width_um: float = 0.42, corner_name: str = "tt"):
+    where = corner(corner_name)
+    name = f"pfet_overdrive_{where.name}"
+    folder = Path(work_dir) / name
+    print(f"ngspice: {name}, {len(lengths_um)} lengths x {len(TABLE_VSG)} gate voltages in {folder}")
+    log = ngspice.run(overdrive_deck(lengths_um, width_um, where), folder, name)
+
+    names = [
+        f"{field}_{i}_{j}"
+        for i in range(len(lengths_um))
+        for j in range(len(TABLE_VSG))
+        for field in OPERATING_FIELDS + ("vsd",)
+    ]
+    values = ngspice.read_values(log, names, origin=str(folder / f"{name}.log"))
+
+    table = {}
+    for i, length in enumerate(lengths_um):
+        column = {
+            field: np.array([values[f"{field}_{i}_{j}"] for j in range(len(TABLE_VSG))])
+            for field in OPERATING_FIELDS + ("vsd",)
+        }
+        column["id"] = np.abs(column["id"])
+        column["vsg"] = np.array(TABLE_VSG)
+        column["vov"] = column["vsg"] - np.abs(column["vth"])
+        table[length] = column
+    return table
+
+
+def at_current(table, length_um: float, current: float) -> Point:
+    column = table[length_um]
+    log_current = np.log(column["id"])
+    if not np.all(np.diff(log_current) > 0):
+        raise MeasurementError(f"id is not monotonic in vsg at L = {length_um} um")
+    target = np.log(current)
+    if not log_current[0] <= target <= log_current[-1]:
+        raise MeasurementError(
+            f"{current * 1e6:g} uA lies outside the table at L = {length_um} um "
+            f"({column['id'][0]:.3g} to {column['id'][-1]:.3g} A)"
+        )
+
+    def pick(values):
+        return float(np.interp(target, log_current, values))
+
+    return Point(
+        length_um=length_um,
+        current=current,
+        vsg=pick(column["vsg"]),
+        vov=pick(column["vov"]),
+        vsd=pick(column["vsd"]),
+        gm_id=pick(column["gm"] / column["id"]),
+        gds=pick(column["gds"] / column["id"]) * current,
+        vdsat=pick(column["vdsat"]),
+    )
+
+
+def along_length(points: list[Point], length_um: float, field: str) -> float:
+    lengths = np.log([point.length_um for point in points])
+    return float(np.interp(np.log(length_um), lengths, [getattr(point, field) for point in points]))
+
+
+def gate_servo(index: int, current: float) -> list[str]:
+    # newton step on ln(id), which stays well behaved from weak to strong inversion
+    step = f"step{index}"
+    return [
+        f"let {step} = ln(i(vd{index}) / {current}) / ({device(index, 'gm')} / i(vd{index}))",
+        f"let gate{index} = v(g{index}) + {step} * (abs({step}) le 0.3) + 0.3 * (({step} gt 0.3) - ({step} lt -0.3))",
+        f"alter vg{index} dc = gate{index}",
+    ]
+
+
+def candidates_deck(lengths_um, width_um: float, current: float, guesses_vsg, where: Corner) -> str:
+    avdd = where.avdd
+    lines = preamble(f"{PMOS} at {current * 1e6:g} uA, W = {width_um} um, {where.name}", where)
+    lines.append(f"vdd avdd 0 {avdd}")
+    for i, (length, vsg) in enumerate(zip(lengths_um, guesses_vsg)):
+        lines += [
+            f"x{i} d{i} g{i} avdd avdd {PMOS} w={width_um:.2f} l={length:.2f} nf=1",
+            f"vg{i} g{i} 0 dc {avdd - vsg:.4f}",
+            f"vd{i} d{i} 0 dc {avdd - 1}",
+        ]
+
+    lines += control_start()
+    lines.append("op")
+    for _ in range(SERVO_STEPS):
+        for i in range(len(lengths_um)):
+            lines += gate_servo(i, current)
+            lines += drain_rule(i, avdd, f"({avdd} - gate{i})")
+        lines.append("op")
+    for i in range(len(lengths_um)):
+        for field in OPERATING_FIELDS:
+            lines += printed(f"{field}_{i}", device(i, field))
+        lines += printed(f"vsg_{i}", f"{avdd} - v(g{i})")
+        lines += printed(f"vsd_{i}", f"{avdd} - v(d{i})")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def at_current_exact(work_dir: Path, name: str, lengths_um, width_um: float, current: float, guesses_vsg, corner_name="tt"):
+    where = corner(corner_name)
+    folder = Path(work_dir) / name
+    print(f"ngspice: {name}, {len(lengths_um)} lengths at {current * 1e6:g} uA in {folder}")
+    log = ngspice.run(candidates_deck(lengths_um, width_um, current, guesses_vsg, where), folder, name)
+
+    fields = OPERATING_FIELDS + ("vsg", "vsd")
+    names = [f"{field}_{i}" for i in range(len(lengths_um)) for field in fields]
+    values = ngspice.read_values(log, names, origin=str(folder / f"{name}.log"))
+
+    points = []
+    for i, length in enumerate(lengths_um):
+        drain_current = abs(values[f"id_{i}"])
+        if abs(drain_current / current - 1) > 1e-4:
+            raise MeasurementError(
+                f"gate servo at L = {length} um ended at {drain_current:.6g} A for {current:.6g} A, see {folder}"
+            )
+        vov = values[f"vsg_{i}"] - abs(values[f"vth_{i}"])
+        vsd_rule = max(vov + 0.3, 1.0)
+        if abs(values[f"vsd_{i}"] - vsd_rule) > 5e-3:
+            raise MeasurementError(f"drain at L = {length} um is {values[f'vsd_{i}']:.4f} V, rule gives {vsd_rule:.4f} V")
+        points.append(
+            Point(
+                length_um=length,
+                current=drain_current,
+                vsg=values[f"vsg_{i}"],
+                vov=vov,
+                vsd=values[f"vsd_{i}"],
+                gm_id=values[f"gm_{i}"] / drain_current,
+                gds=values[f"gds_{i}"],
+                vdsat=values[f"vdsat_{i}"],
+            )
+        )
+    return points

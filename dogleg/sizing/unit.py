@@ -1,0 +1,372 @@
+import argparse
+import json
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+from dogleg.sizing import matching
+from dogleg.sizing.headroom import MARGIN_PER_DEVICE_V, Device, HeadroomError, check_stack
+from dogleg.sizing.kit import CORNERS, GRID_UM, MIN_LENGTH_UM, MIN_WIDTH_UM, PMOS, global_model_file, mismatch_constant
+from dogleg.sizing.tables import TABLE_LENGTHS_UM, along_length, at_current, at_current_exact, overdrive_table
+
+DEFAULT_OUT = Path("build/dac8/sizing.json")
+DEFAULT_WORK_DIR = Path("build/dac8/sizing_runs")
+FINE_STEPS = 5
+
+
+class SizingError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Dac8:
+    units: int = 255
+    cell_units: int = 16
+    unit_current: float = 1e-6
+    dnl_budget_lsb: float = 0.44
+    dnl_sigmas: float = 4.0
+    inl_budget_lsb: float = 0.9
+    inl_miss_per_sample: float = 0.005
+    unit_width_um: float = MIN_WIDTH_UM
+    max_length_um: float = 20.0
+    rout_unit_min_mohm: float = 325.0
+    cascode_rout_factor: float = 2.0
+    # past about 1 um the cascode's gm ro grows slowly while its vdsat keeps rising
+    cascode_max_length_um: float = 2.0
+    # the pfet model steps in current near its bin edges at L = 0.5 um, so the
+    # switch and the cascode start at 0.6 um
+    short_length_um: float = 0.6
+    switch_length_um: float = 0.6
+
+
+class Record:
+    def __init__(self):
+        self.equations = []
+
+    def add(self, name: str, inputs: dict, result: dict):
+        self.equations.append({"name": name, "inputs": inputs, "result": result})
+        shown = ", ".join(f"{key} {format_value(value)}" for key, value in result.items())
+        print(f"  {name:<28} {shown}")
+
+
+def format_value(value) -> str:
+    if isinstance(value, float):
+        return f"{value:.4g}"
+    if isinstance(value, list):
+        return "[" + ", ".join(format_value(item) for item in value) + "]"
+    return str(value)
+
+
+def on_grid(value_um: float) -> float:
+    return round(round(value_um / GRID_UM) * GRID_UM, 2)
+
+
+def length_grid(start_um: float, stop_um: float) -> list[float]:
+    first = round(start_um / GRID_UM)
+    last = round(stop_um / GRID_UM)
+    return [round(k * GRID_UM, 2) for k in range(first, last + 1)]
+
+
+def check_fingers(label: str, block: dict):
+    finger_width = block["w_um"] / block["fingers"]
+    if finger_width < MIN_WIDTH_UM - 1e-9 or abs(finger_width - on_grid(finger_width)) > 1e-9:
+        raise SizingError(
+            f"{label} finger width {block['w_um']} / {block['fingers']} um is below {MIN_WIDTH_UM} um or off the {GRID_UM} um grid"
+        )
+
+
+def unit_accepted(gm_id: float, a_vt: float, sigma: float, width_um: float, length_um: float) -> bool:
+    return matching.accepts(matching.a_term(gm_id, a_vt), sigma, width_um * 1e-6, length_um * 1e-6)
+
+
+def size_unit(design: Dac8, record: Record, work_dir: Path, sigma: float, a_vt: float):
+    table = overdrive_table(work_dir, width_um=design.unit_width_um)
+    points = [at_current(table, length, design.unit_current) for length in TABLE_LENGTHS_UM]
+
+    # table search on the layout grid
+    coarse = None
+    for length in length_grid(MIN_LENGTH_UM, design.max_length_um):
+        gm_id = along_length(points, length, "gm_id")
+        if unit_accepted(gm_id, a_vt, sigma, design.unit_width_um, length):
+            coarse = length
+            break
+    if coarse is None:
+        raise SizingError(
+            f"no length up to {design.max_length_um} um at W = {design.unit_width_um} um "
+            f"reaches sigma_u {sigma * 100:.3f} %"
+        )
+    record.add(
+        "unit_table_search",
+        {"width_um": design.unit_width_um, "current_ua": design.unit_current * 1e6, "table_lengths_um": list(TABLE_LENGTHS_UM)},
+        {"length_um": coarse, "vov_v": along_length(points, coarse, "vov"), "gm_id_per_v": along_length(points, coarse, "gm_id")},
+    )
+
+    # exact operating points around the table result
+    candidates = length_grid(max(MIN_LENGTH_UM, coarse - FINE_STEPS * GRID_UM), coarse + FINE_STEPS * GRID_UM)
+    guesses = [along_length(points, length, "vsg") for length in candidates]
+    exact = at_current_exact(work_dir, "unit_candidates_tt", candidates, design.unit_width_um, design.unit_current, guesses)
+    verdicts = [unit_accepted(point.gm_id, a_vt, sigma, design.unit_width_um, point.length_um) for point in exact]
+    if True not in verdicts:
+        raise SizingError(f"no candidate from {candidates[0]} to {candidates[-1]} um is accepted, the table search is off")
+    first = verdicts.index(True)
+    chosen = exact[first]
+    clamped = chosen.length_um == MIN_LENGTH_UM
+    if first == 0 and not clamped:
+        raise SizingError(f"every candidate from {candidates[0]} um is accepted, the table search is off")
+    if clamped:
+        print(f"  note: the unit fits in the kit's smallest device and is clamped to {design.unit_width_um}/{MIN_LENGTH_UM} um")
+
+    width = design.unit_width_um * 1e-6
+    length = chosen.length_um * 1e-6
+    record.add(
+        "unit_acceptance",
+        {
+            "width_m": width,
+            "length_m": length,
+            "gm_id_per_v": chosen.gm_id,
+            "a_vt_v_m": a_vt,
+            "sigma_target": sigma,
+            "rejected_length_um": exact[first - 1].length_um if first else None,
+        },
+        {
+            "a_term_m2": matching.a_term(chosen.gm_id, a_vt),
+            "limit_m2": sigma**2 * width * length,
+            "accepted": True,
+            "clamped": clamped,
+        },
+    )
+
+    sigma_u = matching.unit_sigma(chosen.gm_id, a_vt, width, length)
+    sigma_square_law = matching.unit_sigma(2 / chosen.vov, a_vt, width, length)
+    record.add(
+        "unit_sigma",
+        {"gm_id_per_v": chosen.gm_id, "a_vt_v_m": a_vt, "width_m": width, "length_m": length},
+        {"sigma_u_pct": sigma_u * 100},
+    )
+    record.add(
+        "unit_sigma_square_law",
+        {"gm_id_per_v": 2 / chosen.vov, "vov_v": chosen.vov, "a_vt_v_m": a_vt, "width_m": width, "length_m": length},
+        {"sigma_u_pct": sigma_square_law * 100},
+    )
+
+    unit = {
+        "device": PMOS,
+        "w_um": design.unit_width_um,
+        "l_um": chosen.length_um,
+        "fingers": 1,
+        "current_ua": design.unit_current * 1e6,
+        "vov_v": chosen.vov,
+        "vsg_v": chosen.vsg,
+        "vsd_v": chosen.vsd,
+        "gm_id_per_v": chosen.gm_id,
+        "gm_id_source": "ngspice operating point of the unit at its current, tt, 27 C",
+        "sigma_u_pct": sigma_u * 100,
+        "sigma_u_square_law_pct": sigma_square_law * 100,
+        "sigma_target_pct": sigma * 100,
+        "area_um2": round(design.unit_width_um * chosen.length_um, 4),
+        "clamped": clamped,
+    }
+    return unit, chosen, points
+
+
+def size_cascode(design: Dac8, record: Record, points, unit_point):
+    required = design.rout_unit_min_mohm * design.cascode_rout_factor
+    ro_source = 1 / unit_point.gds
+    candidates = [point for point in points if design.short_length_um <= point.length_um <= design.cascode_max_length_um]
+    estimates = {point.length_um: point.gm_id / (point.gds / point.current) * ro_source / 1e6 for point in candidates}
+    meeting = [point for point in candidates if estimates[point.length_um] >= required]
+    if meeting:
+        chosen = meeting[0]
+    else:
+        chosen = max(candidates, key=lambda point: estimates[point.length_um])
+        print(
+            f"  warning: no cascode from {design.short_length_um} to {design.cascode_max_length_um} um reaches "
+            f"{required:.0f} MOhm per unit, {chosen.length_um} um gives {estimates[chosen.length_um]:.0f} MOhm"
+        )
+
+    record.add(
+        "cascode_length",
+        {
+            "estimate": "gm ro of the cascode times ro of the unit source, per unit at 1 uA, tt",
+            "ro_source_mohm": ro_source / 1e6,
+            "required_mohm": required,
+            "rout_factor": design.cascode_rout_factor,
+            "estimates_mohm": {str(key): value for key, value in estimates.items()},
+        },
+        {"length_um": chosen.length_um, "rout_unit_mohm": estimates[chosen.length_um]},
+    )
+    cascode = {
+        "device": PMOS,
+        "w_um": on_grid(design.unit_width_um * design.cell_units),
+        "l_um": chosen.length_um,
+        "fingers": design.cell_units,
+        "rout_unit_mohm": estimates[chosen.length_um],
+        "rout_unit_source": "gm ro of the cascode times ro of the unit source, tt table at 1 uA",
+    }
+    return cascode, chosen
+
+
+def size_switch(design: Dac8, record: Record):
+    width = on_grid(design.unit_width_um * design.cell_units)
+    record.add(
+        "switch_size",
+        {"unit_width_um": design.unit_width_um, "cell_units": design.cell_units, "minimum_length_um": design.short_length_um},
+        {"w_um": width, "l_um": design.switch_length_um, "fingers": design.cell_units},
+    )
+    return {"device": PMOS, "w_um": width, "l_um": design.switch_length_um, "fingers": design.cell_units}
+
+
+def check_corners(design: Dac8, record: Record, work_dir: Path, source, cascode, switch, guesses):
+    def one(corner):
+        try:
+            return check_stack(
+                work_dir,
+                corner.name,
+                source,
+                cascode,
+                switch,
+                design.cell_units,
+                design.unit_current,
+                guesses,
+            )
+        except HeadroomError as error:
+            return error
+
+    with ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
+        outcomes = dict(zip([corner.name for corner in CORNERS], pool.map(one, CORNERS)))
+
+    failures = [str(outcome) for outcome in outcomes.values() if isinstance(outcome, HeadroomError)]
+    if failures:
+        raise HeadroomError("; ".join(failures))
+
+    for name, result in outcomes.items():
+        result["rout_unit_meets_required"] = result["rout_unit_mohm"] >= design.rout_unit_min_mohm
+        if not result["rout_unit_meets_required"]:
+            print(
+                f"  warning: {name}: one unit's output resistance is {result['rout_unit_mohm']:.0f} MOhm, "
+                f"below {design.rout_unit_min_mohm:.0f} MOhm"
+            )
+
+    for name, result in outcomes.items():
+        record.add(
+            f"headroom_{name}",
+            {
+                "avdd_v": result["avdd_v"],
+                "source_vdsat_v": result["source_vdsat_v"],
+                "cascode_vdsat_v": result["cascode_vdsat_v"],
+                "switch_vsg_v": result["switch_vsg_v"],
+                "margin_per_device_v": MARGIN_PER_DEVICE_V,
+                "saturation_voltage": "BSIM4 vdsat at the operating point",
+            },
+            {
+                "headroom_margin_v": result["headroom_margin_v"],
+                "drain_window_v": result["drain_window_v"],
+                "vcp_below_avdd_v": result["vcp_below_avdd_v"],
+                "rout_unit_mohm": result["rout_unit_mohm"],
+            },
+        )
+    return outcomes
+
+
+def run(
+    out_path: Path = DEFAULT_OUT,
+    work_dir: Path = DEFAULT_WORK_DIR,
+    design: Dac8 = Dac8(),
+    generator: str = "dogleg size",
+) -> dict:
+    record = Record()
+    work_dir = Path(work_dir)
+
+    # sigma target
+    print("sigma target")
+    carry_units = 2 * design.cell_units - 1
+    dnl = matching.dnl_bound(design.dnl_budget_lsb, design.dnl_sigmas, carry_units)
+    record.add(
+        "dnl_bound",
+        {"budget_lsb": design.dnl_budget_lsb, "sigmas": design.dnl_sigmas, "carry_units": carry_units},
+        {"sigma_u_pct": dnl * 100},
+    )
+    inl = matching.inl_yield_bound(design.inl_budget_lsb, design.inl_miss_per_sample, design.units)
+    record.add(
+        "inl_yield_bound",
+        {"budget_lsb": design.inl_budget_lsb, "miss_per_sample": design.inl_miss_per_sample, "units": design.units},
+        {"sigma_u_pct": inl * 100},
+    )
+    sigma = matching.sigma_target(dnl, inl)
+    record.add(
+        "sigma_target",
+        {"dnl_pct": dnl * 100, "inl_yield_pct": inl * 100},
+        {"sigma_u_pct": sigma * 100, "binding": "dnl" if dnl <= inl else "inl_yield"},
+    )
+
+    # mismatch constant
+    model_file = global_model_file()
+    a_vt_um = mismatch_constant(PMOS, model_file)
+    a_vt = a_vt_um * 1e-6
+    record.add(
+        "mismatch_constant",
+        {"file": str(model_file), "key": f"sw_mm_vth0_{PMOS}", "scope": "per device"},
+        {"a_vt_v_um": a_vt_um, "a_vt_v_m": a_vt},
+    )
+
+    # unit source
+    print("unit source")
+    unit, unit_point, points = size_unit(design, record, work_dir, sigma, a_vt)
+
+    # cascode and switch
+    print("cascode and switch")
+    cascode, cascode_point = size_cascode(design, record, points, unit_point)
+    switch = size_switch(design, record)
+    for label, block in (("unit", unit), ("cascode", cascode), ("switch", switch)):
+        check_fingers(label, block)
+
+    # stack at every corner
+    print("headroom")
+    source_device = Device(on_grid(unit["w_um"] * design.cell_units), unit["l_um"], design.cell_units)
+    cascode_device = Device(cascode["w_um"], cascode["l_um"], cascode["fingers"])
+    switch_device = Device(switch["w_um"], switch["l_um"], switch["fingers"])
+    # the cascode source sits one array drain below avdd, so its gate starts 0.3 V further down for body effect
+    guesses = (unit_point.vsg, cascode_point.vsg + 0.3)
+    headroom = check_corners(design, record, work_dir, source_device, cascode_device, switch_device, guesses)
+    cascode["rout_unit_corners_mohm"] = {name: result["rout_unit_mohm"] for name, result in headroom.items()}
+    array_gm_id = headroom["tt"]["source_gm_id_per_v"]
+    array_sigma = matching.unit_sigma(array_gm_id, a_vt, unit["w_um"] * 1e-6, unit["l_um"] * 1e-6)
+    record.add(
+        "unit_sigma_at_array_drain",
+        {"gm_id_per_v": array_gm_id, "source_vsd_v": headroom["tt"]["source_vsd_v"], "corner": "tt"},
+        {"sigma_u_pct": array_sigma * 100},
+    )
+    unit["sigma_u_at_array_drain_pct"] = array_sigma * 100
+    cascode["rout_unit_required_mohm"] = design.rout_unit_min_mohm
+
+    sizing = {
+        "generator": generator,
+        "unit": unit,
+        "cascode": cascode,
+        "switch": switch,
+        "cell_units": design.cell_units,
+        "unit_current_ua": design.unit_current * 1e6,
+        "design": asdict(design),
+        "headroom": headroom,
+        "equations": record.equations,
+    }
+    out_path = Path(out_path)
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    out_path.write_text(json.dumps(sizing, indent=2) + "\n")
+    print(f"wrote {out_path}")
+    return sizing
+
+
+def main(argv=None, program: str = "dogleg size") -> int:
+    argv = list(sys.argv[1:] if argv is None else argv)
+    parser = argparse.ArgumentParser(prog=program, description="first-cut sizing of the dac8 unit source and steering cell")
+    parser.add_argument("--out", type=Path, default=DEFAULT_OUT)
+    parser.add_argument("--work-dir", type=Path, default=DEFAULT_WORK_DIR)
+    arguments = parser.parse_args(argv)
+    run(arguments.out, arguments.work_dir, generator=" ".join([program] + argv))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(program="python -m dogleg.sizing.unit"))

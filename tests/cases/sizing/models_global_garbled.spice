@@ -1,0 +1,4 @@
+* pfet mismatch constant with a broken exponent
+.param
++ sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5 = 8.200e-03 ;  5V Nmos VT
++ sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5 = 1.200e-0x2 ;  5V Pmos VT

@@ -1,0 +1,5 @@
+* pfet mismatch constant only in a comment
+.param
++ sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5 = 8.200e-03 ;  5V Nmos VT
+* + sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5 = 1.200e-02
++ sw_mm_vth0_sky130_fd_pr__pfet_g5v0d16v0 = 1.200e-02 ;  12V Pmos VT
