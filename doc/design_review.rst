@@ -21,7 +21,7 @@ First review
      - A minimum switch and cascode (0.42/0.5 um) in a 16-unit cell put the switch source at 2.17 V at ss_hot, and the source leaves saturation (DNL 29 LSB, INL 27 LSB at ss_hot, 6.6 LSB at tt).
      - high
      - Cascode and switches at the unit's current density with width in proportion to unit count, the stack headroom equation at ss_hot with 0.1 V margin per device, and switch L >= 0.6 um.
-     - SIZING_R1. The static bench on the schematic at ss_hot and ff_cold does not exist yet; issue 5, part 8 adds it.
+     - tests/test_sizing.py::test_minimum_switch_refused_at_ss_hot refuses the 0.42/0.5 um switch for a 16-unit cell at ss_hot. The cell bench benches/msb_cell_dc.sp prints the cell current and the source's V_SD at every corner on the extracted cells. The static bench on the schematic at ss_hot and ff_cold does not exist yet; issue 5, part 8 adds it.
    * - R2
      - The msb_half_width fault crashes ngspice.
      - Half of 0.42 um has no pfet_g5v0d10v5 model bin, so ngspice stops, and a crash is no catch.
@@ -33,7 +33,7 @@ First review
      - A W*L swap in um2 gives sigma_u 4.2 %, where the row still passes in 83 % of seed sets.
      - high
      - The sizer works in metres, and the fault site is the unit search's acceptance test, whose swap accepts every candidate and returns the smallest device.
-     - SIZING_R3. The fault patch and its pytest do not exist yet; issue 4, part 7 adds them.
+     - The unit search's acceptance test works in metres (dogleg/sizing/matching.py), with tests/test_sizing.py::test_acceptance_just_inside_and_just_past. The fault patch and its pytest do not exist yet; issue 4, part 7 adds them.
    * - R4
      - The CI time budget does not close.
      - 256 codes took 63 to 124 s per static run on a stand-in, and 75 such runs came to 141 to 227 core-minutes.
@@ -51,7 +51,7 @@ First review
      - The reference cascode gate must reach about 0.42 V at ss_hot, and a single-stage NMOS-input amplifier stops at 0.82 V (full scale 275 uA).
      - medium
      - Wide-swing bias with VCP from a replica, a two-stage or folded-cascode amplifier, drain window and margins printed at every corner.
-     - SIZING_R6. The bias bench does not exist yet; issue 5, part 7 adds it.
+     - `dogleg size` prints the drain window and each device's saturation margin at all five corners. The bias bench does not exist yet; issue 5, part 7 adds it.
    * - R7
      - The full-scale budget does not close.
      - 4 x 0.8 % exceeds 3 %. The correct sigma is sigma_u sqrt(1/8 + 1/255) = 0.72 %.
@@ -75,7 +75,7 @@ First review
      - At 4.1 % the 29-of-30 row passes only 85 % of the time.
      - low
      - The bound holds the per-sample miss to 0.5 %, which gives sigma_u <= 3.3 %.
-     - SIZING_R10.
+     - tests/test_sizing.py::test_inl_yield_bound_hand_value and test_tighter_bound_wins_in_both_orders.
 
 Second review
 -------------
