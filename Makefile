@@ -23,9 +23,11 @@ test: $(VENV)/installed
 signoff: dac8
 	PATH="$(abspath $(BIN)):$$PATH" signoff run signoff/dac8.toml
 
+# the cell bench is printed only, so it runs through signoff sim
 check: dac8
 	@status=0; \
 	$(BIN)/pytest -q || status=1; \
+	PATH="$(abspath $(BIN)):$$PATH" signoff sim signoff/dac8.toml msb_cell || status=1; \
 	PATH="$(abspath $(BIN)):$$PATH" signoff run signoff/dac8.toml || status=1; \
 	exit $$status
 

@@ -1,0 +1,365 @@
+import math
+from pathlib import Path
+
+import numpy as np
+from laygo2.object.database import Design, Library
+from laygo2.object.physical import Rect
+from laygo2.util import transform
+
+from dogleg.layout import gds, grids, rules, templates
+from dogleg.layout.rules import LayoutRuleError
+
+LIBRARY = "dac8"
+CELLS = ("dac8_block", "dac8_steer")
+MARGIN = max(rules.NWELL_ENCLOSE_HV_PDIFF, rules.NWELL_ENCLOSE_HV_NTAP)
+TAP_WIDTH = rules.LICON + 2 * rules.LICON_DIFF_ENCLOSE_ONE
+# a well tie carries no current, so an mcon at every other place is plenty
+TAP_STRAP_PITCH = 2 * (rules.MCON + rules.MCON_SPACE)
+
+
+class SizingError(ValueError):
+    pass
+
+
+def _device(sizing, key, with_fingers):
+    try:
+        entry = sizing[key]
+        if not isinstance(entry, dict):
+            raise TypeError(f"expected a table, got {type(entry).__name__}")
+        width, length = float(entry["w_um"]), float(entry["l_um"])
+        fingers = int(entry["fingers"]) if with_fingers else 1
+        if with_fingers and fingers != float(entry["fingers"]):
+            raise ValueError(f"fingers {entry['fingers']!r} is not a whole number")
+    except (KeyError, TypeError, ValueError) as error:
+        raise SizingError(f"sizing entry '{key}' is missing or garbled ({error!r})") from error
+    if not (math.isfinite(width) and math.isfinite(length)) or fingers < 1:
+        raise SizingError(f"sizing entry '{key}' holds no usable size ({entry!r})")
+    finger = width / fingers
+    try:
+        finger_nm, length_nm = rules.to_nm(round(finger, 6), f"{key} finger width"), rules.to_nm(length, f"{key} length")
+        templates.check_device(finger_nm, length_nm, fingers)
+    except LayoutRuleError as error:
+        raise LayoutRuleError(f"sizing entry '{key}': {error}") from error
+    return {"w": finger_nm, "l": length_nm, "fingers": fingers}
+
+
+def parse_sizing(sizing):
+    if not isinstance(sizing, dict):
+        raise SizingError(f"sizing must be a table, not {type(sizing).__name__}")
+    try:
+        units = int(sizing["cell_units"])
+        if units != float(sizing["cell_units"]) or units < 1:
+            raise ValueError(f"{sizing['cell_units']!r} is not a positive whole number")
+    except (KeyError, TypeError, ValueError) as error:
+        raise SizingError(f"sizing entry 'cell_units' is missing or garbled ({error!r})") from error
+    return {"units": units, "unit": _device(sizing, "unit", False),
+            "cascode": _device(sizing, "cascode", True), "switch": _device(sizing, "switch", True)}
+
+
+def arrangement(units):
+    """(rows, columns) of the unit array, as square as the unit count allows."""
+    columns = min((count for count in range(1, units + 1) if units % count == 0),
+                  key=lambda count: (abs(count - math.sqrt(units)), -count))
+    return units // columns, columns
+
+
+class _Cell:
+    """A laygo2 design with the small helpers that both cells share."""
+
+    def __init__(self, name):
+        self.design = Design(name=name, libname=LIBRARY)
+        self.placement = grids.placement()
+
+    def place(self, template, params, anchor, at, transform_name="R0", name=None):
+        """Place so that the template pin anchor's lower left corner (before the transform) lands on at."""
+        instance = template.generate(name=name, params=params, transform=transform_name)
+        corner = np.sort(template.pins(params)[anchor].xy, axis=0)[0]
+        origin = np.asarray(at) - transform.Mt(transform_name) @ corner
+        if np.any(origin % rules.GRID):
+            raise LayoutRuleError(f"{name} would land off the {rules.GRID} nm grid at {origin.tolist()}")
+        return self.design.place(instance, self.placement, mn=(origin // rules.GRID).tolist())
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.design.append(Rect(xy=[[x0, y0], [x1, y1]], layer=[layer, "drawing"]))
+
+    def wire(self, grid, start, stop, area=0):
+        """A straight wire on grid between two (column, track) points, lengthened to the minimum area."""
+        wire = self.design.route(grid=grid, mn=[list(start), list(stop)])
+        (x0, y0), (x1, y1) = np.sort(wire.xy, axis=0)
+        if y0 == y1:
+            width, length = 2 * wire.vextension, x1 - x0 + 2 * wire.hextension
+            if width * length < area:
+                wire.hextension += rules.snap_up((area / width - length) / 2)
+        else:
+            width, length = 2 * wire.hextension, y1 - y0 + 2 * wire.vextension
+            if width * length < area:
+                wire.vextension += rules.snap_up((area / width - length) / 2)
+        return wire
+
+    def vias(self, grid, points, params=None):
+        for point in points:
+            self.design.via(grid=grid, mn=list(point), params=params)
+
+    def label(self, grid, net, start, stop):
+        name = net if net not in self.design.pins else f"{net}_{len(self.design.pins)}"
+        self.design.pin(name=name, grid=grid, mn=np.array([list(start), list(stop)]), netname=net)
+
+    def tap_row(self, x0, x1, y0, name):
+        """A horizontal ntap from x0 to x1, strapped on met1 and labelled AVDD."""
+        tap = self.place(templates.ntap, {"length": x1 - x0, "width": TAP_WIDTH}, "area", (x0, y0), name=name)
+        (li_x0, li_y0), (li_x1, li_y1) = _pin_box(tap, "tap")
+        columns = grids.uniform(li_x0 + rules.MCON // 2, li_x1 - rules.MCON // 2, TAP_STRAP_PITCH)
+        metal = grids.li1_met1(columns, [(li_y0 + li_y1) // 2])
+        self.vias(metal, [(index, 0) for index in range(len(columns))])
+        self.wire(metal, (0, 0), (len(columns) - 1, 0), rules.MET1_AREA)
+        self.label(metal, "AVDD", (0, 0), (len(columns) - 1, 0))
+        return tap
+
+
+def _pin_box(instance, name):
+    return np.sort(instance.pins[name].xy, axis=0)
+
+
+def _centre(instance, name, axis):
+    return int(np.mean(_pin_box(instance, name)[:, axis]))
+
+
+def _index(grid, x=None, y=None):
+    """The abstract index of an exact physical track."""
+    if x is not None:
+        return int(np.flatnonzero(grid.vgrid.elements == x)[0])
+    return int(np.flatnonzero(grid.hgrid.elements == y)[0])
+
+
+def _contact_centre(w):
+    rows = rules.contact_row(w, rules.LICON_DIFF_ENCLOSE_ONE)
+    return (rows[0] + rows[-1] + rules.LICON) // 2
+
+
+def _tap_clearance():
+    """Space from the top of a gate head's contacts to an ntap row beside it."""
+    cut = rules.contact_row(TAP_WIDTH, rules.LICON_DIFF_ENCLOSE_ONE)[0]
+    strap = rules.MCON // 2 + rules.MET1_ENCLOSE_MCON
+    return max(rules.POLYCON_DIFF_SPACE,
+               rules.LICON_POLY_ENCLOSE + rules.POLY_TAP_SPACE,
+               rules.NPC_ENCLOSE_POLYCON + rules.LICON_NPC_SPACE - cut,
+               rules.LI_SPACE - cut,
+               rules.MET1_SPACE + 2 * strap - rules.LICON - cut)
+
+
+def _latchup_reach():
+    """Farthest p-diffusion edge from the nearest ntap edge, kept inside LU.3 with a contact to spare."""
+    return rules.LATCHUP_TAP_REACH - rules.LICON
+
+
+def block(size):
+    """dac8_block: the unit sources in rows that share their gates, over an ntap row that their sources reach in li1."""
+    unit = size["unit"]
+    rows, columns = arrangement(size["units"])
+    plan = templates.mos_geometry(unit["w"], unit["l"], columns)
+    cell = _Cell("dac8_block")
+    x0 = tap_y0 = MARGIN
+    x1 = x0 + plan["width"]
+    first_row = tap_y0 + TAP_WIDTH + rules.DIFF_TAP_SPACE
+    row_pitch = unit["w"] + rules.DIFF_SPACE_HV
+    shared = rules.snap_up(rules.DIFF_SPACE_HV / 2)
+    shared = (shared, rules.DIFF_SPACE_HV - shared)
+
+    # unit rows, gates joined from row to row
+    devices = []
+    for row in range(rows):
+        params = {"w": unit["w"], "l": unit["l"], "fingers": columns,
+                  "head": "top" if row == rows - 1 else None,
+                  "endcap": (rules.POLY_ENDCAP if row == 0 else shared[1], shared[0])}
+        devices.append(cell.place(templates.pmos, params, "diff", (x0, first_row + row * row_pitch), name=f"row{row}"))
+    top = devices[-1]
+    diff_top = _pin_box(top, "diff")[1][1]
+    ntap = cell.tap_row(x0, x1, tap_y0, "ntap")
+    taps = [ntap]
+    if diff_top - (tap_y0 + TAP_WIDTH) > _latchup_reach():
+        taps.append(cell.tap_row(x0, x1, _pin_box(top, "g")[1][1] + _tap_clearance(), "ntap_top"))
+
+    # tracks
+    centres = [_pin_box(device, "diff")[0][1] + _contact_centre(unit["w"]) for device in devices]
+    tap_track = _centre(ntap, "tap", 1)
+    gate_track = _centre(top, "g", 1)
+    source_columns = [x0 + x for x in plan["columns"][0::2]]
+    drain_columns = [x0 + x for x in plan["columns"][1::2]]
+    gate_columns = [_centre(top, f"g{index}", 0) for index in range(columns)]
+    metal = grids.li1_met1(source_columns + drain_columns + gate_columns, [tap_track, gate_track] + centres)
+
+    def at(x, y):
+        return _index(metal, x=x), _index(metal, y=y)
+
+    # sources down to the ntap in li1, drains and gates joined on met1
+    drain_track = centres[len(centres) // 2]
+    for x in source_columns:
+        cell.wire(metal, at(x, tap_track), at(x, centres[-1]))
+    if rows > 1:
+        for x in drain_columns:
+            cell.wire(metal, at(x, centres[0]), at(x, centres[-1]))
+    cell.vias(metal, [at(x, drain_track) for x in drain_columns])
+    cell.vias(metal, [at(x, gate_track) for x in gate_columns])
+    cell.wire(metal, at(drain_columns[0], drain_track), at(drain_columns[-1], drain_track), rules.MET1_AREA)
+    cell.wire(metal, at(gate_columns[0], gate_track), at(gate_columns[-1], gate_track), rules.MET1_AREA)
+    cell.label(metal, "DRAIN", at(drain_columns[0], drain_track), at(drain_columns[-1], drain_track))
+    cell.label(metal, "VBP", at(gate_columns[0], gate_track), at(gate_columns[-1], gate_track))
+
+    # one implant, well and thick oxide over all rows
+    enclose = rules.SDM_ENCLOSE_DIFF
+    cell.rect("psdm", x0 - enclose, tap_y0 + TAP_WIDTH + enclose, x1 + enclose, diff_top + enclose)
+    well_top = max(diff_top, _pin_box(taps[-1], "area")[1][1]) + MARGIN
+    for layer in ("nwell", "hvi"):
+        cell.rect(layer, x0 - MARGIN, tap_y0 - MARGIN, x1 + MARGIN, well_top)
+    return cell.design
+
+
+def _common_track(cascode, switch, switch_top, cascode_li_low, switch_li_high):
+    """The smallest row gap, and the COMMON track in it, that keep li1 and met1 of other nets at their spacing."""
+    reach = rules.MCON // 2 + rules.LI_SPACE
+    strap = rules.MCON // 2 + rules.MET1_ENCLOSE_MCON
+    metal_reach = 2 * strap + rules.MET1_SPACE
+    cascode_centre = _contact_centre(cascode["w"])
+    switch_centre = switch_top - switch["w"] + _contact_centre(switch["w"])
+    gap = max(rules.DIFF_SPACE_HV, 2 * rules.POLY_ENDCAP + rules.POLY_SPACE)
+    while True:
+        cascode_y0 = switch_top + gap
+        high = min(cascode_y0 + cascode_li_low - reach, cascode_y0 + cascode_centre - metal_reach)
+        low = max(switch_li_high + reach, switch_centre + metal_reach)
+        if high >= low:
+            return gap, low + rules.snap((high - low) // 2)
+        gap += rules.GRID
+
+
+def steer(size):
+    """dac8_steer: the cascode row over the switch pair, which is mirrored about the cell's vertical axis."""
+    cascode, switch = size["cascode"], size["switch"]
+    plan_c = templates.mos_geometry(cascode["w"], cascode["l"], cascode["fingers"])
+    plan_s = templates.mos_geometry(switch["w"], switch["l"], switch["fingers"])
+    fingers = switch["fingers"]
+    cell = _Cell("dac8_steer")
+    params_c = {"w": cascode["w"], "l": cascode["l"], "fingers": cascode["fingers"], "head": "top"}
+    params_s = {"w": switch["w"], "l": switch["l"], "fingers": fingers, "head": "bottom"}
+
+    # horizontal plan, the pair sharing its middle column on the axis
+    centre = plan_s["columns"][-1]
+    rows_width = max(2 * centre, plan_c["width"])
+    axis = MARGIN + rules.snap(rows_width // 2)
+    switch_x0 = axis - centre
+    cascode_x0 = axis - rules.snap(plan_c["width"] // 2)
+    rows_x0, rows_x1 = min(switch_x0, cascode_x0), max(axis + centre, cascode_x0 + plan_c["width"])
+
+    # vertical plan
+    diff_c = _sorted_pin(templates.pmos, params_c, "diff")
+    diff_s = _sorted_pin(templates.pmos, params_s, "diff")
+    head_c = _sorted_pin(templates.pmos, params_c, "g")[1][1] - diff_c[1][1]
+    head_s = diff_s[0][1] - _sorted_pin(templates.pmos, params_s, "g")[0][1]
+    gap, common = _common_track(cascode, switch, switch["w"],
+                                _sorted_pin(templates.pmos, params_c, "sd0")[0][1] - diff_c[0][1],
+                                switch["w"] + _sorted_pin(templates.pmos, params_s, "sd0")[1][1] - diff_s[1][1])
+    span = switch["w"] + gap + cascode["w"]
+    bottom_tap = span + head_c + _tap_clearance() > _latchup_reach()
+    if bottom_tap:
+        switch_y0 = MARGIN + TAP_WIDTH + _tap_clearance() + head_s
+    else:
+        switch_y0 = head_s + rules.NPC_ENCLOSE_POLYCON
+    cascode_y0 = switch_y0 + switch["w"] + gap
+    common_track = switch_y0 + common
+    top = cascode_y0 + cascode["w"]
+
+    # devices and ntap rows
+    row_c = cell.place(templates.pmos, params_c, "diff", (cascode_x0, cascode_y0), name="cascode")
+    row_p = cell.place(templates.pmos, params_s, "diff", (switch_x0, switch_y0), name="switch_p")
+    row_n = cell.place(templates.pmos, params_s, "diff", (axis + centre, switch_y0), "MY", name="switch_n")
+    taps = [cell.tap_row(rows_x0, rows_x1, top + head_c + _tap_clearance(), "ntap_top")]
+    if bottom_tap:
+        taps.append(cell.tap_row(rows_x0, rows_x1, MARGIN, "ntap_bottom"))
+
+    # column nets
+    nets = []
+    for index in range(cascode["fingers"] + 1):
+        nets.append((_centre(row_c, f"sd{index}", 0), "cascode", "DRAIN" if index % 2 == 0 else "COMMON"))
+    for row, output in ((row_p, "IOUTP"), (row_n, "IOUTN")):
+        for index in range(fingers + 1):
+            nets.append((_centre(row, f"sd{index}", 0), "switch", "COMMON" if (fingers - index) % 2 == 0 else output))
+    gates = {"VCP": (row_c, cascode["fingers"]), "SWP": (row_p, fingers), "SWN": (row_n, fingers)}
+    gate_columns = {net: [_centre(row, f"g{index}", 0) for index in range(count)] for net, (row, count) in gates.items()}
+
+    # tracks
+    drain_track = cascode_y0 + _contact_centre(cascode["w"])
+    output_track = switch_y0 + _contact_centre(switch["w"])
+    vcp_track = _centre(row_c, "g", 1)
+    switch_track = _centre(row_p, "g", 1)
+    tracks = [switch_track, output_track, common_track, drain_track, vcp_track]
+    columns = [x for x, _, _ in nets] + [x for xs in gate_columns.values() for x in xs]
+    metal = grids.li1_met1(columns, tracks)
+    local = grids.li1(columns, tracks)
+
+    def at(grid, x, y):
+        return _index(grid, x=x), _index(grid, y=y)
+
+    # columns onto their tracks
+    for name in ("DRAIN", "COMMON", "IOUTP", "IOUTN"):
+        xs = sorted({x for x, _, net in nets if net == name})
+        track = {"DRAIN": drain_track, "COMMON": common_track}.get(name, output_track)
+        if name == "COMMON":
+            for x, row, net in nets:
+                if net == name:
+                    cell.wire(local, at(local, x, common_track),
+                              at(local, x, drain_track if row == "cascode" else output_track))
+            # the li1 bar joins columns of both rows, which may sit closer than li.3 or ct.2 allow
+            cell.wire(local, at(local, xs[0], common_track), at(local, xs[-1], common_track))
+        cell.vias(metal, [at(metal, x, track) for x in _spaced(xs, rules.MCON + rules.MCON_SPACE)])
+        cell.wire(metal, at(metal, xs[0], track), at(metal, xs[-1], track), rules.MET1_AREA)
+        if name != "COMMON":
+            cell.label(metal, name, at(metal, xs[0], track), at(metal, xs[-1], track))
+
+    # gates
+    for net, xs in gate_columns.items():
+        track = vcp_track if net == "VCP" else switch_track
+        cell.vias(metal, [at(metal, x, track) for x in xs])
+        cell.wire(metal, at(metal, xs[0], track), at(metal, xs[-1], track), rules.MET1_AREA)
+        cell.label(metal, net, at(metal, xs[0], track), at(metal, xs[-1], track))
+
+    # one implant, well and thick oxide over both rows
+    enclose = rules.SDM_ENCLOSE_DIFF
+    cell.rect("psdm", rows_x0 - enclose, switch_y0 - enclose, rows_x1 + enclose, top + enclose)
+    well = [_pin_box(tap, "area") for tap in taps]
+    well_y0 = min([switch_y0] + [box[0][1] for box in well]) - MARGIN
+    well_y1 = max([top] + [box[1][1] for box in well]) + MARGIN
+    for layer in ("nwell", "hvi"):
+        cell.rect(layer, rows_x0 - MARGIN, well_y0, rows_x1 + MARGIN, well_y1)
+    return cell.design
+
+
+def _spaced(xs, pitch):
+    kept = []
+    for x in xs:
+        if not kept or x - kept[-1] >= pitch:
+            kept.append(x)
+    return kept
+
+
+def _sorted_pin(template, params, name):
+    return np.sort(template.pins(params)[name].xy, axis=0)
+
+
+def _extent(cell):
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    return round(x1 - x0, 3), round(y1 - y0, 3)
+
+
+def write_all(sizing, out_dir):
+    """Draw both cells for a sizing table and write out_dir/CELL.gds for each."""
+    size = parse_sizing(sizing)
+    out_dir = Path(out_dir)
+    library = Library(name=LIBRARY)
+    library.append([block(size), steer(size)])
+    report = {}
+    for name in CELLS:
+        design = library[name]
+        path = gds.export([design], out_dir / f"{name}.gds")
+        width, height = _extent(gds.library([design]).cells[0])
+        report[name] = {"gds": str(path), "width_um": width, "height_um": height,
+                                   "area_um2": round(width * height, 3)}
+    return report
