@@ -4,12 +4,17 @@ BIN := $(VENV)/bin
 DOGLEG := $(BIN)/dogleg
 BUILD := build/dac8
 
-.PHONY: dac8 check test signoff pending clean
+.PHONY: dac8 characterise check test signoff pending clean
 
 dac8: $(VENV)/installed
 	$(DOGLEG) size --out $(BUILD)/sizing.json --work $(BUILD)/sizing_runs
 	$(DOGLEG) netlist --sizing $(BUILD)/sizing.json --out $(BUILD)/netlist
 	$(DOGLEG) layout --sizing $(BUILD)/sizing.json --out $(BUILD)
+
+# rewrites the committed tables under data/characterisation
+characterise: $(VENV)/installed
+	$(DOGLEG) characterise --tables
+	$(DOGLEG) characterise --mismatch
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -27,6 +32,7 @@ signoff: dac8
 check: dac8
 	@status=0; \
 	$(BIN)/pytest -q || status=1; \
+	$(DOGLEG) characterise --ci --unit-check || status=1; \
 	PATH="$(abspath $(BIN)):$$PATH" signoff sim signoff/dac8.toml msb_cell || status=1; \
 	PATH="$(abspath $(BIN)):$$PATH" signoff run signoff/dac8.toml || status=1; \
 	exit $$status

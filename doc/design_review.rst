@@ -63,7 +63,7 @@ First review
      - 0.2 um2 at W = 0.42 um needs L = 0.476 um, which has no model.
      - medium
      - Grid from 0.21 um2, every point checked against the kit's bins, Vds = max(Vov + 0.3 V, 1 V).
-     - Not built yet. The refusal test and the characterise run come with issue 3.
+     - tests/test_characterise_mismatch.py::test_point_below_the_smallest_device_is_refused_with_the_limit_named refuses the 0.2 um2 point with the kit's 0.5 um length named, and `make characterise` runs the grid from 0.21 um2 with Vds = max(Vov + 0.3 V, 1 V).
    * - R9
      - The load-pole allowance ignores the decoder delay.
      - 40 ns / ln 510 gives 4.4 pF, but with a 3 ns decoder the limit is 3.94 pF.

@@ -4,9 +4,41 @@ import sys
 from pathlib import Path
 
 
+CI_LENGTHS_UM = (0.5, 4.5)
+
+
 def _size(args):
     from dogleg.sizing import unit
-    unit.run(Path(args.out), Path(args.work))
+    unit.run(Path(args.out), Path(args.work), generator="dogleg size", tables_dir=Path(args.tables))
+
+
+def _characterise(args):
+    from dogleg.characterise import fit, tables, unit_check
+
+    out = Path(args.out)
+    work = Path(args.work)
+    chosen = [part for part in ("tables", "mismatch", "unit_check", "ci") if getattr(args, part)]
+    if not chosen:
+        raise ValueError("name at least one of --tables, --mismatch, --unit-check, --ci")
+
+    if args.tables:
+        tables.run_tables(out, work / "tables", "dogleg characterise --tables", jobs=args.jobs)
+    if args.mismatch:
+        fit.characterise_mismatch(out, work / "mismatch", "dogleg characterise --mismatch", jobs=args.jobs)
+    if args.unit_check:
+        unit_check.compare_unit(args.sizing, out / fit.FIT_NAME, work / "unit")
+        unit_check.compare_nmos_unit(args.sizing, out / fit.FIT_NAME, work / "unit_nmos")
+
+    # short runs held against the committed tables
+    if args.ci:
+        fresh = work / "ci" / "tables"
+        paths = tables.run_tables(fresh, work / "ci" / "table_runs", "dogleg characterise --ci",
+                                  corners=("tt",), lengths_um=CI_LENGTHS_UM, jobs=args.jobs)
+        for path in paths:
+            worst = tables.compare_tables(out / path.name, path)
+            shown = ", ".join(f"{column} {difference.relative:.2g}" for column, difference in worst.items())
+            print(f"ci tables: {path.name} against the committed table, worst relative difference {shown}")
+        unit_check.ci_mismatch(work / "ci" / "mismatch", committed_dir=out, jobs=args.jobs or 2)
 
 
 def _netlist(args):
@@ -32,7 +64,19 @@ def main(argv=None):
     size = commands.add_parser("size", help="size the unit source and the steering cell")
     size.add_argument("--out", default="build/dac8/sizing.json")
     size.add_argument("--work", default="build/dac8/sizing_runs")
+    size.add_argument("--tables", default="data/characterisation")
     size.set_defaults(handler=_size)
+
+    characterise = commands.add_parser("characterise", help="device tables, mismatch fit and the unit check")
+    characterise.add_argument("--tables", action="store_true", help="ID, gm and gds tables at every corner")
+    characterise.add_argument("--mismatch", action="store_true", help="pair Monte Carlo at tt and the fit")
+    characterise.add_argument("--unit-check", action="store_true", help="predicted unit sigma against Monte Carlo")
+    characterise.add_argument("--ci", action="store_true", help="short runs held against the committed tables")
+    characterise.add_argument("--out", default="data/characterisation")
+    characterise.add_argument("--work", default="build/characterise")
+    characterise.add_argument("--sizing", default="build/dac8/sizing.json")
+    characterise.add_argument("--jobs", type=int, default=None)
+    characterise.set_defaults(handler=_characterise)
 
     netlist = commands.add_parser("netlist", help="render the cell netlists from sizing.json")
     netlist.add_argument("--sizing", default="build/dac8/sizing.json")

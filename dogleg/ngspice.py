@@ -7,7 +7,8 @@ from pathlib import Path
 HANG_GUARD_SECONDS = 600
 
 # ngspice reads .spiceinit from the run folder before it parses the deck, so
-# the kit's settings and the seed go there; hsa mode bins a device by W/nf
+# the kit's settings go there; hsa mode bins a device by W/nf. rndseed seeds the
+# control language only: a deck with mismatch must also set .option seed
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset rndseed={seed}\n"
 
 FAILURE_PATTERNS = [

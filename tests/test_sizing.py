@@ -7,7 +7,7 @@ from dogleg.sizing import matching
 from dogleg.sizing.headroom import Device, HeadroomError, check_stack
 from dogleg.sizing.kit import KitError, NMOS, PMOS, mismatch_constant
 from dogleg.sizing.tables import Point, at_current_exact
-from dogleg.sizing.unit import Dac8, Record, size_cascode, unit_accepted
+from dogleg.sizing.unit import Dac8, Mismatch, Record, model_accepted, size_cascode, unit_accepted
 
 CASES = Path(__file__).parent / "cases" / "sizing"
 A_VT = 12e-3 * 1e-6
@@ -37,13 +37,40 @@ def test_unit_sigma_single_device_hand_value():
     assert sigma == pytest.approx(0.01995, rel=2e-3)
 
 
-def test_acceptance_just_inside_and_just_past():
+def test_kit_constant_acceptance_just_inside_and_just_past():
     gm_id = 2.27
     sigma = 0.01976
     boundary_um = (gm_id * 12e-3 / sigma) ** 2 / 0.42
-    assert unit_accepted(gm_id, A_VT, sigma, 0.42, boundary_um * 1.001)
-    assert not unit_accepted(gm_id, A_VT, sigma, 0.42, boundary_um * 0.999)
-    assert not unit_accepted(9.0, A_VT, sigma, 0.42, 0.5)
+    assert model_accepted(gm_id, A_VT, sigma, 0.42, boundary_um * 1.001)
+    assert not model_accepted(gm_id, A_VT, sigma, 0.42, boundary_um * 0.999)
+    assert not model_accepted(9.0, A_VT, sigma, 0.42, 0.5)
+
+
+FIT = {PMOS: {"a_beta_pair": 0.8848e-2, "a_vt_pair": {0.4: 16.0e-3, 0.8: 15.95e-3, 1.2: 15.3e-3}}}
+
+
+def test_fit_sigma_hand_value():
+    # pair: sqrt(0.8848^2 + (2 * 15.95 / 800 * 100)^2) % um over sqrt(1.995 um2), one device is 1/sqrt(2) of it
+    mismatch = Mismatch(FIT, A_VT)
+    pair_pct_um = math.sqrt(0.8848**2 + (2 * 15.95 / 800 * 100) ** 2)
+    hand = pair_pct_um / math.sqrt(1.995) / math.sqrt(2) / 100
+    sigma = matching.unit_sigma_fit(mismatch.a_beta, mismatch.a_vt(0.8), 0.8, 0.42e-6, 4.75e-6)
+    assert sigma == pytest.approx(hand, rel=1e-9)
+    assert sigma == pytest.approx(0.02045, rel=2e-3)
+
+
+def test_fit_acceptance_just_inside_and_just_past():
+    mismatch = Mismatch(FIT, A_VT)
+    sigma = 0.01976
+    boundary_um = mismatch.a_term(0.8) / sigma**2 / 0.42e-6 * 1e6
+    assert unit_accepted(mismatch, 0.8, sigma, 0.42, boundary_um * 1.001)
+    assert not unit_accepted(mismatch, 0.8, sigma, 0.42, boundary_um * 0.999)
+
+
+def test_fit_outside_its_overdrives_refused():
+    mismatch = Mismatch(FIT, A_VT)
+    with pytest.raises(Exception, match="outside the fitted range"):
+        mismatch.a_term(1.3)
 
 
 def test_mismatch_constants_from_the_kit():

@@ -6,8 +6,6 @@ import numpy as np
 from dogleg import ngspice
 from dogleg.sizing.kit import PMOS, Corner, corner, model_library
 
-TABLE_LENGTHS_UM = (0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 4.5, 5.0, 5.5, 6.0, 7.0, 8.0, 10.0, 14.0, 20.0)
-TABLE_VSG = tuple(round(0.6 + 0.025 * k, 3) for k in range(109))
 OPERATING_FIELDS = ("id", "gm", "gds", "gmbs", "vth", "vdsat")
 SERVO_STEPS = 10
 
@@ -58,58 +56,28 @@ def drain_rule(index: int, avdd: float, vsg: str) -> list[str]:
     ]
 
 
-def overdrive_deck(lengths_um, width_um: float, where: Corner) -> str:
-    avdd = where.avdd
-    lines = preamble(f"{PMOS} id against overdrive, W = {width_um} um, {where.name}", where)
-    lines += [f"vdd avdd 0 {avdd}", f"vg g 0 dc {avdd}"]
-    for i, length in enumerate(lengths_um):
-        lines += [
-            f"x{i} d{i} g avdd avdd {PMOS} w={width_um:.2f} l={length:.2f} nf=1",
-            f"vd{i} d{i} 0 dc {avdd - 1}",
-        ]
+def characterised_table(path, width_um: float = 0.42) -> dict:
+    # one column of operating points per length, from a committed characterisation table
+    from dogleg.characterise.tables import read_table
 
-    lines += control_start()
-    for j, vsg in enumerate(TABLE_VSG):
-        lines.append(f"alter vg dc = {avdd - vsg:.4f}")
-        lines += [f"alter vd{i} dc = {avdd - 1}" for i in range(len(lengths_um))]
-        lines.append("op")
-        for i in range(len(lengths_um)):
-            lines += drain_rule(i, avdd, f"{vsg}")
-        lines.append("op")
-        for i in range(len(lengths_um)):
-            for field in OPERATING_FIELDS:
-                lines += printed(f"{field}_{i}_{j}", device(i, field))
-            lines += printed(f"vsd_{i}_{j}", f"{avdd} - v(d{i})")
-        lines.append("destroy all")
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def overdrive_table(work_dir: Path, lengths_um=TABLE_LENGTHS_UM, width_um: float = 0.42, corner_name: str = "tt"):
-    where = corner(corner_name)
-    name = f"pfet_overdrive_{where.name}"
-    folder = Path(work_dir) / name
-    print(f"ngspice: {name}, {len(lengths_um)} lengths x {len(TABLE_VSG)} gate voltages in {folder}")
-    log = ngspice.run(overdrive_deck(lengths_um, width_um, where), folder, name)
-
-    names = [
-        f"{field}_{i}_{j}"
-        for i in range(len(lengths_um))
-        for j in range(len(TABLE_VSG))
-        for field in OPERATING_FIELDS + ("vsd",)
-    ]
-    values = ngspice.read_values(log, names, origin=str(folder / f"{name}.log"))
+    rows = read_table(path)
+    rows = rows[np.isclose(rows["w_um"], width_um, rtol=0, atol=1e-6)]
+    if len(rows) == 0:
+        raise MeasurementError(f"{path} holds no rows at W = {width_um} um")
 
     table = {}
-    for i, length in enumerate(lengths_um):
-        column = {
-            field: np.array([values[f"{field}_{i}_{j}"] for j in range(len(TABLE_VSG))])
-            for field in OPERATING_FIELDS + ("vsd",)
+    for length in sorted(set(rows["l_um"].tolist())):
+        column = np.sort(rows[np.isclose(rows["l_um"], length, rtol=0, atol=1e-6)], order="vov_v")
+        table[round(float(length), 2)] = {
+            "id": column["id_a"],
+            "gm": column["gm_s"],
+            "gds": column["gds_s"],
+            "vth": column["vth_v"],
+            "vdsat": column["vdsat_v"],
+            "vsd": column["vds_v"],
+            "vsg": column["vgs_v"],
+            "vov": column["vov_v"],
         }
-        column["id"] = np.abs(column["id"])
-        column["vsg"] = np.array(TABLE_VSG)
-        column["vov"] = column["vsg"] - np.abs(column["vth"])
-        table[length] = column
     return table
 
 

@@ -8,10 +8,12 @@ from pathlib import Path
 from dogleg.sizing import matching
 from dogleg.sizing.headroom import MARGIN_PER_DEVICE_V, Device, HeadroomError, check_stack
 from dogleg.sizing.kit import CORNERS, GRID_UM, MIN_LENGTH_UM, MIN_WIDTH_UM, PMOS, global_model_file, mismatch_constant
-from dogleg.sizing.tables import TABLE_LENGTHS_UM, along_length, at_current, at_current_exact, overdrive_table
+from dogleg.characterise import fit as mismatch_fit
+from dogleg.sizing.tables import MeasurementError, along_length, at_current, at_current_exact, characterised_table
 
 DEFAULT_OUT = Path("build/dac8/sizing.json")
 DEFAULT_WORK_DIR = Path("build/dac8/sizing_runs")
+DEFAULT_TABLES = Path("data/characterisation")
 FINE_STEPS = 5
 
 
@@ -76,37 +78,79 @@ def check_fingers(label: str, block: dict):
         )
 
 
-def unit_accepted(gm_id: float, a_vt: float, sigma: float, width_um: float, length_um: float) -> bool:
+class Mismatch:
+    def __init__(self, fit: dict, a_vt_model: float):
+        self.fit = fit
+        self.a_beta = fit[PMOS]["a_beta_pair"] * 1e-6
+        self.a_vt_model = a_vt_model
+
+    def a_vt(self, vov: float) -> float:
+        return mismatch_fit.a_vt_at(self.fit, PMOS, vov) * 1e-6
+
+    def a_term(self, vov: float) -> float:
+        return matching.a_term_fit(self.a_beta, self.a_vt(vov), vov)
+
+
+def unit_accepted(mismatch: Mismatch, vov: float, sigma: float, width_um: float, length_um: float) -> bool:
+    return matching.accepts(mismatch.a_term(vov), sigma, width_um * 1e-6, length_um * 1e-6)
+
+
+def model_accepted(gm_id: float, a_vt: float, sigma: float, width_um: float, length_um: float) -> bool:
     return matching.accepts(matching.a_term(gm_id, a_vt), sigma, width_um * 1e-6, length_um * 1e-6)
 
 
-def size_unit(design: Dac8, record: Record, work_dir: Path, sigma: float, a_vt: float):
-    table = overdrive_table(work_dir, width_um=design.unit_width_um)
-    points = [at_current(table, length, design.unit_current) for length in TABLE_LENGTHS_UM]
+def first_accepted(design: Dac8, points, accepted) -> float | None:
+    longest = min(design.max_length_um, max(point.length_um for point in points))
+    for length in length_grid(MIN_LENGTH_UM, longest):
+        if accepted(length):
+            return length
+    return None
 
-    # table search on the layout grid
-    coarse = None
-    for length in length_grid(MIN_LENGTH_UM, design.max_length_um):
-        gm_id = along_length(points, length, "gm_id")
-        if unit_accepted(gm_id, a_vt, sigma, design.unit_width_um, length):
-            coarse = length
-            break
+
+def size_unit(design: Dac8, record: Record, work_dir: Path, sigma: float, mismatch: Mismatch, table: dict):
+    # lengths whose overdrive sweep stops short of the unit current drop out
+    points = []
+    for length in sorted(table):
+        try:
+            points.append(at_current(table, length, design.unit_current))
+        except MeasurementError as error:
+            print(f"  note: {error}")
+    if len(points) < 2:
+        raise SizingError(f"the table reaches {design.unit_current * 1e6:g} uA at fewer than two lengths")
+
+    def along(length, field):
+        return along_length(points, length, field)
+
+    # table search on the layout grid, by the fit and by the kit's constant
+    coarse = first_accepted(
+        design, points, lambda length: unit_accepted(mismatch, along(length, "vov"), sigma, design.unit_width_um, length)
+    )
     if coarse is None:
         raise SizingError(
             f"no length up to {design.max_length_um} um at W = {design.unit_width_um} um "
             f"reaches sigma_u {sigma * 100:.3f} %"
         )
+    model_coarse = first_accepted(
+        design,
+        points,
+        lambda length: model_accepted(along(length, "gm_id"), mismatch.a_vt_model, sigma, design.unit_width_um, length),
+    )
     record.add(
         "unit_table_search",
-        {"width_um": design.unit_width_um, "current_ua": design.unit_current * 1e6, "table_lengths_um": list(TABLE_LENGTHS_UM)},
-        {"length_um": coarse, "vov_v": along_length(points, coarse, "vov"), "gm_id_per_v": along_length(points, coarse, "gm_id")},
+        {"width_um": design.unit_width_um, "current_ua": design.unit_current * 1e6, "table_lengths_um": sorted(table)},
+        {
+            "length_um": coarse,
+            "vov_v": along(coarse, "vov"),
+            "gm_id_per_v": along(coarse, "gm_id"),
+            "length_by_kit_constant_um": model_coarse,
+        },
     )
 
     # exact operating points around the table result
     candidates = length_grid(max(MIN_LENGTH_UM, coarse - FINE_STEPS * GRID_UM), coarse + FINE_STEPS * GRID_UM)
-    guesses = [along_length(points, length, "vsg") for length in candidates]
+    guesses = [along(length, "vsg") for length in candidates]
     exact = at_current_exact(work_dir, "unit_candidates_tt", candidates, design.unit_width_um, design.unit_current, guesses)
-    verdicts = [unit_accepted(point.gm_id, a_vt, sigma, design.unit_width_um, point.length_um) for point in exact]
+    verdicts = [unit_accepted(mismatch, point.vov, sigma, design.unit_width_um, point.length_um) for point in exact]
     if True not in verdicts:
         raise SizingError(f"no candidate from {candidates[0]} to {candidates[-1]} um is accepted, the table search is off")
     first = verdicts.index(True)
@@ -124,29 +168,42 @@ def size_unit(design: Dac8, record: Record, work_dir: Path, sigma: float, a_vt: 
         {
             "width_m": width,
             "length_m": length,
-            "gm_id_per_v": chosen.gm_id,
-            "a_vt_v_m": a_vt,
+            "vov_v": chosen.vov,
+            "a_beta_pair_m": mismatch.a_beta,
+            "a_vt_pair_v_m": mismatch.a_vt(chosen.vov),
             "sigma_target": sigma,
             "rejected_length_um": exact[first - 1].length_um if first else None,
         },
         {
-            "a_term_m2": matching.a_term(chosen.gm_id, a_vt),
+            "a_term_m2": mismatch.a_term(chosen.vov),
             "limit_m2": sigma**2 * width * length,
             "accepted": True,
             "clamped": clamped,
         },
     )
 
-    sigma_u = matching.unit_sigma(chosen.gm_id, a_vt, width, length)
-    sigma_square_law = matching.unit_sigma(2 / chosen.vov, a_vt, width, length)
+    sigma_u = matching.unit_sigma_fit(mismatch.a_beta, mismatch.a_vt(chosen.vov), chosen.vov, width, length)
+    sigma_model = matching.unit_sigma(chosen.gm_id, mismatch.a_vt_model, width, length)
+    sigma_square_law = matching.unit_sigma(2 / chosen.vov, mismatch.a_vt_model, width, length)
     record.add(
         "unit_sigma",
-        {"gm_id_per_v": chosen.gm_id, "a_vt_v_m": a_vt, "width_m": width, "length_m": length},
+        {
+            "vov_v": chosen.vov,
+            "a_beta_pair_m": mismatch.a_beta,
+            "a_vt_pair_v_m": mismatch.a_vt(chosen.vov),
+            "width_m": width,
+            "length_m": length,
+        },
         {"sigma_u_pct": sigma_u * 100},
     )
     record.add(
+        "unit_sigma_kit_constant",
+        {"gm_id_per_v": chosen.gm_id, "a_vt_v_m": mismatch.a_vt_model, "width_m": width, "length_m": length},
+        {"sigma_u_pct": sigma_model * 100},
+    )
+    record.add(
         "unit_sigma_square_law",
-        {"gm_id_per_v": 2 / chosen.vov, "vov_v": chosen.vov, "a_vt_v_m": a_vt, "width_m": width, "length_m": length},
+        {"gm_id_per_v": 2 / chosen.vov, "vov_v": chosen.vov, "a_vt_v_m": mismatch.a_vt_model, "width_m": width, "length_m": length},
         {"sigma_u_pct": sigma_square_law * 100},
     )
 
@@ -162,6 +219,8 @@ def size_unit(design: Dac8, record: Record, work_dir: Path, sigma: float, a_vt: 
         "gm_id_per_v": chosen.gm_id,
         "gm_id_source": "ngspice operating point of the unit at its current, tt, 27 C",
         "sigma_u_pct": sigma_u * 100,
+        "sigma_source": "mismatch fit of the characterisation, one device",
+        "sigma_u_kit_constant_pct": sigma_model * 100,
         "sigma_u_square_law_pct": sigma_square_law * 100,
         "sigma_target_pct": sigma * 100,
         "area_um2": round(design.unit_width_um * chosen.length_um, 4),
@@ -274,6 +333,7 @@ def run(
     work_dir: Path = DEFAULT_WORK_DIR,
     design: Dac8 = Dac8(),
     generator: str = "dogleg size",
+    tables_dir: Path = DEFAULT_TABLES,
 ) -> dict:
     record = Record()
     work_dir = Path(work_dir)
@@ -310,9 +370,24 @@ def run(
         {"a_vt_v_um": a_vt_um, "a_vt_v_m": a_vt},
     )
 
+    # characterisation
+    tables_dir = Path(tables_dir)
+    table_path = tables_dir / "pfet_g5v0d10v5_tt.csv"
+    fit_path = tables_dir / mismatch_fit.FIT_NAME
+    table = characterised_table(table_path, design.unit_width_um)
+    mismatch = Mismatch(mismatch_fit.read_fit(fit_path), a_vt)
+    record.add(
+        "mismatch_fit",
+        {"file": str(fit_path), "scope": "pair constants", "table": str(table_path)},
+        {
+            "a_beta_pair_pct_um": mismatch.a_beta * 1e8,
+            "a_vt_pair_mv_um": {f"{vov:g}": value * 1e3 for vov, value in sorted(mismatch.fit[PMOS]["a_vt_pair"].items())},
+        },
+    )
+
     # unit source
     print("unit source")
-    unit, unit_point, points = size_unit(design, record, work_dir, sigma, a_vt)
+    unit, unit_point, points = size_unit(design, record, work_dir, sigma, mismatch, table)
 
     # cascode and switch
     print("cascode and switch")
@@ -330,11 +405,13 @@ def run(
     guesses = (unit_point.vsg, cascode_point.vsg + 0.3)
     headroom = check_corners(design, record, work_dir, source_device, cascode_device, switch_device, guesses)
     cascode["rout_unit_corners_mohm"] = {name: result["rout_unit_mohm"] for name, result in headroom.items()}
-    array_gm_id = headroom["tt"]["source_gm_id_per_v"]
-    array_sigma = matching.unit_sigma(array_gm_id, a_vt, unit["w_um"] * 1e-6, unit["l_um"] * 1e-6)
+    array_vov = headroom["tt"]["source_vov_v"]
+    array_sigma = matching.unit_sigma_fit(
+        mismatch.a_beta, mismatch.a_vt(array_vov), array_vov, unit["w_um"] * 1e-6, unit["l_um"] * 1e-6
+    )
     record.add(
         "unit_sigma_at_array_drain",
-        {"gm_id_per_v": array_gm_id, "source_vsd_v": headroom["tt"]["source_vsd_v"], "corner": "tt"},
+        {"vov_v": array_vov, "source_vsd_v": headroom["tt"]["source_vsd_v"], "corner": "tt"},
         {"sigma_u_pct": array_sigma * 100},
     )
     unit["sigma_u_at_array_drain_pct"] = array_sigma * 100
@@ -363,8 +440,9 @@ def main(argv=None, program: str = "dogleg size") -> int:
     parser = argparse.ArgumentParser(prog=program, description="first-cut sizing of the dac8 unit source and steering cell")
     parser.add_argument("--out", type=Path, default=DEFAULT_OUT)
     parser.add_argument("--work-dir", type=Path, default=DEFAULT_WORK_DIR)
+    parser.add_argument("--tables", type=Path, default=DEFAULT_TABLES)
     arguments = parser.parse_args(argv)
-    run(arguments.out, arguments.work_dir, generator=" ".join([program] + argv))
+    run(arguments.out, arguments.work_dir, generator=" ".join([program] + argv), tables_dir=arguments.tables)
     return 0
 
 
