@@ -2,17 +2,19 @@
 
 dogleg sizes mixed-signal blocks for SKY130 at 3.3 V. It maps a converter specification onto transistor sizes, SPICE netlists and a layout by direct-mapping synthesis: every size comes from a matching, output-impedance, charge-injection, headroom or settling equation evaluated on data that dogleg measures with ngspice. The first block is dac8, an 8-bit segmented current-steering DAC (4-bit unary MSB segment, 4-bit binary LSB segment, 1 uA unit, PMOS sources into 1 kOhm loads). All devices are the kit's 5 V transistors, sky130_fd_pr__pfet_g5v0d10v5 and sky130_fd_pr__nfet_g5v0d10v5.
 
-So far dogleg sizes the unit source and the 16-unit steering cell, and draws the two cells that the array repeats: dac8_block (4 x 4 unit sources) and dac8_steer (the cell's cascode and differential switch pair). The rest of dac8 is listed in signoff/pending.
+So far dogleg characterises both devices (ID, gm/ID and gds tables at every corner and a mismatch fit from pair Monte Carlo), sizes the unit source and the 16-unit steering cell from them, and draws the two cells that the array repeats: dac8_block (4 x 4 unit sources) and dac8_steer (the cell's cascode and differential switch pair). The rest of dac8 is listed in signoff/pending.
 
 ## Use
 
-    make dac8     # size, render the netlists and draw the layouts into build/dac8/
-    make check    # the tests, then signoff run signoff/dac8.toml
+    make dac8           # size, render the netlists and draw the layouts into build/dac8/
+    make check          # the tests, the short characterisation and unit check, the cell bench, then signoff run signoff/dac8.toml
+    make characterise   # rewrite the device tables and the mismatch fit (about 2 minutes on 8 cores)
 
 `make dac8` creates a virtual environment in .venv and installs dogleg into it on first use. `make pending` prints the items that are not met yet.
 
 | command | writes |
 |---|---|
+| `dogleg characterise` | data/characterisation/*.csv with `--tables` and `--mismatch`; `--unit-check` and `--ci` hold the unit sigma and a short run against them |
 | `dogleg size` | build/dac8/sizing.json, every equation with its inputs and result |
 | `dogleg netlist` | build/dac8/netlist/*.spice, from sizing.json |
 | `dogleg layout` | build/dac8/*.gds and layout.json with each cell's size |
