@@ -33,7 +33,7 @@ First review
      - A W*L swap in um2 gives sigma_u 4.2 %, where the row still passes in 83 % of seed sets.
      - high
      - The sizer works in metres, and the fault site is the unit search's acceptance test, whose swap accepts every candidate and returns the smallest device.
-     - The unit search's acceptance test works in metres (dogleg/sizing/matching.py), with tests/test_sizing.py::test_acceptance_just_inside_and_just_past. The fault patch and its pytest do not exist yet; issue 4, part 7 adds them.
+     - The unit search's acceptance test works in metres (dogleg/sizing/matching.py), with tests/test_sizing.py::test_fit_acceptance_just_inside_and_just_past. tests/faults/sizer_divides.patch swaps the product, and tests/test_faults.py applies it to a copy, sizes with it and finds the kit's smallest device with sigma_u of 21 % by the unpatched equations. The [[fault]] entry in signoff needs the full dac8 and is a pending row.
    * - R4
      - The CI time budget does not close.
      - 256 codes took 63 to 124 s per static run on a stand-in, and 75 such runs came to 141 to 227 core-minutes.

@@ -1,0 +1,68 @@
+import json
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from dogleg.characterise import fit as mismatch_fit
+from dogleg.sizing import matching
+from dogleg.sizing.kit import PMOS
+
+ROOT = Path(__file__).resolve().parents[1]
+FAULTS = ROOT / "tests" / "faults"
+
+
+def project_copy(destination: Path) -> Path:
+    copy = destination / "project"
+    for folder in ("dogleg", "data", "designs"):
+        if (ROOT / folder).exists():
+            shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    return copy
+
+
+def apply(patch: Path, copy: Path):
+    if shutil.which("patch") is None:
+        pytest.fail("the patch command is not installed")
+    text = patch.read_text()
+    assert text.splitlines()[0].startswith("Deliberate test bug"), f"{patch} must say what it is in its first line"
+    completed = subprocess.run(["patch", "-p1", "--forward", "--batch"], cwd=copy, input=text,
+                               text=True, capture_output=True)
+    assert completed.returncode == 0, f"{patch} does not apply:\n{completed.stdout}{completed.stderr}"
+
+
+def size_copy(copy: Path) -> dict:
+    environment = dict(os.environ, PYTHONPATH=str(copy))
+    out = copy / "build" / "sizing.json"
+    completed = subprocess.run(
+        [sys.executable, "-m", "dogleg.sizing.unit", "--out", str(out), "--work-dir", str(copy / "build" / "runs"),
+         "--tables", str(copy / "data" / "characterisation")],
+        cwd=copy, env=environment, text=True, capture_output=True,
+    )
+    assert completed.returncode == 0, f"dogleg size failed on the copy:\n{completed.stdout[-3000:]}{completed.stderr[-3000:]}"
+    return json.loads(out.read_text())
+
+
+def test_sizer_divides_gives_a_unit_far_past_the_yield_bound(tmp_path):
+    copy = project_copy(tmp_path)
+    apply(FAULTS / "sizer_divides.patch", copy)
+    sizing = size_copy(copy)
+
+    # judged by the unpatched equations of this checkout
+    unit = sizing["unit"]
+    fit = mismatch_fit.read_fit(ROOT / "data" / "characterisation" / mismatch_fit.FIT_NAME)
+    sigma = matching.unit_sigma_fit(
+        fit[PMOS]["a_beta_pair"] * 1e-6,
+        mismatch_fit.a_vt_at(fit, PMOS, unit["vov_v"]) * 1e-6,
+        unit["vov_v"],
+        unit["w_um"] * 1e-6,
+        unit["l_um"] * 1e-6,
+    )
+    assert (unit["w_um"], unit["l_um"]) == (0.42, 0.5)
+    assert sigma >= 0.06, f"the faulty sizer's unit has sigma_u {sigma * 100:.2f} %, expected at least 6 %"
+
+
+def test_patch_leaves_the_checkout_alone():
+    assert "sigma_target**2 * width * length" in (ROOT / "dogleg" / "sizing" / "matching.py").read_text()
