@@ -26,18 +26,7 @@ from dogleg.sizing.kit import NMOS, PMOS
 
 CASES = Path(__file__).parent / "cases" / "characterise" / "mismatch"
 
-GOOD_DECK = """* divider
-v1 top 0 dc 3.3
-r1 top mid 1k
-r2 mid 0 2k
-.control
-set num_threads=1
-op
-let middle = v(mid)
-print middle
-.endc
-.end
-"""
+GOOD_DECK = (Path(__file__).parent / "cases" / "divider.sp").read_text()
 
 BROKEN_DECK = """* divider with an unknown subcircuit
 v1 top 0 dc 3.3

@@ -1,19 +1,10 @@
+from pathlib import Path
+
 import pytest
 
 from dogleg import ngspice
 
-DIVIDER = """* divider
-v1 top 0 dc 3.3
-r1 top mid 1k
-r2 mid 0 2k
-.control
-set num_threads=1
-op
-let middle = v(mid)
-print middle
-.endc
-.end
-"""
+DIVIDER = (Path(__file__).parent / "cases" / "divider.sp").read_text()
 
 
 def test_divider_value(tmp_path):
