@@ -7,7 +7,7 @@ BUILD := build/dac8
 .PHONY: dac8 characterise check test signoff pending clean
 
 dac8: $(VENV)/installed
-	$(DOGLEG) size --out $(BUILD)/sizing.json --work $(BUILD)/sizing_runs
+	$(DOGLEG) size designs/dac8.toml --out $(BUILD)/sizing.json --work $(BUILD)/sizing_runs
 	$(DOGLEG) netlist --sizing $(BUILD)/sizing.json --out $(BUILD)/netlist
 	$(DOGLEG) layout --sizing $(BUILD)/sizing.json --out $(BUILD)
 

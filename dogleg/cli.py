@@ -8,8 +8,11 @@ CI_LENGTHS_UM = (0.5, 4.5)
 
 
 def _size(args):
-    from dogleg.sizing import unit
-    unit.run(Path(args.out), Path(args.work), generator="dogleg size", tables_dir=Path(args.tables))
+    from dogleg.sizing import spec, unit
+
+    specification = spec.load_spec(args.spec)
+    unit.run(Path(args.out), Path(args.work), design=spec.design_from_spec(specification),
+             generator=f"dogleg size {args.spec}", tables_dir=Path(args.tables))
 
 
 def _characterise(args):
@@ -62,6 +65,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
 
     size = commands.add_parser("size", help="size the unit source and the steering cell")
+    size.add_argument("spec", nargs="?", default="designs/dac8.toml")
     size.add_argument("--out", default="build/dac8/sizing.json")
     size.add_argument("--work", default="build/dac8/sizing_runs")
     size.add_argument("--tables", default="data/characterisation")
