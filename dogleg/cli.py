@@ -8,11 +8,15 @@ CI_LENGTHS_UM = (0.5, 4.5)
 
 
 def _size(args):
-    from dogleg.sizing import spec, unit
+    from dogleg.sizing import budget, slides, spec, unit
 
+    if args.slides_example:
+        print(slides.format_table(slides.slides_example(Path(args.tables))))
+        return
     specification = spec.load_spec(args.spec)
     unit.run(Path(args.out), Path(args.work), design=spec.design_from_spec(specification),
-             generator=f"dogleg size {args.spec}", tables_dir=Path(args.tables))
+             generator=f"dogleg size {args.spec}", tables_dir=Path(args.tables),
+             budget=budget.budget_from_spec(specification))
 
 
 def _characterise(args):
@@ -69,6 +73,8 @@ def main(argv=None):
     size.add_argument("--out", default="build/dac8/sizing.json")
     size.add_argument("--work", default="build/dac8/sizing_runs")
     size.add_argument("--tables", default="data/characterisation")
+    size.add_argument("--slides-example", action="store_true",
+                      help="Przyborowski's 9-bit unit source with the SKY130 fit, beside the slides' numbers")
     size.set_defaults(handler=_size)
 
     characterise = commands.add_parser("characterise", help="device tables, mismatch fit and the unit check")

@@ -334,6 +334,7 @@ def run(
     design: Dac8 = Dac8(),
     generator: str = "dogleg size",
     tables_dir: Path = DEFAULT_TABLES,
+    budget=None,
 ) -> dict:
     record = Record()
     work_dir = Path(work_dir)
@@ -428,9 +429,25 @@ def run(
         "headroom": headroom,
         "equations": record.equations,
     }
+    # budgets and the nmos study read the sizes above
+    from dogleg.sizing import budget as budgets, nmos_study
+
+    print("budgets")
+    verdicts = {}
+    for equation in budgets.budget_equations(sizing, work_dir / "budget", tables_dir, budget or budgets.Budget()):
+        record.add(*equation)
+        if "passes" in equation.result:
+            verdicts[equation.name] = equation.result["passes"]
+    sizing["budget_verdicts"] = verdicts
+    print("nmos alternative")
+    record.add(*nmos_study.nmos_study(sizing, work_dir / "nmos_study", tables_dir, design))
+
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)
     out_path.write_text(json.dumps(sizing, indent=2) + "\n")
+    failing = [name for name, passes in verdicts.items() if not passes]
+    if failing:
+        print(f"  budgets not met: {', '.join(failing)}")
     print(f"wrote {out_path}")
     return sizing
 

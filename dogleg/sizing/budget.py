@@ -1,0 +1,709 @@
+import argparse
+import json
+import math
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from dogleg import ngspice
+from dogleg.layout.templates import mos_geometry
+from dogleg.sizing.headroom import FULL_SCALE_OUTPUT_V, MARGIN_PER_DEVICE_V
+from dogleg.sizing.kit import CORNERS, NMOS, PMOS, corner
+from dogleg.sizing.tables import MeasurementError, at_current, characterised_table, control_start, preamble, printed
+
+DEFAULT_SIZING = Path("build/dac8/sizing.json")
+DEFAULT_WORK_DIR = Path("build/dac8/budget_runs")
+DEFAULT_TABLES = Path("data/characterisation")
+
+SWITCH_FIELDS = ("id", "cgg", "vth", "qd", "qs", "capbd", "cgdo")
+REQUIRED_KEYS = (
+    ("cell_units",),
+    ("unit_current_ua",),
+    ("unit", "sigma_u_pct"),
+    ("switch", "w_um"),
+    ("switch", "l_um"),
+    ("switch", "fingers"),
+    ("design", "units"),
+)
+
+
+class BudgetError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Equation:
+    name: str
+    inputs: dict
+    result: dict
+
+    def __iter__(self):
+        return iter((self.name, self.inputs, self.result))
+
+
+@dataclass(frozen=True)
+class Budget:
+    settle_limit_s: float = 40e-9
+    decoder_delay_s: float = 3e-9
+    bias_recovery_s: float = 0.0
+    load_ohm: float = 1e3
+    load_f: float = 2e-12
+    bits: int = 8
+    wiring_f: float = 0.3e-12
+    full_scale_limit: float = 0.03
+    full_scale_sigmas: float = 3.4
+    systematic: tuple = (("output_impedance", 0.0008), ("avdd_drop", 0.0025), ("amplifier_offset", 0.002))
+    reference_banks: tuple = (8, 16)
+    premirror_supply_a: float = 8e-6
+    amplifier_current_a: float = 2e-6
+    amplifier_sink_um: tuple = (4.0, 1.0)
+    amplifier_output_um: tuple = (4.0, 1.0)
+    amplifier_input_um: tuple = (4.0, 1.0)
+    amplifier_margin_v: float = MARGIN_PER_DEVICE_V
+    single_stage_review_v: float = 0.82
+    device_margin_v: float = MARGIN_PER_DEVICE_V
+    sweep_fingers: int = 32
+
+
+def budget_from_spec(spec) -> Budget:
+    full_scale = spec.full_scale
+    return Budget(
+        settle_limit_s=spec.settling.limit_ns * 1e-9,
+        decoder_delay_s=spec.settling.decoder_delay_ns * 1e-9,
+        bias_recovery_s=spec.settling.bias_recovery_ns * 1e-9,
+        load_ohm=spec.load.resistance_ohm,
+        load_f=spec.load.capacitance_pf * 1e-12,
+        bits=spec.converter.bits,
+        full_scale_limit=full_scale.limit_pct / 100,
+        full_scale_sigmas=full_scale.mismatch_sigmas,
+        systematic=(
+            ("output_impedance", full_scale.output_impedance_pct / 100),
+            ("avdd_drop", full_scale.avdd_drop_pct / 100),
+            ("amplifier_offset", full_scale.amplifier_offset_pct / 100),
+        ),
+        amplifier_margin_v=spec.headroom.margin_per_device_v,
+        device_margin_v=spec.headroom.margin_per_device_v,
+    )
+
+
+def positive(name: str, value) -> float:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise BudgetError(f"{name} must be a finite number above zero, not {value!r}")
+    return float(value)
+
+
+def not_negative(name: str, value) -> float:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+        raise BudgetError(f"{name} must be a finite number of zero or more, not {value!r}")
+    return float(value)
+
+
+def pick_highest(values: dict) -> str:
+    if not values:
+        raise BudgetError("nothing to pick from")
+    return max(values, key=lambda key: values[key])
+
+
+def pick_lowest(values: dict) -> str:
+    if not values:
+        raise BudgetError("nothing to pick from")
+    return min(values, key=lambda key: values[key])
+
+
+def entry(sizing: dict, *keys):
+    value = sizing
+    for depth, key in enumerate(keys):
+        if not isinstance(value, dict) or key not in value:
+            raise BudgetError(f"sizing has no entry {'/'.join(map(str, keys[: depth + 1]))}")
+        value = value[key]
+    return value
+
+
+# switch charge
+
+def lsb_charge(lsb_a: float, load_ohm: float, load_f: float) -> float:
+    return positive("LSB current", lsb_a) * positive("load resistance", load_ohm) * positive("load capacitance", load_f)
+
+
+def channel_charge(cgg_f: float, vsg_v: float, vth_v: float) -> float:
+    # cgg is the intrinsic gate capacitance, the overlaps come out separately as cgso and cgdo
+    not_negative("cgg", cgg_f)
+    overdrive = vsg_v - abs(vth_v)
+    if overdrive <= 0:
+        raise BudgetError(f"V_SG {vsg_v:.3f} V is below |V_th| {abs(vth_v):.3f} V, cgg (V_SG - V_th) does not apply")
+    return cgg_f * overdrive
+
+
+def switch_charge_check(name: str, charges_c: dict, q_lsb_c: float, method: str = "cgg (V_SG - |V_th|)") -> Equation:
+    for key, value in charges_c.items():
+        not_negative(f"channel charge at {key}", value)
+    positive("LSB charge", q_lsb_c)
+    worst = pick_highest(charges_c)
+    half = charges_c[worst] / 2
+    bound = q_lsb_c / 2
+    return Equation(
+        name,
+        {"channel_charge_fc": {key: value * 1e15 for key, value in charges_c.items()}, "q_lsb_fc": q_lsb_c * 1e15, "method": method},
+        {
+            "worst_corner": worst,
+            "half_charge_fc": half * 1e15,
+            "bound_fc": bound * 1e15,
+            "glitch_lsb": half / q_lsb_c,
+            "passes": half < bound,
+        },
+    )
+
+
+def allowed_switch_vsg(avdd_v: float, source_vdsat_v: float, cascode_vdsat_v: float, margin_v: float) -> float:
+    allowed = avdd_v - source_vdsat_v - cascode_vdsat_v - 3 * margin_v
+    if allowed <= 0:
+        raise BudgetError(f"AVDD {avdd_v} V leaves no V_SG for the switch after the source, cascode and margins")
+    return allowed
+
+
+def switch_window(widths_um, half_charges_c, vsg_v, vsg_allowed_v: float, bound_c: float, chosen_um: float) -> Equation:
+    if not (len(widths_um) == len(half_charges_c) == len(vsg_v)) or not widths_um:
+        raise BudgetError("widths, half charges and V_SG must be equally long and not empty")
+    positive("charge bound", bound_c)
+    positive("chosen width", chosen_um)
+    by_charge = [width for width, half in zip(widths_um, half_charges_c) if half < bound_c]
+    by_headroom = [width for width, vsg in zip(widths_um, vsg_v) if vsg <= vsg_allowed_v]
+    widest = max(by_charge) if by_charge else None
+    narrowest = min(by_headroom) if by_headroom else None
+    open_window = widest is not None and narrowest is not None and narrowest <= widest
+    inside = open_window and narrowest - 1e-9 <= chosen_um <= widest + 1e-9
+    return Equation(
+        "switch_window",
+        {
+            "widths_um": list(widths_um),
+            "half_charge_fc": [value * 1e15 for value in half_charges_c],
+            "vsg_ss_hot_v": list(vsg_v),
+            "vsg_allowed_v": vsg_allowed_v,
+            "bound_fc": bound_c * 1e15,
+            "chosen_w_um": chosen_um,
+        },
+        {
+            "widest_by_charge_um": widest,
+            "narrowest_by_headroom_um": narrowest,
+            "window_open": open_window,
+            "chosen_inside": inside,
+            "passes": inside,
+        },
+    )
+
+
+def drain_geometry(finger_um: float, length_um: float, fingers: int) -> dict:
+    # the layout puts the output on the strips an odd count of strips from the common end
+    plan = mos_geometry(round(finger_um * 1000), round(length_um * 1000), fingers)
+    gates = plan["gates"]
+    strips = [gates[0]] + [plan["pitch"] - plan["l"]] * (fingers - 1) + [plan["width"] - gates[-1] - plan["l"]]
+    width = plan["w"]
+    drain = [strip for index, strip in enumerate(strips) if (fingers - index) % 2 == 1]
+    source = [strip for index, strip in enumerate(strips) if (fingers - index) % 2 == 0]
+
+    # areas in um2 and perimeters in um, gate edges included as the kit's permod = 1 expects
+    def area(chosen):
+        return sum(strip * width for strip in chosen) * 1e-6
+
+    def perimeter(chosen):
+        return sum(2 * (strip + width) for strip in chosen) * 1e-3
+
+    return {"ad": area(drain), "pd": perimeter(drain), "as": area(source), "ps": perimeter(source)}
+
+
+def switch_instance(tag: str, drain: str, gate: str, source: str, finger_um: float, length_um: float, fingers: int) -> str:
+    geometry = drain_geometry(finger_um, length_um, fingers)
+    # W / nf of some finger counts (5, 10) lands a hair under the 0.42 um bin
+    # edge in floating point and the kit finds no model, so 0.01 nm is added
+    width = round(finger_um * fingers, 2) + 1e-5
+    return (
+        f"x{tag} {drain} {gate} {source} avdd {PMOS} w={width:.5f} l={length_um:.2f} nf={fingers} "
+        f"ad={geometry['ad']:.5f} pd={geometry['pd']:.4f} as={geometry['as']:.5f} ps={geometry['ps']:.4f}"
+    )
+
+
+def switch_field(tag: str, field: str) -> str:
+    return f"@m.x{tag}.m{PMOS}[{field}]"
+
+
+def switch_tags(cells, sweep_fingers: int) -> list[str]:
+    tags = [f"on{units}" for units in cells] + [f"off{units}" for units in cells]
+    return tags + [f"sweep{count}" for count in range(1, sweep_fingers + 1)]
+
+
+def switch_deck(corner_name: str, finger_um: float, length_um: float, fingers_per_unit: int, cells, unit_current: float, sweep_fingers: int) -> str:
+    where = corner(corner_name)
+    lines = preamble(f"dac8 switch pairs and a width sweep at {where.name}", where)
+    lines.append(f"vdd avdd 0 {where.avdd}")
+
+    # one pair per cell size
+    for units in cells:
+        fingers = units * fingers_per_unit
+        lines += [
+            f"i{units} avdd c{units} {units * unit_current}",
+            switch_instance(f"on{units}", f"p{units}", "0", f"c{units}", finger_um, length_um, fingers),
+            f"vp{units} p{units} 0 {FULL_SCALE_OUTPUT_V}",
+            switch_instance(f"off{units}", f"n{units}", "avdd", f"c{units}", finger_um, length_um, fingers),
+            f"vn{units} n{units} 0 0",
+        ]
+
+    # width sweep at the largest cell current
+    current = max(cells) * unit_current
+    for count in range(1, sweep_fingers + 1):
+        lines += [
+            f"is{count} avdd s{count} {current}",
+            switch_instance(f"sweep{count}", f"q{count}", "0", f"s{count}", finger_um, length_um, count),
+            f"vq{count} q{count} 0 {FULL_SCALE_OUTPUT_V}",
+        ]
+
+    lines += control_start()
+    lines.append("op")
+    for tag in switch_tags(cells, sweep_fingers):
+        for field in SWITCH_FIELDS:
+            lines += printed(f"{field}_{tag}", switch_field(tag, field))
+    for units in cells:
+        lines += printed(f"vsg_on{units}", f"v(c{units})")
+        lines += printed(f"vsg_off{units}", f"v(c{units}) - {where.avdd}")
+    for count in range(1, sweep_fingers + 1):
+        lines += printed(f"vsg_sweep{count}", f"v(s{count})")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def measure_switches(work_dir: Path, corner_name: str, finger_um: float, length_um: float, fingers_per_unit: int, cells, unit_current: float, sweep_fingers: int) -> dict:
+    name = f"switches_{corner_name}"
+    folder = Path(work_dir) / name
+    sys.stdout.write(f"ngspice: {name}, {len(cells)} switch pairs and {sweep_fingers} widths in {folder}\n")
+    deck = switch_deck(corner_name, finger_um, length_um, fingers_per_unit, cells, unit_current, sweep_fingers)
+    log = ngspice.run(deck, folder, name)
+    tags = switch_tags(cells, sweep_fingers)
+    names = [f"{field}_{tag}" for tag in tags for field in SWITCH_FIELDS + ("vsg",)]
+    values = ngspice.read_values(log, names, origin=str(folder / f"{name}.log"))
+
+    points = {tag: {field: values[f"{field}_{tag}"] for field in SWITCH_FIELDS + ("vsg",)} for tag in tags}
+    expected = {f"on{units}": units * unit_current for units in cells}
+    expected.update({f"sweep{count}": max(cells) * unit_current for count in range(1, sweep_fingers + 1)})
+    for tag, current in expected.items():
+        if abs(abs(points[tag]["id"]) / current - 1) > 1e-3:
+            raise MeasurementError(f"{corner_name}: switch {tag} carries {abs(points[tag]['id']):.4g} A for {current:.4g} A, see {folder}")
+    return points
+
+
+def switch_cells(sizing: dict) -> tuple[list[int], int]:
+    cell_units = int(entry(sizing, "cell_units"))
+    if cell_units < 1 or cell_units & (cell_units - 1):
+        raise BudgetError(f"cell_units {cell_units} is not a power of two, the binary LSB cells do not follow from it")
+    fingers = int(entry(sizing, "switch", "fingers"))
+    if fingers % cell_units:
+        raise BudgetError(f"switch fingers {fingers} are not a whole number per unit of a {cell_units}-unit cell")
+    cells = [cell_units >> shift for shift in range(cell_units.bit_length())]
+    return cells, fingers // cell_units
+
+
+def switch_equations(sizing: dict, work_dir: Path, budget: Budget = Budget()):
+    cells, fingers_per_unit = switch_cells(sizing)
+    width_um = positive("switch width", entry(sizing, "switch", "w_um"))
+    length_um = positive("switch length", entry(sizing, "switch", "l_um"))
+    finger_um = round(width_um / int(entry(sizing, "switch", "fingers")), 4)
+    unit_current = positive("unit current", entry(sizing, "unit_current_ua")) * 1e-6
+    ss_hot = entry(sizing, "headroom", "ss_hot")
+    vsg_allowed = allowed_switch_vsg(
+        entry(ss_hot, "avdd_v"), entry(ss_hot, "source_vdsat_v"), entry(ss_hot, "cascode_vdsat_v"), budget.device_margin_v
+    )
+
+    def one(where):
+        return measure_switches(work_dir, where.name, finger_um, length_um, fingers_per_unit, cells, unit_current, budget.sweep_fingers)
+
+    with ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
+        points = dict(zip([where.name for where in CORNERS], pool.map(one, CORNERS)))
+
+    equations = []
+    q_lsb = lsb_charge(unit_current, budget.load_ohm, budget.load_f)
+    equations.append(
+        Equation(
+            "switch_lsb_charge",
+            {"lsb_a": unit_current, "load_ohm": budget.load_ohm, "load_f": budget.load_f},
+            {"q_lsb_fc": q_lsb * 1e15},
+        )
+    )
+
+    # on-switch charge per cell
+    for units in cells:
+        tag = f"on{units}"
+        charges = {name: channel_charge(point[tag]["cgg"], point[tag]["vsg"], point[tag]["vth"]) for name, point in points.items()}
+        check = switch_charge_check(f"switch_charge_{units}u", charges, q_lsb)
+        check.inputs.update(
+            {
+                "cell_current_a": units * unit_current,
+                "w_um": finger_um * units * fingers_per_unit,
+                "l_um": length_um,
+                "charge_outputs_fc": {name: abs(point[tag]["qd"] + point[tag]["qs"]) * 1e15 for name, point in points.items()},
+                "cgg_ff": {name: point[tag]["cgg"] * 1e15 for name, point in points.items()},
+                "vsg_v": {name: point[tag]["vsg"] for name, point in points.items()},
+                "vth_v": {name: abs(point[tag]["vth"]) for name, point in points.items()},
+                "cgdo_ff": {name: point[tag]["cgdo"] * 1e15 for name, point in points.items()},
+            }
+        )
+        equations.append(check)
+
+    # width window
+    counts = range(1, budget.sweep_fingers + 1)
+    widths = [round(count * finger_um, 4) for count in counts]
+    halves = []
+    for count in counts:
+        charges = {name: channel_charge(*(point[f"sweep{count}"][field] for field in ("cgg", "vsg", "vth"))) for name, point in points.items()}
+        halves.append(charges[pick_highest(charges)] / 2)
+    vsg_ss_hot = [points["ss_hot"][f"sweep{count}"]["vsg"] for count in counts]
+    window = switch_window(widths, halves, vsg_ss_hot, vsg_allowed, q_lsb / 2, finger_um * cells[0] * fingers_per_unit)
+    window.inputs.update(
+        {
+            "cell_current_a": cells[0] * unit_current,
+            "l_um": length_um,
+            "fingers_of_um": finger_um,
+            "headroom_ss_hot": {
+                "avdd_v": ss_hot["avdd_v"],
+                "source_vdsat_v": ss_hot["source_vdsat_v"],
+                "cascode_vdsat_v": ss_hot["cascode_vdsat_v"],
+                "margin_per_device_v": budget.device_margin_v,
+            },
+        }
+    )
+    equations.append(window)
+    return equations, points
+
+
+# load pole
+
+def settle_log(bits: int) -> float:
+    if isinstance(bits, bool) or not isinstance(bits, int) or bits < 1:
+        raise BudgetError(f"bits must be a whole number of at least 1, not {bits!r}")
+    return math.log(2 ** (bits + 1) - 2)
+
+
+def load_pole_limit(settle_s: float, decoder_s: float, bias_s: float, load_ohm: float, load_f: float, bits: int) -> Equation:
+    positive("settling limit", settle_s)
+    not_negative("decoder delay", decoder_s)
+    not_negative("bias recovery", bias_s)
+    positive("load resistance", load_ohm)
+    positive("load capacitance", load_f)
+    steps = settle_log(bits)
+    limit = (settle_s - decoder_s - bias_s) / (load_ohm * steps) - load_f
+    return Equation(
+        "load_pole_limit",
+        {"settle_s": settle_s, "decoder_s": decoder_s, "bias_recovery_s": bias_s, "load_ohm": load_ohm, "load_f": load_f, "bits": bits},
+        {"time_constants": steps, "c_out_max_pf": limit * 1e12},
+    )
+
+
+def output_capacitance(cell_caps_f: dict, cell_counts: dict, wiring_f: float) -> Equation:
+    not_negative("wiring allowance", wiring_f)
+    totals = {}
+    for state, caps in cell_caps_f.items():
+        total = wiring_f
+        for units, cap in caps.items():
+            not_negative(f"drain capacitance of the {units}-unit cell, {state}", cap)
+            total += cell_counts[units] * cap
+        totals[state] = total
+    worst = pick_highest(totals)
+    return Equation(
+        "output_capacitance",
+        {
+            "drain_ff": {state: {str(units): cap * 1e15 for units, cap in caps.items()} for state, caps in cell_caps_f.items()},
+            "cells": {str(units): count for units, count in cell_counts.items()},
+            "wiring_pf": wiring_f * 1e12,
+        },
+        {"c_out_pf": {state: total * 1e12 for state, total in totals.items()}, "worst": worst, "c_out_worst_pf": totals[worst] * 1e12},
+    )
+
+
+def settling(decoder_s: float, bias_s: float, load_ohm: float, load_f: float, output_f: float, bits: int, settle_s: float) -> Equation:
+    not_negative("decoder delay", decoder_s)
+    not_negative("bias recovery", bias_s)
+    positive("load resistance", load_ohm)
+    positive("load capacitance", load_f)
+    not_negative("output capacitance", output_f)
+    positive("settling limit", settle_s)
+    tau = load_ohm * (load_f + output_f)
+    predicted = decoder_s + bias_s + tau * settle_log(bits)
+    return Equation(
+        "settling",
+        {"decoder_s": decoder_s, "bias_recovery_s": bias_s, "load_ohm": load_ohm, "load_f": load_f, "c_out_f": output_f, "bits": bits, "limit_s": settle_s},
+        {
+            "tau_ns": tau * 1e9,
+            "pole_mhz": 1 / (2 * math.pi * tau) / 1e6,
+            "predicted_ns": predicted * 1e9,
+            "passes": predicted <= settle_s,
+        },
+    )
+
+
+def drain_capacitance(point: dict) -> float:
+    return point["capbd"] + point["cgdo"]
+
+
+def load_equations(sizing: dict, points: dict, budget: Budget = Budget()) -> list[Equation]:
+    cells, _ = switch_cells(sizing)
+    units = int(entry(sizing, "design", "units"))
+    msb_cells, spare = divmod(units - (cells[0] - 1), cells[0])
+    if spare or msb_cells < 1:
+        raise BudgetError(f"{units} units do not split into {cells[0]}-unit cells and binary LSB cells")
+    counts = {size: (msb_cells if size == cells[0] else 1) for size in cells}
+
+    # worst state and corner
+    per_corner = {}
+    for name, point in points.items():
+        caps = {state: {size: drain_capacitance(point[f"{state}{size}"]) for size in cells} for state in ("on", "off")}
+        per_corner[name] = output_capacitance(caps, counts, budget.wiring_f)
+    worst = pick_highest({name: equation.result["c_out_worst_pf"] for name, equation in per_corner.items()})
+    capacitance = per_corner[worst]
+    capacitance.inputs["drain"] = "capbd + cgdo of the switch at its bias, ad and pd from the layout's finger plan"
+    capacitance.inputs["corner"] = worst
+    capacitance.result["c_out_by_corner_pf"] = {name: equation.result["c_out_worst_pf"] for name, equation in per_corner.items()}
+
+    limit = load_pole_limit(budget.settle_limit_s, budget.decoder_delay_s, budget.bias_recovery_s, budget.load_ohm, budget.load_f, budget.bits)
+    c_out = capacitance.result["c_out_worst_pf"] * 1e-12
+    settle = settling(budget.decoder_delay_s, budget.bias_recovery_s, budget.load_ohm, budget.load_f, c_out, budget.bits, budget.settle_limit_s)
+    settle.result["below_c_out_max"] = c_out <= limit.result["c_out_max_pf"] * 1e-12
+    return [capacitance, limit, settle]
+
+
+# full scale
+
+def full_scale_sigma(sigma_u: float, reference_units: int, array_units: int = 255) -> float:
+    positive("sigma_u", sigma_u)
+    if reference_units < 1 or array_units < 1:
+        raise BudgetError(f"reference bank {reference_units} and array {array_units} must hold at least one unit")
+    return sigma_u * math.sqrt(1 / reference_units + 1 / array_units)
+
+
+def full_scale_budget(sigma_u: float, limit: float, sigmas: float, systematic: dict, banks=(8, 16), array_units: int = 255, premirror_supply_a: float = 8e-6) -> Equation:
+    positive("full-scale limit", limit)
+    positive("sigmas", sigmas)
+    for key, value in systematic.items():
+        not_negative(f"allotment {key}", value)
+    left = limit - sum(systematic.values())
+    if left <= 0:
+        raise BudgetError(f"the systematic allotments {sum(systematic.values()) * 100:.3g} % use the whole {limit * 100:g} %")
+
+    options = {}
+    for bank in banks:
+        sigma_fs = full_scale_sigma(sigma_u, bank, array_units)
+        options[str(bank)] = {
+            "sigma_fs_pct": sigma_fs * 100,
+            "mismatch_pct": sigmas * sigma_fs * 100,
+            "total_pct": (sigmas * sigma_fs + sum(systematic.values())) * 100,
+            "closes": sigmas * sigma_fs <= left,
+        }
+    closing = [bank for bank in banks if options[str(bank)]["closes"]]
+    choice = min(closing) if closing else None
+    extra = 0.0 if choice is None or choice == min(banks) else premirror_supply_a
+    return Equation(
+        "full_scale_budget",
+        {
+            "sigma_u_pct": sigma_u * 100,
+            "array_units": array_units,
+            "limit_pct": limit * 100,
+            "sigmas": sigmas,
+            "systematic_pct": {key: value * 100 for key, value in systematic.items()},
+        },
+        {
+            "left_for_mismatch_pct": left * 100,
+            "banks": options,
+            "reference_units": choice,
+            "extra_supply_ua": extra * 1e6,
+            "passes": choice is not None,
+        },
+    )
+
+
+# bias amplifier
+
+def required_output(headroom: dict) -> Equation:
+    if not headroom:
+        raise BudgetError("no corner in the headroom entry")
+    required = {}
+    for name, result in headroom.items():
+        for key in ("avdd_v", "vcp_below_avdd_v"):
+            if key not in result:
+                raise BudgetError(f"sizing has no entry headroom/{name}/{key}")
+        required[name] = result["avdd_v"] - result["vcp_below_avdd_v"]
+    lowest = pick_lowest(required)
+    highest = pick_highest(required)
+    return Equation(
+        "amplifier_required_output",
+        {"vcp_below_avdd_v": {name: result["vcp_below_avdd_v"] for name, result in headroom.items()}, "avdd_v": {name: result["avdd_v"] for name, result in headroom.items()}},
+        {"required_v": required, "lowest_corner": lowest, "lowest_v": required[lowest], "highest_corner": highest, "highest_v": required[highest]},
+    )
+
+
+def output_range(avdd_v: float, sink_vdsat_v: float, output_vdsat_v: float, margin_v: float) -> tuple[float, float]:
+    positive("AVDD", avdd_v)
+    not_negative("sink vdsat", sink_vdsat_v)
+    not_negative("output vdsat", output_vdsat_v)
+    not_negative("margin", margin_v)
+    return sink_vdsat_v + margin_v, avdd_v - output_vdsat_v - margin_v
+
+
+def amplifier_fit(required_v: dict, ranges_v: dict) -> Equation:
+    missing = sorted(set(required_v) - set(ranges_v))
+    if missing:
+        raise BudgetError(f"no amplifier range at {', '.join(missing)}")
+    room = {}
+    for name, target in required_v.items():
+        low, high = ranges_v[name]
+        room[name] = min(target - low, high - target)
+    tightest = pick_lowest(room)
+    return Equation(
+        "amplifier_output_fit",
+        {"required_v": required_v, "range_v": {name: list(ranges_v[name]) for name in required_v}},
+        {"room_v": room, "tightest_corner": tightest, "tightest_room_v": room[tightest], "fits": room[tightest] >= 0},
+    )
+
+
+def single_stage_bottom(input_v: float, input_vgs_v: float, input_vdsat_v: float) -> float:
+    positive("input voltage", input_v)
+    positive("input V_GS", input_vgs_v)
+    not_negative("input vdsat", input_vdsat_v)
+    return input_v - input_vgs_v + input_vdsat_v
+
+
+def table_point(tables_dir: Path, device: str, corner_name: str, size_um: tuple, current: float):
+    stem = device.removeprefix("sky130_fd_pr__")
+    width, length = size_um
+    try:
+        table = characterised_table(Path(tables_dir) / f"{stem}_{corner_name}.csv", width)
+        if length not in table:
+            raise BudgetError(f"L = {length} um is not on the {stem} table's grid ({sorted(table)})")
+        return at_current(table, length, current)
+    except MeasurementError as error:
+        raise BudgetError(f"{stem} {corner_name}: {error}") from None
+
+
+def amplifier_equations(sizing: dict, tables_dir: Path, budget: Budget = Budget()) -> list[Equation]:
+    headroom = entry(sizing, "headroom")
+    required = required_output(headroom)
+
+    ranges = {}
+    devices = {}
+    for name in headroom:
+        sink = table_point(tables_dir, NMOS, name, budget.amplifier_sink_um, budget.amplifier_current_a)
+        output = table_point(tables_dir, PMOS, name, budget.amplifier_output_um, budget.amplifier_current_a)
+        ranges[name] = output_range(headroom[name]["avdd_v"], sink.vdsat, output.vdsat, budget.amplifier_margin_v)
+        devices[name] = {"sink_vdsat_v": sink.vdsat, "output_vdsat_v": output.vdsat}
+    fit = amplifier_fit(required.result["required_v"], ranges)
+    fit.inputs.update(
+        {
+            "stage": "two-stage, NMOS sink and PMOS common-source output",
+            "current_a": budget.amplifier_current_a,
+            "sink_um": list(budget.amplifier_sink_um),
+            "output_um": list(budget.amplifier_output_um),
+            "margin_v": budget.amplifier_margin_v,
+            "devices": devices,
+            "source": "characterised tables at each corner, vdsat at the current",
+        }
+    )
+
+    return [required, fit]
+
+
+def single_stage_deck(input_v: float, width_um: float, length_um: float, side_current: float) -> str:
+    where = corner("ss_hot")
+    lines = preamble("single-stage amplifier input device at ss_hot", where)
+    lines += [
+        f"vdd avdd 0 {where.avdd}",
+        f"vin in 0 {input_v:.6f}",
+        f"x0 in in tail 0 {NMOS} w={width_um:.2f} l={length_um:.2f} nf=1",
+        f"itail tail 0 {side_current}",
+    ]
+    lines += control_start()
+    lines.append("op")
+    lines += printed("tail_v", "v(tail)")
+    lines += printed("input_vgs_v", "v(in) - v(tail)")
+    lines += printed("input_vdsat_v", f"@m.x0.m{NMOS}[vdsat]")
+    lines += printed("input_vth_v", f"@m.x0.m{NMOS}[vth]")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def single_stage_equation(sizing: dict, work_dir: Path, budget: Budget = Budget()) -> Equation:
+    ss_hot = entry(sizing, "headroom", "ss_hot")
+    array_drain = entry(ss_hot, "avdd_v") - entry(ss_hot, "source_vsd_v")
+    required = entry(ss_hot, "avdd_v") - entry(ss_hot, "vcp_below_avdd_v")
+    width, length = budget.amplifier_input_um
+    side_current = budget.amplifier_current_a / 2
+
+    name = "single_stage_ss_hot"
+    folder = Path(work_dir) / name
+    sys.stdout.write(f"ngspice: {name}, input device at {side_current * 1e6:g} uA in {folder}\n")
+    log = ngspice.run(single_stage_deck(array_drain, width, length, side_current), folder, name)
+    values = ngspice.read_values(log, ["tail_v", "input_vgs_v", "input_vdsat_v", "input_vth_v"], origin=str(folder / f"{name}.log"))
+
+    bottom = single_stage_bottom(array_drain, values["input_vgs_v"], values["input_vdsat_v"])
+    return Equation(
+        "amplifier_single_stage_bottom",
+        {
+            "stage": "single-stage, NMOS input pair, output at an input device's drain",
+            "input_v": array_drain,
+            "input_um": [width, length],
+            "side_current_a": side_current,
+            "input_vgs_v": values["input_vgs_v"],
+            "input_vth_v": values["input_vth_v"],
+            "input_vdsat_v": values["input_vdsat_v"],
+            "source": "ngspice operating point at ss_hot, body at AVSS",
+            "design_review_v": budget.single_stage_review_v,
+        },
+        {"bottom_v": bottom, "required_ss_hot_v": required, "reaches_ss_hot": bottom <= required},
+    )
+
+
+def check_sizing(sizing: dict):
+    for keys in REQUIRED_KEYS:
+        entry(sizing, *keys)
+    for where in CORNERS:
+        for key in ("avdd_v", "vcp_below_avdd_v"):
+            entry(sizing, "headroom", where.name, key)
+    for key in ("source_vdsat_v", "cascode_vdsat_v", "source_vsd_v"):
+        entry(sizing, "headroom", "ss_hot", key)
+
+
+def budget_equations(sizing: dict, work_dir: Path = DEFAULT_WORK_DIR, tables_dir: Path = DEFAULT_TABLES, budget: Budget = Budget()) -> list[Equation]:
+    check_sizing(sizing)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        single_stage = pool.submit(single_stage_equation, sizing, work_dir, budget)
+        switch, points = switch_equations(sizing, work_dir, budget)
+        load = load_equations(sizing, points, budget)
+        full_scale = full_scale_budget(
+            entry(sizing, "unit", "sigma_u_pct") / 100,
+            budget.full_scale_limit,
+            budget.full_scale_sigmas,
+            dict(budget.systematic),
+            budget.reference_banks,
+            int(entry(sizing, "design", "units")),
+            budget.premirror_supply_a,
+        )
+        amplifier = amplifier_equations(sizing, tables_dir, budget)
+        return switch + load + [full_scale] + amplifier + [single_stage.result()]
+
+
+def main(argv=None) -> int:
+    from dogleg.sizing.unit import Record
+
+    parser = argparse.ArgumentParser(prog="python -m dogleg.sizing.budget", description="budget equations of a dac8 sizing")
+    parser.add_argument("--sizing", type=Path, default=DEFAULT_SIZING)
+    parser.add_argument("--work-dir", type=Path, default=DEFAULT_WORK_DIR)
+    parser.add_argument("--tables", type=Path, default=DEFAULT_TABLES)
+    parser.add_argument("--out", type=Path)
+    arguments = parser.parse_args(argv)
+
+    sizing = json.loads(arguments.sizing.read_text())
+    record = Record()
+    for equation in budget_equations(sizing, arguments.work_dir, arguments.tables):
+        record.add(*equation)
+    if arguments.out:
+        arguments.out.write_text(json.dumps(record.equations, indent=2) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,242 @@
+import copy
+import json
+import math
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from dogleg.sizing import budget
+from dogleg.sizing.budget import BudgetError
+
+CASES = Path(__file__).parent / "cases" / "budget"
+TABLES = Path(__file__).parent.parent / "data" / "characterisation"
+SIZING = json.loads((CASES / "sizing_current.json").read_text())
+SYSTEMATIC = {"output_impedance": 0.0008, "avdd_drop": 0.0025, "amplifier_offset": 0.002}
+LN_510 = math.log(510)
+
+
+def test_pickers_in_both_orders():
+    assert budget.pick_highest({"tt": 1.3, "ss_hot": 1.7}) == "ss_hot"
+    assert budget.pick_highest({"ss_hot": 1.7, "tt": 1.3}) == "ss_hot"
+    assert budget.pick_lowest({"tt": 0.86, "ss_hot": 0.67}) == "ss_hot"
+    assert budget.pick_lowest({"ss_hot": 0.67, "tt": 0.86}) == "ss_hot"
+    with pytest.raises(BudgetError, match="nothing to pick"):
+        budget.pick_highest({})
+
+
+def test_full_scale_sigma_hand_value():
+    sigma = budget.full_scale_sigma(0.02, 8, 255)
+    assert sigma * 100 == pytest.approx(0.718, rel=1e-3)
+    assert sigma == pytest.approx(0.02 * math.sqrt(1 / 8 + 1 / 255), rel=1e-12)
+
+
+def test_full_scale_closes_with_eight_at_two_percent():
+    name, inputs, result = budget.full_scale_budget(0.02, 0.03, 3.4, SYSTEMATIC)
+    assert name == "full_scale_budget"
+    assert result["left_for_mismatch_pct"] == pytest.approx(2.47, abs=1e-9)
+    assert result["banks"]["8"]["mismatch_pct"] == pytest.approx(3.4 * 0.71812, rel=1e-4)
+    assert result["reference_units"] == 8
+    assert result["extra_supply_ua"] == 0
+    assert result["passes"]
+
+
+def test_full_scale_just_past_three_percent_takes_sixteen():
+    # 3.4 x 2.03 % x sqrt(1/8 + 1/255) = 2.478 % against 2.47 % left
+    result = budget.full_scale_budget(0.0203, 0.03, 3.4, SYSTEMATIC).result
+    assert result["banks"]["8"]["total_pct"] > 3.0
+    assert not result["banks"]["8"]["closes"]
+    assert result["banks"]["16"]["closes"]
+    assert result["reference_units"] == 16
+    assert result["extra_supply_ua"] == pytest.approx(8.0)
+    assert result["passes"]
+
+
+def test_full_scale_fails_even_with_sixteen():
+    # 3.4 x 2.85 % x sqrt(1/16 + 1/255) = 2.497 %
+    result = budget.full_scale_budget(0.0285, 0.03, 3.4, SYSTEMATIC).result
+    assert not result["banks"]["8"]["closes"]
+    assert not result["banks"]["16"]["closes"]
+    assert result["reference_units"] is None
+    assert not result["passes"]
+
+
+def test_load_pole_limit_hand_values():
+    with_decoder = budget.load_pole_limit(40e-9, 3e-9, 0.0, 1e3, 2e-12, 8).result
+    assert with_decoder["time_constants"] == pytest.approx(LN_510, rel=1e-12)
+    assert with_decoder["c_out_max_pf"] == pytest.approx(37e-9 / (1e3 * LN_510) * 1e12 - 2, rel=1e-9)
+    # the exact values are 3.935 and 4.416 pF, which the design review rounds to 3.94 and 4.41
+    assert with_decoder["c_out_max_pf"] == pytest.approx(3.94, abs=0.01)
+    without = budget.load_pole_limit(40e-9, 0.0, 0.0, 1e3, 2e-12, 8).result
+    assert without["c_out_max_pf"] == pytest.approx(40e-9 / (1e3 * LN_510) * 1e12 - 2, rel=1e-9)
+    assert without["c_out_max_pf"] == pytest.approx(4.41, abs=0.01)
+
+
+def test_settling_just_past_forty_nanoseconds_fails():
+    boundary = 37e-9 / (1e3 * LN_510) - 2e-12
+    past = budget.settling(3e-9, 0.0, 1e3, 2e-12, boundary * 1.001, 8, 40e-9).result
+    inside = budget.settling(3e-9, 0.0, 1e3, 2e-12, boundary * 0.999, 8, 40e-9).result
+    assert past["predicted_ns"] > 40 and not past["passes"]
+    assert inside["predicted_ns"] < 40 and inside["passes"]
+    assert inside["pole_mhz"] == pytest.approx(1 / (2 * math.pi * 1e3 * (2e-12 + boundary * 0.999)) / 1e6, rel=1e-9)
+
+
+def test_output_capacitance_takes_the_larger_state():
+    counts = {16: 15, 1: 1}
+    on_larger = budget.output_capacitance({"on": {16: 3e-15, 1: 0.3e-15}, "off": {16: 2e-15, 1: 0.2e-15}}, counts, 0.3e-12)
+    off_larger = budget.output_capacitance({"off": {16: 3e-15, 1: 0.3e-15}, "on": {16: 2e-15, 1: 0.2e-15}}, counts, 0.3e-12)
+    assert on_larger.result["worst"] == "on"
+    assert off_larger.result["worst"] == "off"
+    assert on_larger.result["c_out_worst_pf"] == pytest.approx(0.3 + (15 * 3 + 0.3) * 1e-3, rel=1e-12)
+
+
+def test_lsb_charge_and_half_charge_bound():
+    q_lsb = budget.lsb_charge(1e-6, 1e3, 2e-12)
+    assert q_lsb == pytest.approx(2e-15, rel=1e-12)
+    inside = budget.switch_charge_check("switch_charge_16u", {"tt": 1.5e-15, "ss_hot": 1.999e-15}, q_lsb).result
+    past = budget.switch_charge_check("switch_charge_16u", {"ss_hot": 2.001e-15, "tt": 1.5e-15}, q_lsb).result
+    assert inside["worst_corner"] == "ss_hot" and inside["half_charge_fc"] == pytest.approx(0.9995)
+    assert inside["passes"]
+    assert past["worst_corner"] == "ss_hot" and past["half_charge_fc"] == pytest.approx(1.0005)
+    assert not past["passes"]
+
+
+def test_channel_charge_hand_value_and_below_threshold():
+    assert budget.channel_charge(5.94e-15, 1.503, -1.278) == pytest.approx(5.94e-15 * 0.225, rel=1e-9)
+    with pytest.raises(BudgetError, match="below"):
+        budget.channel_charge(5.94e-15, 1.2, 1.278)
+
+
+def test_switch_window_open_closed_and_chosen():
+    widths = [1.0, 2.0, 3.0, 4.0]
+    halves = [0.5e-15, 0.8e-15, 0.99e-15, 1.1e-15]
+    vsg = [1.9, 1.5, 1.4, 1.3]
+    result = budget.switch_window(widths, halves, vsg, 1.5, 1e-15, 2.5).result
+    assert (result["narrowest_by_headroom_um"], result["widest_by_charge_um"]) == (2.0, 3.0)
+    assert result["window_open"] and result["chosen_inside"]
+    assert not budget.switch_window(widths, halves, vsg, 1.5, 1e-15, 4.0).result["passes"]
+    closed = budget.switch_window(widths, halves, vsg, 1.35, 1e-15, 2.0).result
+    assert closed["narrowest_by_headroom_um"] == 4.0 and not closed["window_open"] and not closed["passes"]
+
+
+def test_allowed_switch_vsg_from_the_headroom():
+    ss_hot = SIZING["headroom"]["ss_hot"]
+    allowed = budget.allowed_switch_vsg(ss_hot["avdd_v"], ss_hot["source_vdsat_v"], ss_hot["cascode_vdsat_v"], 0.1)
+    assert allowed == pytest.approx(2.97 - 0.8611693 - 0.3056371 - 0.3, rel=1e-9)
+    assert allowed > ss_hot["switch_vsg_v"]
+
+
+def test_drain_geometry_follows_the_finger_plan():
+    # 16 fingers drain on 8 inner strips of 0.28 um, 1 finger on one end strip of 0.265 um
+    many = budget.drain_geometry(0.42, 0.6, 16)
+    assert many["ad"] == pytest.approx(8 * 0.28 * 0.42, rel=1e-9)
+    assert many["pd"] == pytest.approx(8 * 2 * (0.28 + 0.42), rel=1e-9)
+    one = budget.drain_geometry(0.42, 0.6, 1)
+    assert one["ad"] == pytest.approx(0.265 * 0.42, rel=1e-9)
+    assert one["pd"] == pytest.approx(2 * (0.265 + 0.42), rel=1e-9)
+
+
+def test_amplifier_range_fits_and_does_not():
+    required = {"tt": 0.86, "ss_hot": 0.67}
+    fits = budget.amplifier_fit(required, {"ss_hot": (0.21, 2.69), "tt": (0.19, 3.05)}).result
+    assert fits["fits"] and fits["tightest_corner"] == "ss_hot"
+    assert fits["tightest_room_v"] == pytest.approx(0.46)
+    short = budget.amplifier_fit(required, {"tt": (0.19, 3.05), "ss_hot": (0.82, 2.69)}).result
+    assert not short["fits"] and short["tightest_room_v"] == pytest.approx(-0.15)
+    with pytest.raises(BudgetError, match="no amplifier range at ss_hot"):
+        budget.amplifier_fit(required, {"tt": (0.19, 3.05)})
+
+
+def test_amplifier_from_the_tables():
+    required, fit = budget.amplifier_equations(SIZING, TABLES)
+    assert required.result["lowest_corner"] == "ss_hot"
+    assert required.result["lowest_v"] == pytest.approx(2.97 - 2.299254, rel=1e-9)
+    assert required.result["highest_corner"] == "ff_cold"
+    low, high = fit.inputs["range_v"]["ss_hot"]
+    assert 0.1 < low < 0.4 and 2.4 < high < 2.97
+    assert fit.result["fits"]
+
+
+def test_single_stage_bottom_hand_value():
+    assert budget.single_stage_bottom(1.957, 1.032, 0.099) == pytest.approx(1.024, abs=1e-9)
+
+
+def test_bad_inputs_raise():
+    with pytest.raises(BudgetError, match="load capacitance"):
+        budget.load_pole_limit(40e-9, 3e-9, 0.0, 1e3, -2e-12, 8)
+    with pytest.raises(BudgetError, match="load resistance"):
+        budget.settling(3e-9, 0.0, 0.0, 2e-12, 0.3e-12, 8, 40e-9)
+    with pytest.raises(BudgetError, match="output capacitance"):
+        budget.settling(3e-9, 0.0, 1e3, 2e-12, -0.3e-12, 8, 40e-9)
+    with pytest.raises(BudgetError, match="load resistance"):
+        budget.lsb_charge(1e-6, 0.0, 2e-12)
+    with pytest.raises(BudgetError, match="sigma_u"):
+        budget.full_scale_sigma(float("nan"), 8)
+    with pytest.raises(BudgetError, match="bits"):
+        budget.settle_log(0)
+
+
+@pytest.mark.parametrize(
+    "path",
+    [("switch",), ("switch", "fingers"), ("unit", "sigma_u_pct"), ("headroom", "ss_hot", "source_vsd_v"), ("headroom", "ff_cold")],
+)
+def test_missing_sizing_key_raises(path, tmp_path):
+    sizing = copy.deepcopy(SIZING)
+    parent = sizing
+    for key in path[:-1]:
+        parent = parent[key]
+    del parent[path[-1]]
+    with pytest.raises(BudgetError, match="sizing has no entry " + "/".join(path)):
+        budget.budget_equations(sizing, tmp_path, TABLES)
+    assert not any(tmp_path.iterdir())
+
+
+def test_cell_units_must_split_into_binary_cells():
+    sizing = copy.deepcopy(SIZING)
+    sizing["cell_units"] = 12
+    with pytest.raises(BudgetError, match="power of two"):
+        budget.switch_cells(sizing)
+
+
+def test_switch_and_single_stage_decks_at_tt_and_ss_hot(tmp_path):
+    # one switch pair per end of the cell range and a two-width sweep, to keep the run short
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        switches = pool.submit(budget.measure_switches, tmp_path, "tt", 0.42, 0.6, 1, [16, 1], 1e-6, 2)
+        alternative = pool.submit(budget.single_stage_equation, SIZING, tmp_path)
+        points = switches.result()
+        single_stage = alternative.result()
+
+    msb = points["on16"]
+    assert msb["vsg"] == pytest.approx(SIZING["headroom"]["tt"]["switch_vsg_v"], abs=2e-3)
+    charge = budget.channel_charge(msb["cgg"], msb["vsg"], msb["vth"])
+    assert 0.5e-15 < charge < 4e-15
+    assert abs(msb["qd"] + msb["qs"]) == pytest.approx(charge, rel=0.2)
+    lsb = points["on1"]
+    assert budget.channel_charge(lsb["cgg"], lsb["vsg"], lsb["vth"]) < charge / 8
+    assert points["off16"]["vsg"] < 0
+    assert 0 < budget.drain_capacitance(points["off16"]) < 10e-15
+    assert points["sweep2"]["vsg"] < points["sweep1"]["vsg"]
+
+    result = single_stage.result
+    assert single_stage.inputs["input_vgs_v"] > single_stage.inputs["input_vth_v"] > 0.8
+    assert result["bottom_v"] == pytest.approx(
+        single_stage.inputs["input_v"] - single_stage.inputs["input_vgs_v"] + single_stage.inputs["input_vdsat_v"], rel=1e-12
+    )
+    assert result["bottom_v"] > result["required_ss_hot_v"]
+    assert not result["reaches_ss_hot"]
+
+
+def test_budget_from_the_specification_equals_the_defaults():
+    from dogleg.sizing.spec import load_spec
+
+    import dataclasses
+
+    mapped = budget.budget_from_spec(load_spec("designs/dac8.toml"))
+    for field in dataclasses.fields(budget.Budget):
+        value, default = getattr(mapped, field.name), getattr(budget.Budget(), field.name)
+        if field.name == "systematic":
+            assert dict(value) == pytest.approx(dict(default), rel=1e-12)
+        elif isinstance(default, float):
+            assert value == pytest.approx(default, rel=1e-12), field.name
+        else:
+            assert value == default, field.name
