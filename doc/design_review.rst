@@ -51,13 +51,13 @@ First review
      - The reference cascode gate must reach about 0.42 V at ss_hot, and a single-stage NMOS-input amplifier stops at 0.82 V (full scale 275 uA).
      - medium
      - Wide-swing bias with VCP from a replica, a two-stage or folded-cascode amplifier, drain window and margins printed at every corner.
-     - `dogleg size` prints the drain window and each device's saturation margin at all five corners. The bias bench does not exist yet; issue 5, part 7 adds it.
+     - `dogleg size` prints the drain window and each device's saturation margin at all five corners, the bias amplifier's required output at each corner against a two-stage range, and the lowest output of a single-stage NMOS-input amplifier (tests/test_budget.py::test_amplifier_range_fits_and_does_not). The bias bench does not exist yet; issue 5, part 7 adds it.
    * - R7
      - The full-scale budget does not close.
      - 4 x 0.8 % exceeds 3 %. The correct sigma is sigma_u sqrt(1/8 + 1/255) = 0.72 %.
      - medium
      - 3.4 sigma to mismatch and the rest allotted by name, with a 16-unit bank if needed.
-     - Not built yet. The sizer test against 0.718 % comes with issue 4.
+     - tests/test_budget.py::test_full_scale_sigma_hand_value holds sigma_FS against the hand value 0.718 %, and test_full_scale_just_past_three_percent_takes_sixteen takes the 16-unit bank just past 3 %. The full_scale_mismatch row on the extracted netlist needs the full dac8.
    * - R8
      - The characterisation grid starts below the smallest device.
      - 0.2 um2 at W = 0.42 um needs L = 0.476 um, which has no model.
@@ -69,7 +69,7 @@ First review
      - 40 ns / ln 510 gives 4.4 pF, but with a 3 ns decoder the limit is 3.94 pF.
      - low
      - C_out,max = (40 ns - t_d - t_b) / (R_L ln 510) - C_L.
-     - Not built yet. The sizer test against 3.94 pF comes with issue 4.
+     - tests/test_budget.py::test_load_pole_limit_hand_values gives 3.935 pF for a 3 ns decoder.
    * - R10
      - The INL bound was taken at 95 % per sample.
      - At 4.1 % the 29-of-30 row passes only 85 % of the time.
