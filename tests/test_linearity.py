@@ -1,0 +1,127 @@
+import numpy as np
+import pytest
+
+from dogleg.measure import linearity
+
+LSB = 1e-6
+
+
+def ideal():
+    return np.arange(256) * LSB
+
+
+def table(path, positive, negative, codes=range(256)):
+    lines = ["Index   code   ioutp   ioutn", "-" * 40]
+    lines += [f"{index}\t{code:e}\t{p:e}\t{n:e}" for index, (code, p, n) in enumerate(zip(codes, positive, negative))]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_known_dnl_at_the_midscale_carry():
+    # codes 128 to 254 sit 0.4 LSB high, so the carry steps +0.4 and the last step -0.4
+    curve = ideal()
+    curve[128:255] += 0.4 * LSB
+    dnl, inl = linearity.endpoint_errors(curve)
+    assert dnl[127] == pytest.approx(0.4, abs=1e-9)
+    assert dnl[254] == pytest.approx(-0.4, abs=1e-9)
+    assert linearity.largest(dnl) == pytest.approx(0.4, abs=1e-9)
+    assert linearity.largest(inl) == pytest.approx(0.4, abs=1e-9)
+
+
+def test_known_inl_bow():
+    codes = np.arange(256)
+    bow = 0.8 * 4 * codes * (255 - codes) / 255**2
+    dnl, inl = linearity.endpoint_errors((codes + bow) * LSB)
+    assert linearity.largest(inl) == pytest.approx(0.8, abs=1e-4)
+    assert linearity.largest(dnl) < 0.02
+
+
+@pytest.mark.parametrize("step, passes", [(0.499, True), (0.501, False)])
+def test_dnl_just_inside_and_just_past_half_an_lsb(step, passes):
+    curve = ideal()
+    curve[100:255] += step * LSB
+    figures = linearity.both_outputs(curve, curve[::-1])
+    assert figures["dnl_max_lsb"] == pytest.approx(step, abs=1e-9)
+    assert (figures["dnl_max_lsb"] <= 0.5) is passes
+
+
+@pytest.mark.parametrize("worse_on", ["positive", "negative"])
+def test_worse_output_is_reported_whichever_it_is(worse_on):
+    good = ideal()
+    bad = ideal()
+    bad[16:] += 2 * LSB
+    positive, negative = (bad, good[::-1]) if worse_on == "positive" else (good, bad[::-1])
+    figures = linearity.both_outputs(positive, negative)
+    assert figures["dnl_max_lsb"] == pytest.approx(max(figures["dnl_p_lsb"], figures["dnl_n_lsb"]))
+    assert figures["dnl_max_lsb"] > 1.5
+    other = figures["dnl_n_lsb"] if worse_on == "positive" else figures["dnl_p_lsb"]
+    assert other < 1e-9
+
+
+def test_stuck_complementary_output_is_caught(tmp_path):
+    # second review case S1: IOUTN does not move from code 0 to 15
+    positive = ideal()
+    negative = (255 - np.arange(256)) * LSB
+    negative[:16] = negative[15]
+    figures = linearity.static_figures(linearity.read_currents(table(tmp_path / "c.txt", positive, negative)))
+    assert figures["dnl_p_lsb"] < 1e-9
+    assert figures["dnl_max_lsb"] > 0.9
+
+
+@pytest.mark.parametrize("positive_ua, negative_ua, expected", [(250.0, 262.0, 262.0), (262.0, 250.0, 262.0), (256.0, 254.5, 256.0)])
+def test_full_scale_takes_the_output_further_from_255(positive_ua, negative_ua, expected):
+    assert linearity.further(positive_ua, negative_ua, 255.0) == expected
+
+
+def test_superposition_rebuilds_an_ideal_curve(tmp_path):
+    curve = ideal() + 3e-9
+    rows = {code: (curve[code], curve[255 - code]) for code in linearity.WEIGHT_CODES}
+    figures = linearity.weights_figures(rows)
+    assert figures["dnl_max_lsb"] < 1e-6 and figures["inl_max_lsb"] < 1e-6
+    assert figures["inl_within_1lsb"] == 1.0
+    assert figures["cell_msb7_ua"] == pytest.approx(16.0)
+    assert figures["cell_lsb3_ua"] == pytest.approx(8.0)
+    assert figures["superposition_error_lsb"] < 1e-9
+
+
+def test_superposition_against_the_full_curve_with_one_heavy_cell():
+    curve = ideal()
+    curve[5 * 16:] += 0.7 * LSB
+    rows = {code: (curve[code], curve[255 - code]) for code in range(256)}
+    full = linearity.static_figures(rows)
+    weights = linearity.weights_figures({code: rows[code] for code in linearity.WEIGHT_CODES})
+    assert weights["dnl_p_lsb"] == pytest.approx(full["dnl_p_lsb"], abs=1e-9)
+    assert weights["inl_p_lsb"] == pytest.approx(full["inl_p_lsb"], abs=1e-9)
+
+
+def test_inl_yield_figure_just_past_one_lsb():
+    codes = np.arange(256)
+    for height, within in ((0.99, 1.0), (1.01, 0.0)):
+        curve = (codes + height * 4 * codes * (255 - codes) / 255**2) * LSB
+        rows = {code: (curve[code], curve[255 - code]) for code in linearity.WEIGHT_CODES}
+        assert linearity.weights_figures(rows)["inl_within_1lsb"] == within
+
+
+def test_missing_and_garbled_tables_fail(tmp_path):
+    with pytest.raises(linearity.LinearityError, match="no current table"):
+        linearity.read_currents(tmp_path / "absent.txt")
+    short = table(tmp_path / "short.txt", ideal()[:200], ideal()[:200], codes=range(200))
+    with pytest.raises(linearity.LinearityError, match="56 codes missing"):
+        linearity.static_figures(linearity.read_currents(short))
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0\t0.0\t1e-6\tnan\n")
+    with pytest.raises(linearity.LinearityError, match="not finite"):
+        linearity.read_currents(garbled)
+    empty = tmp_path / "empty.txt"
+    empty.write_text("Index code ioutp ioutn\n")
+    with pytest.raises(linearity.LinearityError, match="no rows"):
+        linearity.read_currents(empty)
+    twice = tmp_path / "twice.txt"
+    twice.write_text("0\t1.0\t1e-6\t1e-6\n1\t1.0\t2e-6\t1e-6\n")
+    with pytest.raises(linearity.LinearityError, match="appears twice"):
+        linearity.read_currents(twice)
+
+
+def test_falling_curve_refused():
+    with pytest.raises(linearity.LinearityError, match="does not rise"):
+        linearity.endpoint_errors(ideal()[::-1])
