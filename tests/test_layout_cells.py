@@ -19,7 +19,7 @@ METALS = {67: "li1", 68: "met1", 69: "met2", 70: "met3"}
 
 def _ports(sizing):
     return {cell: re.search(r"^\.subckt \S+ (.*)$", text, re.M)[1].split()
-            for cell, text in render(sizing, "test").items()}
+            for cell, text in render(sizing, "test", only=("dac8_block", "dac8_steer")).items()}
 
 
 def _on_metal(cell, label):

@@ -125,3 +125,18 @@ def test_missing_and_garbled_tables_fail(tmp_path):
 def test_falling_curve_refused():
     with pytest.raises(linearity.LinearityError, match="does not rise"):
         linearity.endpoint_errors(ideal()[::-1])
+
+
+def test_weights_check_compares_code_by_code():
+    from dogleg.measure import weights_check
+
+    curve = ideal()
+    same = weights_check.compare((curve, curve[::-1]), (curve.copy(), curve[::-1].copy()))
+    assert same["largest_difference_lsb"] < 1e-12
+
+    # a bow that superposition would miss shows on the positive side only
+    bowed = curve + 0.03 * LSB * 4 * np.arange(256) * (255 - np.arange(256)) / 255**2
+    differs = weights_check.compare((bowed, curve[::-1]), (curve, curve[::-1]))
+    assert differs["inl_p_difference_lsb"] == pytest.approx(0.03, abs=1e-4)
+    assert differs["inl_n_difference_lsb"] < 1e-12
+    assert differs["largest_difference_lsb"] > weights_check.TOLERANCE_LSB

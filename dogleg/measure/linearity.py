@@ -9,7 +9,8 @@ LSB_BITS = 4
 MSB_CELLS = 15
 FULL_SCALE_UA = 255.0
 WEIGHT_CODES = (0, 1, 2, 4, 8, 15) + tuple(16 * step for step in range(1, 16)) + (255,)
-ROW = re.compile(r"^\s*(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+# index, then code, IOUTP and IOUTN, with the sweep value first in a dc plot
+ROW = re.compile(r"^\s*(\d+)(?:\s+\S+)?\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 
 
 class LinearityError(ValueError):

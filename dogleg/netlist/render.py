@@ -4,7 +4,9 @@ from pathlib import Path
 import jinja2
 
 TEMPLATES = Path(__file__).parent / "templates"
-CELLS = ("dac8_block", "dac8_steer")
+TOP = "dac8"
+TOP_PARTS = ("unit", "switch_driver", "decoder_row_column", "lsb_delay", "bias_regulated",
+             "cell_msb", "cell_lsb", "array")
 
 
 class SizingError(ValueError):
@@ -43,7 +45,10 @@ def _device(sizing, key, fingers=1):
     return device
 
 
-def render(sizing, generator):
+DRAWN = ("dac8_block", "dac8_steer")
+
+
+def render(sizing, generator, only=None):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     try:
@@ -57,7 +62,36 @@ def render(sizing, generator):
         "cascode": _device(sizing, "cascode"),
         "switch": _device(sizing, "switch"),
     }
-    return {cell: environment.get_template(f"{cell}.spice.j2").render(**values) for cell in CELLS}
+    # the drawn cells read the unit, cascode and switch alone
+    if only is not None:
+        unknown = sorted(set(only) - set(DRAWN))
+        if unknown:
+            raise SizingError(f"only the drawn cells render alone, not {', '.join(unknown)}")
+        return {cell: environment.get_template(f"{cell}.spice.j2").render(**values) for cell in only}
+
+    values.update(extra_values(sizing))
+    netlists = {cell: environment.get_template(f"{cell}.spice.j2").render(**values)
+                for cell in cells() if cell != TOP}
+
+    # the top file carries every subcircuit but the two drawn cells
+    missing = [cell for cell in TOP_PARTS if cell not in netlists]
+    if missing:
+        raise SizingError(f"no template for {', '.join(missing)}")
+    bodies = ["\n".join(netlists[cell].splitlines()[1:]).strip() + "\n" for cell in TOP_PARTS]
+    netlists[TOP] = environment.get_template(f"{TOP}.spice.j2").render(subcircuits="\n".join(bodies), **values)
+    return netlists
+
+
+def cells():
+    return sorted(path.name.removesuffix(".spice.j2") for path in TEMPLATES.glob("*.spice.j2"))
+
+
+def extra_values(sizing):
+    from dogleg.netlist import array, bias, logic
+    values = {}
+    for module in (logic, bias, array):
+        values.update(module.values(sizing))
+    return values
 
 
 def write(sizing_path, out_dir):

@@ -429,6 +429,16 @@ def run(
         "headroom": headroom,
         "equations": record.equations,
     }
+    # order of the msb blocks
+    from dogleg.sizing import order
+
+    sizing["msb_order"] = order.choose_order(design.cell_units)
+    record.add(
+        "msb_order",
+        {"seed": sizing["msb_order"]["seed"], "gradient_edge_to_edge": order.GRADIENT},
+        {key: sizing["msb_order"][key] for key in ("worst_gradient", "worst_inl_lsb", "sequential_worst_inl_lsb")},
+    )
+
     # budgets and the nmos study read the sizes above
     from dogleg.sizing import budget as budgets, nmos_study
 
