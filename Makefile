@@ -28,12 +28,15 @@ test: $(VENV)/installed
 signoff: dac8
 	PATH="$(abspath $(BIN)):$$PATH" signoff run signoff/dac8.toml
 
-# the cell bench is printed only, so it runs through signoff sim
+# the cell and bias benches are printed only, so they run through signoff sim
 check: dac8
 	@status=0; \
 	$(BIN)/pytest -q || status=1; \
 	$(DOGLEG) characterise --ci --unit-check || status=1; \
+	$(BIN)/python -m dogleg.measure.logic --sizing $(BUILD)/sizing.json --work build/logic || status=1; \
+	$(BIN)/python -m dogleg.measure.weights_check || status=1; \
 	PATH="$(abspath $(BIN)):$$PATH" signoff sim signoff/dac8.toml msb_cell || status=1; \
+	PATH="$(abspath $(BIN)):$$PATH" signoff sim signoff/dac8.toml bias --schematic || status=1; \
 	PATH="$(abspath $(BIN)):$$PATH" signoff run signoff/dac8.toml || status=1; \
 	exit $$status
 

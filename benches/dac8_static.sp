@@ -11,7 +11,9 @@ CLN ioutn 0 2p
 
 * one dc sweep walks the codes in gray order, so each solve starts from the
 * last and only one data input changes between solves
-.options klu
+* a 1 TOhm shunt on every node gives the decoder's floating stack nodes a dc
+* path, without which ff_cold fell back to source stepping; it moves a cell by picoamps
+.options klu rshunt=1e12
 VSTEP step 0 0
 BSTEP0 step0 0 V = floor(v(step) / 1 + 1e-6) - 2 * floor(v(step) / 2 + 1e-6)
 BSTEP1 step1 0 V = floor(v(step) / 2 + 1e-6) - 2 * floor(v(step) / 4 + 1e-6)

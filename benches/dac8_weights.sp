@@ -10,7 +10,9 @@ RLN ioutn 0 1k
 CLN ioutn 0 2p
 
 * one dc sweep over the 22 codes: 0, each LSB bit, 15, every multiple of 16 and 255
-.options klu
+* a 1 TOhm shunt on every node gives the decoder's floating stack nodes a dc
+* path, without which ff_cold fell back to source stepping; it moves a cell by picoamps
+.options klu rshunt=1e12
 VSTEP step 0 0
 BCODE code 0 V = pwl(v(step), 0, 0, 1, 1, 2, 2, 3, 4, 4, 8, 5, 15, 6, 16, 7, 32, 8, 48, 9, 64, 10, 80, 11, 96, 12, 112, 13, 128, 14, 144, 15, 160, 16, 176, 17, 192, 18, 208, 19, 224, 20, 240, 21, 255)
 BD0 d0 0 V = {vdd} * (floor(v(code) / 1 + 1e-6) - 2 * floor(v(code) / 2 + 1e-6))

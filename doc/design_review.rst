@@ -39,7 +39,7 @@ First review
      - 256 codes took 63 to 124 s per static run on a stand-in, and 75 such runs came to 141 to 227 core-minutes.
      - high
      - Mismatch rows read a 22-code weights bench, sfdr runs at tt only, and each bench has a measured budget.
-     - Not built yet. The weights bench and its check against the full sweep come with issue 5, parts 4 and 6. The timed two-core signoff run needs the first extracted dac8.
+     - benches/dac8_weights.sp solves 22 codes and builds the curve by superposition, and `python -m dogleg.measure.weights_check` holds it against the full sweep at tt and at two mismatch samples. The timed two-core signoff run needs the first extracted dac8, and the static bench is far over its 60 s budget on the schematic (dac8_schematic_results.md).
    * - R5
      - The comparator fault was placed in dac8's configuration.
      - signoff/dac8.toml has no comparator row, so comparator_layout could never fail an item there.
@@ -51,7 +51,7 @@ First review
      - The reference cascode gate must reach about 0.42 V at ss_hot, and a single-stage NMOS-input amplifier stops at 0.82 V (full scale 275 uA).
      - medium
      - Wide-swing bias with VCP from a replica, a two-stage or folded-cascode amplifier, drain window and margins printed at every corner.
-     - `dogleg size` prints the drain window and each device's saturation margin at all five corners, the bias amplifier's required output at each corner against a two-stage range, and the lowest output of a single-stage NMOS-input amplifier (tests/test_budget.py::test_amplifier_range_fits_and_does_not). The bias bench does not exist yet; issue 5, part 7 adds it.
+     - `dogleg size` prints the drain window and each device's saturation margin at all five corners, the bias amplifier's required output at each corner against a two-stage range, and the lowest output of a single-stage NMOS-input amplifier (tests/test_budget.py::test_amplifier_range_fits_and_does_not). benches/dac8_bias.sp prints the amplifier output, the reference-to-array drain difference, the cell current and the start-up error at every corner on the schematic (dac8_schematic_results.md).
    * - R7
      - The full-scale budget does not close.
      - 4 x 0.8 % exceeds 3 %. The correct sigma is sigma_u sqrt(1/8 + 1/255) = 0.72 %.
@@ -95,9 +95,9 @@ These cases were raised by reading the plan and the specification. Both held for
      - No bench reads IOUTN.
      - A cell_lsb template that returns its complementary switch to AVSS passes LVS and every row, because all rows read IOUTP, yet IOUTN is then stuck between codes 0 and 15.
      - The static, weights and step benches measure IOUTN against 255 minus the code, and each row's figure is the worse of the two outputs.
-     - Not built yet for dac8. The cell bench benches/msb_cell_dc.sp already steers the cell to each output in turn and prints both currents. The rule stands in the pending rows of the static, weights and step benches.
+     - The static and weights benches read both outputs, IOUTN against 255 minus the code, and report the worse of the two as each row's figure (tests/test_linearity.py::test_stuck_complementary_output_is_caught). The step bench does not exist yet and carries the rule in its pending row.
    * - S2
      - The SFDR bench samples only settled values.
      - A 3 ns lead of the column lines at code 63 to 64 turns every MSB cell off for the skew, a glitch that the end-of-period samples never see.
      - The FFT is taken of the whole output waveform, resampled on a fine uniform grid over exactly 64 update periods, and spurs are searched up to 10 MHz.
-     - Not built yet. The decoder and the sfdr bench come with issues 5 and 6, and the rule stands in the sfdr pending row.
+     - The decoder exists and `python -m dogleg.measure.logic` measures its SEL lines at codes 63 and 64. With all data inputs switching together no SEL line glitches at any corner, but an input skew of 0.2 ns already gives a glitch of 0.05 to 0.2 ns, so the glitch now rests on how the inputs are registered upstream. The sfdr bench comes with issue 6, and the rule stands in the sfdr pending row.

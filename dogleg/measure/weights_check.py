@@ -8,7 +8,7 @@ from dogleg import ngspice
 from dogleg.measure import linearity
 from dogleg.sizing.kit import model_library
 
-NETLISTS = ("netlist/dac8_block.spice", "netlist/dac8_steer.spice", "netlist/dac8.spice")
+NETLISTS = ("netlist/dac8_block.spice", "netlist/dac8_steer.spice", "netlist/bias_regulated.spice", "netlist/dac8.spice")
 BENCHES = {"static": "benches/dac8_static.sp", "weights": "benches/dac8_weights.sp"}
 # the nominal run and two fixed mismatch samples
 RUNS = (("nominal", "tt", None), ("sample1", "tt_mm", 11), ("sample2", "tt_mm", 12))

@@ -5,8 +5,7 @@ import jinja2
 
 TEMPLATES = Path(__file__).parent / "templates"
 TOP = "dac8"
-TOP_PARTS = ("unit", "switch_driver", "decoder_row_column", "lsb_delay", "bias_regulated",
-             "cell_msb", "cell_lsb", "array")
+TOP_PARTS = ("unit", "switch_driver", "decoder_row_column", "lsb_delay", "cell_msb", "cell_lsb", "array")
 
 
 class SizingError(ValueError):
@@ -73,7 +72,7 @@ def render(sizing, generator, only=None):
     netlists = {cell: environment.get_template(f"{cell}.spice.j2").render(**values)
                 for cell in cells() if cell != TOP}
 
-    # the top file carries every subcircuit but the two drawn cells
+    # the top file carries every subcircuit but the cells of their own
     missing = [cell for cell in TOP_PARTS if cell not in netlists]
     if missing:
         raise SizingError(f"no template for {', '.join(missing)}")

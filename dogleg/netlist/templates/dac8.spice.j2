@@ -1,5 +1,5 @@
 * {{ generator }}
-* dac8_block and dac8_steer are cells of their own, in dac8_block.spice and dac8_steer.spice
+* dac8_block, dac8_steer and bias_regulated are cells of their own, each in its own file
 {{ subcircuits }}
 .subckt dac8 AVDD AVSS IREF D7 D6 D5 D4 D3 D2 D1 D0 IOUTP IOUTN
 XBIAS AVDD AVSS IREF VBP VCP bias_regulated
