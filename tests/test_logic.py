@@ -10,7 +10,7 @@ from dogleg.netlist import logic
 CASES = Path(__file__).parent / "cases" / "logic"
 SIZING = json.loads((CASES / "sizing_switch.json").read_text())
 
-# code: (selects high, LSB bits high), worked by hand from r = code // 64 and c = (code // 16) % 4
+# code: (selects high, LSB bits high), from r = code // 64 and c = (code // 16) % 4
 HAND = {
     0: ((), ()),
     15: ((), (3, 2, 1, 0)),
