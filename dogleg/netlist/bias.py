@@ -1,7 +1,5 @@
-from dogleg.netlist.render import SizingError, _device
-
-PMOS = "sky130_fd_pr__pfet_g5v0d10v5"
-NMOS = "sky130_fd_pr__nfet_g5v0d10v5"
+from dogleg.netlist.render import SizingError, device_entry
+from dogleg.sizing.kit import NMOS, PMOS
 
 REFERENCE_CURRENT_UA = 8.0
 
@@ -54,9 +52,9 @@ def values(sizing):
     except (KeyError, TypeError, ValueError) as error:
         raise SizingError(f"sizing entries 'cell_units' and 'unit_current_ua' are missing or garbled ({error!r})") from error
 
-    unit = _device(sizing, "unit")
-    cascode = _device(sizing, "cascode")
-    switch = _device(sizing, "switch")
+    unit = device_entry(sizing, "unit")
+    cascode = device_entry(sizing, "cascode")
+    switch = device_entry(sizing, "switch")
 
     for key, device in (("unit", unit), ("cascode", cascode), ("switch", switch)):
         if device["device"] != PMOS:

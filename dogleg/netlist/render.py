@@ -23,7 +23,7 @@ def load_sizing(path):
     return sizing
 
 
-def _device(sizing, key, fingers=1):
+def device_entry(sizing, key, fingers=1):
     try:
         entry = sizing[key]
         device = {"device": entry["device"], "w_um": float(entry["w_um"]),
@@ -57,9 +57,9 @@ def render(sizing, generator, only=None):
     values = {
         "generator": generator,
         "units": units,
-        "unit": _device(sizing, "unit"),
-        "cascode": _device(sizing, "cascode"),
-        "switch": _device(sizing, "switch"),
+        "unit": device_entry(sizing, "unit"),
+        "cascode": device_entry(sizing, "cascode"),
+        "switch": device_entry(sizing, "switch"),
     }
     # the drawn cells read the unit, cascode and switch alone
     if only is not None:
