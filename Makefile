@@ -28,7 +28,8 @@ test: $(VENV)/installed
 signoff: dac8
 	PATH="$(abspath $(BIN)):$$PATH" signoff run signoff/dac8.toml
 
-# the cell and bias benches are printed only, so they run through signoff sim
+# the cell and bias benches are printed only, so they run through signoff sim;
+# the settling check reads the step figures that signoff run leaves in its spec values
 check: dac8
 	@status=0; \
 	$(BIN)/pytest -q || status=1; \
@@ -38,6 +39,7 @@ check: dac8
 	PATH="$(abspath $(BIN)):$$PATH" signoff sim signoff/dac8.toml msb_cell || status=1; \
 	PATH="$(abspath $(BIN)):$$PATH" signoff sim signoff/dac8.toml bias --schematic || status=1; \
 	PATH="$(abspath $(BIN)):$$PATH" signoff run signoff/dac8.toml || status=1; \
+	$(BIN)/python -m dogleg.measure.settling_check || status=1; \
 	exit $$status
 
 pending:

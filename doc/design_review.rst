@@ -95,9 +95,9 @@ These cases were raised by reading the plan and the specification. Both held for
      - No bench reads IOUTN.
      - A cell_lsb template that returns its complementary switch to AVSS passes LVS and every row, because all rows read IOUTP, yet IOUTN is then stuck between codes 0 and 15.
      - The static, weights and step benches measure IOUTN against 255 minus the code, and each row's figure is the worse of the two outputs.
-     - The static and weights benches read both outputs, IOUTN against 255 minus the code, and report the worse of the two as each row's figure (tests/test_linearity.py::test_stuck_complementary_output_is_caught). The step bench does not exist yet and carries the rule in its pending row.
+     - The static and weights benches read both outputs, IOUTN against 255 minus the code, and report the worse of the two as each row's figure (tests/test_linearity.py::test_stuck_complementary_output_is_caught). The step bench reads both outputs as well, and its settle_ns is the larger of IOUTP and IOUTN in either direction (tests/test_settling.py).
    * - S2
      - The SFDR bench samples only settled values.
      - A 3 ns lead of the column lines at code 63 to 64 turns every MSB cell off for the skew, a glitch that the end-of-period samples never see.
      - The FFT is taken of the whole output waveform, resampled on a fine uniform grid over exactly 64 update periods, and spurs are searched up to 10 MHz.
-     - The decoder exists and `python -m dogleg.measure.logic` measures its SEL lines at codes 63 and 64. With all data inputs switching together no SEL line glitches at any corner, but an input skew of 0.2 ns already gives a glitch of 0.05 to 0.2 ns, so the glitch now rests on how the inputs are registered upstream. The sfdr bench comes with issue 6, and the rule stands in the sfdr pending row.
+     - The decoder exists and `python -m dogleg.measure.logic` measures its SEL lines at codes 63 and 64. With all data inputs switching together no SEL line glitches at any corner, but an input skew of 0.2 ns already gives a glitch of 0.05 to 0.2 ns, so the glitch now rests on how the inputs are registered upstream. benches/sfdr.py now takes the FFT of the whole IOUTP and IOUTN waveforms, resampled at 64 points a period over exactly 64 periods, with spurs searched to 10 MHz, and reports the end-of-period figure beside it. A synthetic 3 ns dip of 60 LSB at each 63 to 64 crossing reads 39.8 dB from the waveform against 55.0 dB from the settled samples (tests/test_spectrum.py).

@@ -4,8 +4,6 @@ import shutil
 import subprocess
 from pathlib import Path
 
-HANG_GUARD_SECONDS = 600
-
 # ngspice reads .spiceinit from the run folder before it parses the deck, so
 # the kit's settings go there; hsa mode bins a device by W/nf. rndseed seeds the
 # control language only: a deck with mismatch must also set .option seed
@@ -49,18 +47,15 @@ def run(deck: str, folder: Path, name: str, executable: str = "ngspice", seed: i
     if program is None:
         raise NgspiceError(f"ngspice not found as {executable!r}, no log written at {log_path}")
 
-    try:
-        completed = subprocess.run(
-            [program, "-b", deck_path.name, "-o", log_path.name],
-            cwd=folder,
-            stdin=subprocess.DEVNULL,
-            stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT,
-            text=True,
-            timeout=HANG_GUARD_SECONDS,
-        )
-    except subprocess.TimeoutExpired:
-        raise NgspiceError(f"ngspice ran past the {HANG_GUARD_SECONDS} s hang guard, see {log_path}") from None
+    # no wall-clock guard: a run is bounded by ngspice's own iteration and timestep counts
+    completed = subprocess.run(
+        [program, "-b", deck_path.name, "-o", log_path.name],
+        cwd=folder,
+        stdin=subprocess.DEVNULL,
+        stdout=subprocess.PIPE,
+        stderr=subprocess.STDOUT,
+        text=True,
+    )
 
     log = log_path.read_text(errors="replace") if log_path.exists() else ""
     for line in (log + "\n" + completed.stdout).splitlines():

@@ -7,12 +7,16 @@ from pathlib import Path
 
 import pytest
 
+from dogleg import ngspice
 from dogleg.characterise import fit as mismatch_fit
+from dogleg.measure import linearity, weights_check
 from dogleg.sizing import matching
 from dogleg.sizing.kit import PMOS
 
 ROOT = Path(__file__).resolve().parents[1]
 FAULTS = ROOT / "tests" / "faults"
+# renders the same netlists as the committed design
+SIZING = ROOT / "tests" / "cases" / "bias" / "sizing.json"
 
 
 def project_copy(destination: Path) -> Path:
@@ -66,3 +70,32 @@ def test_sizer_divides_gives_a_unit_far_past_the_yield_bound(tmp_path):
 
 def test_patch_leaves_the_checkout_alone():
     assert "sigma_target**2 * width * length" in (ROOT / "dogleg" / "sizing" / "matching.py").read_text()
+
+
+def render_copy(copy: Path):
+    environment = dict(os.environ, PYTHONPATH=str(copy))
+    completed = subprocess.run(
+        [sys.executable, "-m", "dogleg.cli", "netlist", "--sizing", str(SIZING), "--out", str(copy / "netlist")],
+        cwd=copy, env=environment, text=True, capture_output=True,
+    )
+    assert completed.returncode == 0, f"dogleg netlist failed on the copy:\n{completed.stdout[-3000:]}{completed.stderr[-3000:]}"
+
+
+def test_thermometer_swap_fails_dnl_on_the_static_bench(tmp_path):
+    copy = project_copy(tmp_path)
+    apply(FAULTS / "thermometer_swap.patch", copy)
+    render_copy(copy)
+    decoder = (copy / "netlist" / "decoder_row_column.spice").read_text()
+    assert "XR1N R2 R1B" in decoder and "XR2N R1 R2B" in decoder, "the patch did not swap the row lines"
+
+    (copy / "benches").mkdir()
+    shutil.copy(ROOT / "benches" / "dac8_static.sp", copy / "benches")
+    run = tmp_path / "static"
+    ngspice.run(weights_check.deck("static", "tt", None, copy), run, "static")
+    figures = linearity.static_figures(linearity.read_currents(run / "currents.txt"))
+    assert figures["dnl_max_lsb"] > 0.5, f"the swapped row lines gave max |DNL| {figures['dnl_max_lsb']:.3f} LSB"
+
+
+def test_thermometer_patch_leaves_the_checkout_alone():
+    template = (ROOT / "dogleg" / "netlist" / "templates" / "decoder_row_column.spice.j2").read_text()
+    assert '{{ inverter(line ~ "1", line ~ "1B", line ~ "1", size) -}}' in template

@@ -28,8 +28,10 @@ COMPENSATION = (10.0, 10.0, 4)
 STARTUP_PULL_UP = (0.42, 20.0)
 
 # start-up switch from VCP to IREF, so the user's sink pulls VCP down until the
-# amplifier's bias current flows
-STARTUP = (0.42, 1.0)
+# amplifier's bias current flows. At 0.42 um wide the kit's model, in the hsa mode
+# that the benches run in, kept every dc sweep point of the whole converter from
+# converging from the last one at tt (each fell back to gmin stepping); 1 um does not
+STARTUP = (1.0, 1.0)
 
 # about 0.275 pF a finger. A full-scale switching event puts at most 0.12 fC on VBP
 # and 3.7 fC on VCP (one 16-unit cell switching, scaled to 255 units). Held on the

@@ -1,0 +1,99 @@
+import argparse
+import csv
+import json
+import math
+import sys
+from pathlib import Path
+
+from dogleg.measure import settling
+
+VALUES = Path("build/signoff/dac8/spec/values.csv")
+SIZING = Path("build/dac8/sizing.json")
+COLUMNS = ["row", "where", "value", "unit", "netlist"]
+ROW = "settling"
+CORNER = "tt"
+# the extracted figure stands in for the schematic one once it exists
+PREFERENCE = ("extracted", "schematic")
+
+
+class SettlingCheckError(ValueError):
+    pass
+
+
+def read_settling(path) -> dict[str, dict[str, float]]:
+    # the settling row of signoff's spec/values.csv, as {corner: {netlist: ns}}
+    path = Path(path)
+    if not path.is_file():
+        raise SettlingCheckError(f"{path}: no spec values; signoff run did not write them")
+    with path.open(newline="") as handle:
+        rows = list(csv.reader(handle))
+    if not rows or rows[0] != COLUMNS:
+        raise SettlingCheckError(f"{path}: the header is {rows[0] if rows else 'missing'}, not {COLUMNS}")
+    found: dict[str, dict[str, float]] = {}
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != len(COLUMNS):
+            raise SettlingCheckError(f"{path} line {number}: {len(row)} fields, not {len(COLUMNS)}")
+        if row[0] != ROW:
+            continue
+        corner, text, unit, netlist = row[1], row[2], row[3], row[4]
+        if unit != "ns":
+            raise SettlingCheckError(f"{path} line {number}: settling in {unit!r}, not ns")
+        try:
+            value = float(text)
+        except ValueError:
+            raise SettlingCheckError(f"{path} line {number}: {text!r} is not a number") from None
+        if not math.isfinite(value) or value <= 0:
+            raise SettlingCheckError(f"{path} line {number}: settling of {text} ns")
+        if netlist in found.get(corner, {}):
+            raise SettlingCheckError(f"{path} line {number}: a second {netlist} figure at {corner}")
+        found.setdefault(corner, {})[netlist] = value
+    if not found:
+        raise SettlingCheckError(f"{path}: no {ROW} row; the step bench did not run")
+    return found
+
+
+def chosen(figures: dict[str, float]) -> tuple[str, float]:
+    for netlist in PREFERENCE:
+        if netlist in figures:
+            return netlist, figures[netlist]
+    raise SettlingCheckError(f"no figure from the {' or '.join(PREFERENCE)} netlist, only {sorted(figures)}")
+
+
+def check(sizing: dict, values_path, corner: str = CORNER, tolerance: float = settling.TOLERANCE) -> dict:
+    predicted = settling.predicted_settling_ns(sizing)
+    measured = read_settling(values_path)
+    if corner not in measured:
+        raise SettlingCheckError(f"no {ROW} figure at {corner}, only at {', '.join(sorted(measured))}")
+    report = {"predicted_ns": predicted, "corners": {}}
+    for name, figures in measured.items():
+        netlist, value = chosen(figures)
+        report["corners"][name] = {"netlist": netlist, "measured_ns": value,
+                                   **settling.compare_prediction(predicted, value, tolerance)}
+    report["verdict"] = report["corners"][corner]["verdict"]
+    return report
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m dogleg.measure.settling_check",
+                                     description="holds the sizer's predicted settling time against the step bench")
+    parser.add_argument("--sizing", type=Path, default=SIZING)
+    parser.add_argument("--values", type=Path, default=VALUES)
+    arguments = parser.parse_args(argv)
+    try:
+        if not arguments.sizing.is_file():
+            raise SettlingCheckError(f"{arguments.sizing}: no sizing; run make dac8 first")
+        report = check(json.loads(arguments.sizing.read_text()), arguments.values)
+    except (SettlingCheckError, settling.SettlingError, json.JSONDecodeError) as error:
+        print(f"settling check: {error}", file=sys.stderr)
+        return 1
+    print(f"settling check: predicted {report['predicted_ns']:.2f} ns")
+    for name, entry in report["corners"].items():
+        judged = "judged" if name == CORNER else "shown"
+        print(f"  {name:8s} {entry['netlist']:10s} measured {entry['measured_ns']:.2f} ns, "
+              f"ratio {entry['ratio']:.3f}, {entry['verdict']} ({judged})")
+    print(f"settling check: {report['verdict']} at {CORNER}, within {settling.TOLERANCE:.0%}")
+    return 0 if report["verdict"] == "pass" else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

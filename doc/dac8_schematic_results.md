@@ -33,6 +33,46 @@ The full-scale spread is larger than the sizer's sigma_FS of 0.708 %, which coun
 
 The spec check took 584 s on 8 cores with the five static runs and the 30 weights runs in parallel. One static run took about 9.6 minutes of that, against the 60 s budget of the plan. Every code of the sweep falls back to gmin stepping, because the regulated bias does not converge from the previous code's solution, so the budget is a pending row. The decks add a 1 TOhm shunt on every node, without which the decoder's floating stack nodes sent ff_cold into source stepping at every code.
 
+## Step bench
+
+benches/dac8_step.sp moves every data input together from code 0 to 255 at 20 ns and back at 100 ns, with 0.5 ns edges and 1 kOhm and 2 pF on each output. benches/step.py takes the final value of each hold as the mean of its last 5 ns and measures from the 50 % point of the data edge to the last exit from a band of 0.5 LSB around it, for IOUTP and IOUTN in both directions. settle_ns is the largest of the four. The figures below were printed by `signoff sim signoff/dac8.toml step --schematic` on 2026-12-20.
+
+| corner | settle_ns | IOUTP rise / fall (ns) | IOUTN (ns) | kick against the step (LSB) |
+|---|---|---|---|---|
+| tt | 13.77 | 13.71 | 13.77 | 33.4 |
+| ss_hot | 14.18 | 14.05 | 14.18 | 26.6 |
+| ff_cold | 13.56 | 13.55 | 13.56 | 39.1 |
+| sf | 13.75 | 13.73 | 13.75 | 33.6 |
+| fs | 13.80 | 13.73 | 13.80 | 33.3 |
+| limit | 40 | | | |
+
+Every row settles in about 6.4 load time constants after a switch-driver delay near 0.5 ns. Within 1 ns of each edge the outputs move by about 33 LSB against the step (IOUTP dips to -25 uA on the rising step at tt). This is the gate swing of all the switches coupled through their gate-drain overlap, about 2 LSB for each 16-unit cell. The switch section of the sizer bounds only the channel charge of a switch to 0.5 LSB, so the feedthrough stays a pending row. It decays with the load pole and does not reach the settling figure.
+
+## Settling prediction
+
+`python -m dogleg.measure.settling_check`, which `make check` runs after `signoff run`, reads the settling row from build/signoff/dac8/spec/values.csv and compares it with predicted_ns from the sizer's settling equation in build/dac8/sizing.json. The sizer predicts 17.62 ns (tau 2.345 ns times ln 510, plus the 3 ns allotted to the decoder). Against the tt step figure of 13.77 ns the ratio is 1.28, inside the 30 % allowed. The other corners give 1.24 to 1.30 and are printed but not judged. Most of the difference is the decoder allotment, since the decoder and driver take about 0.5 ns, and the sizer's C_out estimate of 0.345 pF includes a wiring allowance that the schematic does not have.
+
+## Start-up bench
+
+benches/dac8_startup.sp holds code 255 with the data inputs on AVDD, ramps AVDD from 0 to the corner's value in 1 us with 8 uA sunk from IREF, and compares IOUTP at 11 us with the operating point at the full supply. Printed by `signoff sim signoff/dac8.toml startup --schematic` on 2026-12-20.
+
+| corner | error at 11 us (%) | within 1 % after (us) |
+|---|---|---|
+| tt | 7.2e-6 | 2.41 |
+| ss_hot | 9.9e-6 | 2.71 |
+| ff_cold | 5.0e-6 | 2.24 |
+| sf | 1.0e-5 | 2.43 |
+| fs | 1.3e-5 | 2.49 |
+| limit | 1 | |
+
+## SFDR bench
+
+benches/dac8_sfdr.sp is written by `python -m dogleg.stimulus` and drives 64 codes of a sine of 7 cycles, one code every 50 ns with 0.5 ns edges, after 4 periods of warm-up. benches/sfdr.py resamples the whole IOUTP and IOUTN waveforms at 64 points a period over exactly the 64 periods of the record and takes the largest spur up to 10 MHz. It also reports the spectrum of the values 0.1 ns before each data edge. At tt on the schematic the whole waveform gives 55.9 dB for both outputs and the end-of-period samples 55.0 dB, with the largest spur at 5.31 MHz (bin 17). An ideal 8-bit quantiser gives the same 55.0 dB for these 64 codes, so the converter adds no spur above its quantisation. The whole-waveform figure is about 1 dB higher because the hold's sinc response lowers the spur at 5.31 MHz. The figures come from a run of the deck at tt in a scratch folder with the committed netlists. With a 0.5 ns largest time step it gave 55.97 dB in 298 s, and with the committed 1 ns step 55.91 dB in 192 s, against a budget of 240 s.
+
+## Thermometer swap
+
+tests/faults/thermometer_swap.patch swaps row lines R1 and R2 at the decoder output in the netlist template. tests/test_faults.py applies it to a copy, renders the netlists from tests/cases/bias/sizing.json and runs the static bench at tt on the schematic. The largest |DNL| is then 48 LSB (the step into code 128, against the 0.5 LSB of the row), so the fault is caught. Its [[fault]] entry in signoff/dac8.toml comes with the dac8 layout.
+
 ## Bias bench
 
 benches/dac8_bias.sp runs bias_regulated with one 16-unit cell (dac8_block and dac8_steer, switch on, output held at 0.255 V) and 8 uA sunk from IREF, and then a start-up transient in which AVDD ramps from 0 in 1 us. The figures were printed by `signoff sim signoff/dac8.toml bias --schematic`, which `make check` runs.
