@@ -3,6 +3,8 @@ import math
 import sys
 from pathlib import Path
 
+from dogleg.measure import spectrum
+
 SAMPLES = 64
 CYCLES = 7
 PERIOD_NS = 50.0
@@ -14,8 +16,9 @@ DECK = Path("benches/dac8_sfdr.sp")
 
 
 def sine_codes(samples: int = SAMPLES, cycles: int = CYCLES) -> list[int]:
-    if samples < 8 or not 0 < cycles < samples / 2 or math.gcd(samples, cycles) != 1:
-        raise ValueError(f"{cycles} cycles in {samples} samples is not a coherent record")
+    if samples < spectrum.MINIMUM_SAMPLES:
+        raise ValueError(f"{samples} samples is fewer than the {spectrum.MINIMUM_SAMPLES} of a record")
+    spectrum.coherent_bin(samples, cycles)
     middle = FULL_SCALE_CODE / 2
     return [min(FULL_SCALE_CODE, max(0, round(middle + middle * math.sin(2 * math.pi * cycles * index / samples))))
             for index in range(samples)]

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from dogleg.measure import spectrum
+from dogleg.measure import settling, spectrum
 
 SAMPLES, CYCLES = 64, 7
 PERIOD = 50e-9
@@ -125,7 +125,8 @@ def test_waveform_file(tmp_path):
     lines = [f" {t:.12e} {p:.12e} {t:.12e} {255 - p:.12e}" for t, p in zip(time, value)]
     path = tmp_path / "sine.txt"
     path.write_text("\n".join(lines) + "\n")
-    figures = spectrum.sfdr_file(path, SAMPLES * PERIOD, PERIOD, SAMPLES, CYCLES, output="ioutn")
+    time, waves = settling.read_waveforms(path)
+    figures = spectrum.sfdr_waveform(time, waves["ioutn"], SAMPLES * PERIOD, PERIOD, SAMPLES, CYCLES)
     assert figures["sfdr_db"] == pytest.approx(measured(sine((2, -50.0)))["sfdr_db"], abs=1e-6)
 
 

@@ -101,7 +101,8 @@ def hold_mean(time, value, start: float, end: float) -> float:
     return float(np.trapezoid(np.interp(points, time, value), points) / (end - start))
 
 
-def step_figures(time, waves: dict, edges, lsb_fraction: float = 0.5, hold_window: float = HOLD_WINDOW_S) -> dict:
+def step_finals(time, waves: dict, edges, hold_window: float = HOLD_WINDOW_S):
+    # the three holds, code 0, 255 and 0, and each output's final value in each
     missing = [name for name in ("ioutp", "ioutn") if name not in waves]
     if missing:
         raise SettlingError(f"no waveform for {', '.join(missing)}")
@@ -110,17 +111,21 @@ def step_figures(time, waves: dict, edges, lsb_fraction: float = 0.5, hold_windo
     if len(edges) != 2:
         raise SettlingError(f"two edges are needed, 0 to 255 and 255 to 0, not {len(edges)}")
     rise, fall = (float(edge) for edge in edges)
-    if not (math.isfinite(lsb_fraction) and lsb_fraction > 0):
-        raise SettlingError(f"the band must be a positive fraction of an LSB, not {lsb_fraction!r}")
     if not (math.isfinite(hold_window) and hold_window > 0):
         raise SettlingError(f"the hold window must be positive, not {hold_window!r}")
     holds = ((time[0], rise), (rise, fall), (fall, time[-1]))
     for start, end in holds:
         if not end - start >= hold_window:
             raise SettlingError(f"the hold from {start:g} to {end:g} s is shorter than the {hold_window:g} s window")
-
-    # final values at code 0, 255 and 0
     finals = {name: [hold_mean(time, trace, end - hold_window, end) for _, end in holds] for name, trace in traces.items()}
+    return time, traces, holds, finals
+
+
+def step_figures(time, waves: dict, edges, lsb_fraction: float = 0.5, hold_window: float = HOLD_WINDOW_S) -> dict:
+    if not (math.isfinite(lsb_fraction) and lsb_fraction > 0):
+        raise SettlingError(f"the band must be a positive fraction of an LSB, not {lsb_fraction!r}")
+    time, traces, holds, finals = step_finals(time, waves, edges, hold_window)
+    (_, rise), (_, fall) = holds[0], holds[1]
     for name, moves in (("ioutp", 1), ("ioutn", -1)):
         low, high, back = finals[name]
         if moves * (high - low) <= 0 or moves * (back - high) >= 0:
@@ -173,20 +178,15 @@ def predicted_settling_ns(sizing: dict) -> float:
 def kick_lsb(time, waves: dict, edges, hold_window: float = HOLD_WINDOW_S) -> dict:
     # the overshoot against the direction of each step, such as gate charge coupled
     # onto the output, in LSB of that output
-    rise, fall = (float(edge) for edge in edges)
-    time = np.asarray(time, dtype=float)
-    holds = ((time[0], rise), (rise, fall), (fall, time[-1]))
+    time, traces, holds, finals = step_finals(time, waves, edges, hold_window)
     figures = {}
-    for name in ("ioutp", "ioutn"):
-        if name not in waves:
-            raise SettlingError(f"no waveform for {name}")
-        trace = checked_trace(time, waves[name])[1]
-        finals = [hold_mean(time, trace, end - hold_window, end) for _, end in holds]
-        lsb = abs(finals[1] - finals[0]) / (CODES - 1)
-        if not lsb > 1e-6 * max(abs(finals[0]), abs(finals[1])):
+    for name, trace in traces.items():
+        first, high, last = finals[name]
+        lsb = abs(high - first) / (CODES - 1)
+        if not lsb > 1e-6 * max(abs(first), abs(high)):
             raise SettlingError(f"{name} does not move between code 0 and 255")
         kicks = []
-        for (start, end), before, after in ((holds[1], finals[0], finals[1]), (holds[2], finals[1], finals[2])):
+        for (start, end), before, after in ((holds[1], first, high), (holds[2], high, last)):
             inside = (time > start) & (time <= end)
             sense = math.copysign(1.0, after - before)
             kicks.append(max(0.0, float(np.max(sense * (before - trace[inside])))) / lsb)

@@ -2,8 +2,6 @@ import math
 
 import numpy as np
 
-from dogleg.measure import settling
-
 # a clean float sine leaves spurs near -300 dB; anything past this, or no spur at all, reads as the cap
 SFDR_CAP_DB = 200.0
 MINIMUM_SAMPLES = 8
@@ -97,12 +95,3 @@ def sfdr_waveform(time, value, start: float, period: float, samples: int, cycles
     result["spur_hz"] = result["spur_bin"] / span
     return result
 
-
-def sfdr_file(path, start: float, period: float, samples: int, cycles: int, output: str = "ioutp", names=("ioutp", "ioutn"), **grid) -> dict:
-    if output not in names:
-        raise SpectrumError(f"{output} is not among the vectors {names!r}")
-    try:
-        time, waves = settling.read_waveforms(path, names=names)
-    except settling.SettlingError as error:
-        raise SpectrumError(str(error)) from None
-    return sfdr_waveform(time, waves[output], start, period, samples, cycles, **grid)
