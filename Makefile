@@ -28,18 +28,26 @@ test: $(VENV)/installed
 signoff: dac8
 	PATH="$(abspath $(BIN)):$$PATH" signoff run signoff/dac8.toml
 
+# wall time of a step of make check, which restarts the clock; STARTED is read when make
+# parses this file, so the first lap covers the dac8 prerequisite
+STARTED := $(shell date +%s)
+lap = echo "step $(1): $$(( $$(date +%s) - start )) s"; start=$$(date +%s)
+
 # the cell and bias benches are printed only, so they run through signoff sim;
-# the settling check reads the step figures that signoff run leaves in its spec values
+# the settling and convergence checks read what signoff run leaves in build/signoff/dac8
 check: dac8
-	@status=0; \
-	$(BIN)/pytest -q || status=1; \
-	$(DOGLEG) characterise --ci --unit-check || status=1; \
-	$(BIN)/python -m dogleg.measure.logic --sizing $(BUILD)/sizing.json --work build/logic || status=1; \
-	$(BIN)/python -m dogleg.measure.weights_check || status=1; \
-	PATH="$(abspath $(BIN)):$$PATH" signoff sim signoff/dac8.toml msb_cell || status=1; \
-	PATH="$(abspath $(BIN)):$$PATH" signoff sim signoff/dac8.toml bias --schematic || status=1; \
-	PATH="$(abspath $(BIN)):$$PATH" signoff run signoff/dac8.toml || status=1; \
-	$(BIN)/python -m dogleg.measure.settling_check || status=1; \
+	@status=0; start=$(STARTED); $(call lap,dac8); \
+	$(BIN)/pytest -q || status=1; $(call lap,pytest); \
+	$(DOGLEG) characterise --ci --unit-check || status=1; $(call lap,unit check); \
+	$(BIN)/python -m dogleg.measure.logic --sizing $(BUILD)/sizing.json --work build/logic || status=1; $(call lap,logic); \
+	$(BIN)/python -m dogleg.measure.weights_check || status=1; $(call lap,weights check); \
+	PATH="$(abspath $(BIN)):$$PATH" signoff sim signoff/dac8.toml msb_cell || status=1; $(call lap,signoff sim msb_cell); \
+	PATH="$(abspath $(BIN)):$$PATH" signoff sim signoff/dac8.toml bias --schematic || status=1; $(call lap,signoff sim bias); \
+	PATH="$(abspath $(BIN)):$$PATH" signoff sim signoff/dac8.toml bias_restart --schematic || status=1; $(call lap,signoff sim bias_restart); \
+	PATH="$(abspath $(BIN)):$$PATH" signoff sim signoff/dac8.toml bias_loop --schematic || status=1; $(call lap,signoff sim bias_loop); \
+	PATH="$(abspath $(BIN)):$$PATH" signoff run signoff/dac8.toml || status=1; $(call lap,signoff run); \
+	$(BIN)/python -m dogleg.measure.settling_check || status=1; $(call lap,settling check); \
+	$(BIN)/python -m dogleg.measure.convergence || status=1; $(call lap,convergence); \
 	exit $$status
 
 pending:

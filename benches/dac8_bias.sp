@@ -26,9 +26,8 @@ let vcp_v = v(vcp)
 let source_vsd_v = v(avdd) - v(drain)
 let bias_supply_ua = i(vsupply) * 1e6
 let bias_over_iref_ua = bias_supply_ua - 8
-let startup_gate_v = v(xbias.start)
 print amp_out_v drain_difference_mv cell_current_ua cell_error_pct vbp_v vcp_v source_vsd_v
-print bias_supply_ua bias_over_iref_ua startup_gate_v
+print bias_supply_ua bias_over_iref_ua
 
 * avdd ramps from 0 in 1 us; the cell current is judged 10 us after the ramp
 let dc_current = i(voutp)

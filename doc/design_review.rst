@@ -1,7 +1,7 @@
 dac8 design review
 ==================
 
-The plan of dac8 was reviewed before any design work, and a second set of cases was raised later by reading the plan and the specification. Each finding is listed here with the case that fails, its severity, the fix that the plan now carries and the test or run that covers it. A finding whose test or run does not exist yet says so, and names the issue part that adds it. Items not yet met are also rows of signoff/pending.
+The plan of dac8 was reviewed before any design work, and a second set of cases was raised later by reading the plan and the specification. The plan's layout and sign-off sections were reviewed again once dac8 met every row on the schematic. Each finding is listed here with the case that fails, its severity, the fix that the plan now carries and the test or run that covers it. A finding whose test or run does not exist yet says so, and names the issue part that adds it. Items not yet met are also rows of signoff/pending.
 
 First review
 ------------
@@ -33,13 +33,13 @@ First review
      - A W*L swap in um2 gives sigma_u 4.2 %, where the row still passes in 83 % of seed sets.
      - high
      - The sizer works in metres, and the fault site is the unit search's acceptance test, whose swap accepts every candidate and returns the smallest device.
-     - The unit search's acceptance test works in metres (dogleg/sizing/matching.py), with tests/test_sizing.py::test_fit_acceptance_just_inside_and_just_past. tests/faults/sizer_divides.patch swaps the product, and tests/test_faults.py applies it to a copy, sizes with it and finds the kit's smallest device with sigma_u of 21 % by the unpatched equations. The [[fault]] entry in signoff needs the full dac8 and is a pending row.
+     - The unit search's acceptance test works in metres (dogleg/sizing/matching.py), with tests/test_sizing.py::test_fit_acceptance_just_inside_and_just_past. tests/faults/sizer_divides.patch swaps the product, and tests/test_faults.py applies it to a copy, sizes with it and finds the kit's smallest device with sigma_u of 21 % by the unpatched equations. Its [[fault]] entry in signoff/dac8.toml must fail spec:inl_yield and runs in every signoff run.
    * - R4
      - The CI time budget does not close.
      - 256 codes took 63 to 124 s per static run on a stand-in, and 75 such runs came to 141 to 227 core-minutes.
      - high
      - Mismatch rows read a 22-code weights bench, sfdr runs at tt only, and each bench has a measured budget.
-     - benches/dac8_weights.sp solves 22 codes and builds the curve by superposition, and `python -m dogleg.measure.weights_check` holds it against the full sweep at tt and at two mismatch samples. The timed two-core signoff run needs the first extracted dac8, and the static bench is far over its 60 s budget on the schematic (dac8_schematic_results.md).
+     - benches/dac8_weights.sp solves 22 codes and builds the curve by superposition, and `python -m dogleg.measure.weights_check` holds it against the full sweep at tt and at two mismatch samples. The timed two-core signoff run needs the first extracted dac8. Each bench's budget and measured time are recorded in doc/ with the run that measured them (dac8 on the schematic, Run times), and a budget that is still missed is the pending row dogleg:check:bench_budget in signoff/pending.
    * - R5
      - The comparator fault was placed in dac8's configuration.
      - signoff/dac8.toml has no comparator row, so comparator_layout could never fail an item there.
@@ -101,3 +101,43 @@ These cases were raised by reading the plan and the specification. Both held for
      - A 3 ns lead of the column lines at code 63 to 64 turns every MSB cell off for the skew, a glitch that the end-of-period samples never see.
      - The FFT is taken of the whole output waveform, resampled on a fine uniform grid over exactly 64 update periods, and spurs are searched up to 10 MHz.
      - The decoder exists and `python -m dogleg.measure.logic` measures its SEL lines at codes 63 and 64. With all data inputs switching together no SEL line glitches at any corner, but an input skew of 0.2 ns already gives a glitch of 0.05 to 0.2 ns, so the glitch now rests on how the inputs are registered upstream. benches/sfdr.py now takes the FFT of the whole IOUTP and IOUTN waveforms, resampled at 64 points a period over exactly 64 periods, with spurs searched to 10 MHz, and reports the end-of-period figure beside it. A synthetic 3 ns dip of 60 LSB at each 63 to 64 crossing reads 39.8 dB from the waveform against 55.0 dB from the settled samples (tests/test_spectrum.py).
+
+Layout and sign-off plan review
+-------------------------------
+
+These cases were raised before the array, logic, bias or top cell was drawn. Each fix is now in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 16 22 7 22 28
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - T1
+     - The CI budget rests on bench times that the schematic already misses, and leaves the fault batch out.
+     - signoff runs the faults last with about 2 cores each, and each of the two dnl faults reruns the static bench at the five corners. At 636 s a static run the fault batch alone takes about 32 minutes, so CI passes the hour once the benches run on the extracted netlist. Gray order cannot help, because bias_regulated alone falls back to gmin stepping at 7 of 11 points of an AVDD sweep, while the array and the decoder never do.
+     - high
+     - Convergence of the bias is a design requirement, held by a project check that fails on any fallback to gmin stepping. The CI budget is derived again from the first rc-extracted dac8, with the fault batch counted.
+     - `python -m dogleg.measure.convergence`, which `make check` runs, sweeps bias_regulated alone over AVDD in 5 mV steps around each corner's supply, reads the static bench's 256 codes at every corner, and fails on any fallback to gmin stepping (issue 10, part 4). The wall time of each step of a clean-clone .ci/run is recorded in doc/, and the record names the run that measured it (issue 10, parts 5 and 7). The budget counted on the rc-extracted dac8 with its three faults is issue 16, part 6, and is not built yet.
+   * - T2
+     - The switch charge bound admits no MSB switch, and its charge model does not describe a saturated switch.
+     - At ss_hot the stack allows no switch narrower than 9 fingers, and leakage puts the least gate swing near 0.5 V. Half the channel charge plus the overlap charge is then 1.33 fC against a bound of 1.0 fC. A one-cell transient shows that the kick comes almost entirely through the overlap (2.15 LSB at full swing, 0.45 LSB at 0.5 V), and that only about 0.2 fC of channel charge reaches the output.
+     - high
+     - The sizer models the kick from the overlap capacitance, the gate swing and the share of channel charge that reaches the output, checks the model once against a one-cell transient, and bounds the switch by the settling row with the kick counted. A reduced swing is considered only for the sfdr stretch row.
+     - Not built yet. Issue 12 adds the model at every corner, with the kick in LSB and the glitch area for one cell and for a full-scale step, and replaces the charge budget by a bound from the settling row with the kick included. A test holds the model against a one-cell transient at ss_hot and against the step bench's kick at tt (parts 1 to 3). Until then the kick is the pending row dogleg:check:switch_feedthrough.
+   * - T3
+     - An extraction of capacitance alone cannot see the AVDD mesh or the tie of the reference bank.
+     - A met1 rail 0.14 um wide and 42 um long, fed from one end, drops 4.8 mV and leaves its units 1.06 % low. A 20 um li1 tie carrying 8 uA drops 12 mV and moves full scale by 2.6 %, which takes the worst sample from +2.64 % to about +5.3 %. With parasitics = "c" the benches see neither.
+     - medium
+     - The array and dac8 are extracted with parasitics = "rc", the reference ties are drawn in metal, and the drop computed from the drawn metal is held against the rc extraction.
+     - Not built yet. Issue 13 lays out the array with its steering bank, draws the reference bank's AVDD and VBP ties in metal, extracts the array with parasitics = "rc", and holds the AVDD drop computed from the drawn metal against that extraction at one point (parts 4 to 6). Issue 16 lays out dac8 whole, extracts it with parasitics = "rc" and holds every binding row on that netlist (parts 2 and 3).
+   * - T4
+     - The steering cell does not fit the pitch of the block columns.
+     - The 16-unit steering cell is 29.07 um wide against a block of 21.03 um, so a bank in the column pitch needs 58 um beside an array of 42 um, and the drain lines jog past the neighbouring cells.
+     - low
+     - The steering cell is redrawn to the block pitch (two rows of 8 fingers), or the bank runs along the long side of the array.
+     - Not built yet. Issue 13 places the steering bank beside the array, with dac8_steer redrawn to the pitch of the block columns or the bank along the array's long side (part 3), and the array with its bank passes DRC, LVS and extraction in signoff (part 6).

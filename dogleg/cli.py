@@ -8,7 +8,7 @@ CI_LENGTHS_UM = (0.5, 4.5)
 
 
 def _size(args):
-    from dogleg.sizing import budget, slides, spec, unit
+    from dogleg.sizing import bias, budget, slides, spec, unit
 
     if args.slides_example:
         print(slides.format_table(slides.slides_example(Path(args.tables))))
@@ -16,7 +16,7 @@ def _size(args):
     specification = spec.load_spec(args.spec)
     unit.run(Path(args.out), Path(args.work), design=spec.design_from_spec(specification),
              generator=f"dogleg size {args.spec}", tables_dir=Path(args.tables),
-             budget=budget.budget_from_spec(specification))
+             budget=budget.budget_from_spec(specification), bias_design=bias.bias_design_from_spec(specification))
 
 
 def _characterise(args):

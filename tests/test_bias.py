@@ -14,7 +14,7 @@ MODELS = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
 SIZING = json.loads((CASES / "sizing.json").read_text())
 
 BENCH_FIGURES = ["amp_out_v", "drain_difference_mv", "cell_current_ua", "cell_error_pct", "vbp_v", "vcp_v",
-                 "source_vsd_v", "bias_supply_ua", "bias_over_iref_ua", "startup_gate_v",
+                 "source_vsd_v", "bias_supply_ua", "bias_over_iref_ua",
                  "startup_error_pct", "startup_settle_us"]
 
 
@@ -54,12 +54,32 @@ def garble_device(sizing):
     sizing["switch"]["device"] = bias.NMOS
 
 
+def garble_bias_missing(sizing):
+    del sizing["bias"]
+
+
+def garble_bias_device(sizing):
+    sizing["bias"]["input"]["device"] = bias.PMOS
+
+
+def garble_odd_tail(sizing):
+    sizing["bias"]["tail_units"] = 3
+
+
+def garble_output_ratio(sizing):
+    sizing["bias"]["output"] = dict(sizing["bias"]["output"], w_um=0.84, fingers=2)
+
+
 @pytest.mark.parametrize("garble, message", [
     (garble_missing_current, "unit_current_ua"),
     (garble_length, "'unit'"),
     (garble_cascode_fingers, "one finger per unit"),
-    (garble_unit_current, "whole units"),
+    (garble_unit_current, "do not make the reference current"),
     (garble_device, "drawn for"),
+    (garble_bias_missing, "'bias'"),
+    (garble_bias_device, "draws"),
+    (garble_odd_tail, "does not split"),
+    (garble_output_ratio, "copy the load"),
 ])
 def test_garbled_sizing_refused(garble, message):
     sizing = copy.deepcopy(SIZING)
@@ -95,7 +115,9 @@ def test_reference_bank_is_eight_units():
     netlists = render.render(SIZING, "test")
     _, body = subckt_lines(netlists["bias_regulated"], "bias_regulated")
     _, block = subckt_lines(netlists["dac8_block"], "dac8_block")
-    unit_size = block[0].split()[5:]
+    model, *sizes = block[0].split()[5:]
+    size = dict(field.split("=") for field in sizes)
+    unit_size = [model, f"W={float(size['W']) / int(size['nf']):g}", f"L={size['L']}", "mult=1"]
     bank = [line.split() for line in body if re.match(r"XREF\d+ ", line)]
     assert len(bank) == 8
     assert all(fields[1:5] == ["REFDRAIN", "IREF", "AVDD", "AVDD"] and fields[5:] == unit_size for fields in bank)

@@ -38,7 +38,9 @@ def test_lsb_cells_scale_with_their_units():
     for size in (8, 4, 2, 1):
         body = cells.split(f".subckt cell_lsb{size} ")[1].split(".ends")[0]
         for prefix in ("XU", "XC", "XP", "XN"):
-            assert sum(line.startswith(prefix) for line in body.splitlines()) == size
+            devices = [line for line in body.splitlines() if line.startswith(prefix)]
+            assert len(devices) == 1
+            assert f" W={0.42 * size:g} " in devices[0] and f" nf={size} " in devices[0]
 
 
 def test_missing_block_order_refused():
@@ -49,10 +51,11 @@ def test_missing_block_order_refused():
 
 
 def test_block_holds_sixteen_units():
+    # the sixteen units are one device of sixteen fingers, which LVS matches to the sixteen drawn units
     block = render.render(EXAMPLE, "g")["dac8_block"]
     units = [line for line in block.splitlines() if line.startswith("XU")]
-    assert len(units) == 16
-    assert all(" DRAIN VBP AVDD AVDD " in line and "W=0.42 L=4.75 " in line for line in units)
+    assert len(units) == 1
+    assert " DRAIN VBP AVDD AVDD " in units[0] and "W=6.72 L=4.75 nf=16 " in units[0]
 
 
 def test_steer_fingers_split_width():
@@ -62,8 +65,8 @@ def test_steer_fingers_split_width():
     cascode = [line for line in lines if line.startswith("XC")]
     plus = [line for line in lines if line.startswith("XP")]
     minus = [line for line in lines if line.startswith("XN")]
-    assert len(cascode) == 16 and len(plus) == 16 and len(minus) == 16
-    assert all("W=0.42 L=0.6 " in line for line in plus + minus)
+    assert len(cascode) == 1 and len(plus) == 1 and len(minus) == 1
+    assert all("W=6.72 L=0.6 nf=16 " in line for line in cascode + plus + minus)
     assert all(line.split()[1:4] == ["IOUTP", "SWP", "COMMON"] for line in plus)
     assert all(line.split()[1:4] == ["IOUTN", "SWN", "COMMON"] for line in minus)
 

@@ -335,6 +335,7 @@ def run(
     generator: str = "dogleg size",
     tables_dir: Path = DEFAULT_TABLES,
     budget=None,
+    bias_design=None,
 ) -> dict:
     record = Record()
     work_dir = Path(work_dir)
@@ -449,6 +450,17 @@ def run(
         if "passes" in equation.result:
             verdicts[equation.name] = equation.result["passes"]
     sizing["budget_verdicts"] = verdicts
+
+    from dogleg.sizing import bias
+
+    print("bias")
+    design_bias = bias_design or bias.BiasDesign()
+    sizing["reference_current_ua"] = design_bias.reference_current_a * 1e6
+    equations, sizing["bias"] = bias.size_bias(sizing, work_dir / "bias", tables_dir, design_bias)
+    for equation in equations:
+        record.add(*equation)
+        if "passes" in equation.result:
+            verdicts[equation.name] = equation.result["passes"]
     print("nmos alternative")
     record.add(*nmos_study.nmos_study(sizing, work_dir / "nmos_study", tables_dir, design))
 

@@ -1,6 +1,4 @@
 * {{ generator }}
 .subckt dac8_block AVDD VBP DRAIN
-{% for index in range(units) -%}
-XU{{ index }} DRAIN VBP AVDD AVDD {{ unit.device }} W={{ unit.w_um }} L={{ unit.l_um }} mult=1
-{% endfor -%}
+XU DRAIN VBP AVDD AVDD {{ unit.device }} W={{ '%g' % (unit.finger_um|float * units) }} L={{ unit.l_um }} nf={{ units }} mult=1
 .ends dac8_block

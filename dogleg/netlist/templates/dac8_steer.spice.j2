@@ -1,12 +1,6 @@
 * {{ generator }}
 .subckt dac8_steer AVDD VCP DRAIN SWP SWN IOUTP IOUTN
-{% for index in range(cascode.fingers) -%}
-XC{{ index }} COMMON VCP DRAIN AVDD {{ cascode.device }} W={{ cascode.finger_um }} L={{ cascode.l_um }} mult=1
-{% endfor -%}
-{% for index in range(switch.fingers) -%}
-XP{{ index }} IOUTP SWP COMMON AVDD {{ switch.device }} W={{ switch.finger_um }} L={{ switch.l_um }} mult=1
-{% endfor -%}
-{% for index in range(switch.fingers) -%}
-XN{{ index }} IOUTN SWN COMMON AVDD {{ switch.device }} W={{ switch.finger_um }} L={{ switch.l_um }} mult=1
-{% endfor -%}
+XC COMMON VCP DRAIN AVDD {{ cascode.device }} W={{ '%g' % cascode.w_um }} L={{ cascode.l_um }} nf={{ cascode.fingers }} mult=1
+XP IOUTP SWP COMMON AVDD {{ switch.device }} W={{ '%g' % switch.w_um }} L={{ switch.l_um }} nf={{ switch.fingers }} mult=1
+XN IOUTN SWN COMMON AVDD {{ switch.device }} W={{ '%g' % switch.w_um }} L={{ switch.l_um }} nf={{ switch.fingers }} mult=1
 .ends dac8_steer

@@ -85,17 +85,17 @@ tests/faults/thermometer_swap.patch swaps row lines R1 and R2 at the decoder out
 
 ## Bias bench
 
-benches/dac8_bias.sp runs bias_regulated with one 16-unit cell (dac8_block and dac8_steer, switch on, output held at 0.255 V) and 8 uA sunk from IREF, and then a start-up transient in which AVDD ramps from 0 in 1 us. The figures were printed by `signoff sim signoff/dac8.toml bias --schematic`, which `make check` runs.
+benches/dac8_bias.sp runs bias_regulated with one 16-unit cell (dac8_block and dac8_steer, switch on, output held at 0.255 V) and 8 uA sunk from IREF, and then a start-up transient in which AVDD ramps from 0 in 1 us. benches/dac8_bias_restart.sp starts the bias from the state that held the earlier design without current (amplifier output, IREF, VBP and VCP at AVDD, NBIAS at AVSS) and compares VBP and the amplifier output at 20 us with the operating point. The figures were printed by `signoff sim signoff/dac8.toml bias --schematic` and `signoff sim signoff/dac8.toml bias_restart --schematic` on 2026-12-20 with the netlists that `make dac8` writes from the sized bias (sizing.md, Bias).
 
-| corner | amplifier output (V) | reference minus array drain (mV) | cell current error (%) | array source V_SD (V) | bias current over I_REF (uA) | start-up error at 10 us (%) |
-|---|---|---|---|---|---|---|
-| tt | 0.806 | -0.28 | -0.00003 | 1.108 | 12.17 | 0.0001 |
-| ss_hot | 0.656 | -1.37 | -0.0084 | 1.008 | 12.11 | 0.00005 |
-| ff_cold | 1.049 | 0.54 | 0.0021 | 1.163 | 12.25 | 0.00005 |
-| sf | 0.568 | -1.49 | -0.0029 | 1.199 | 12.10 | 0.00016 |
-| fs | 1.045 | 0.48 | 0.0023 | 1.017 | 12.21 | 0.00014 |
+| corner | amplifier output (V) | reference minus array drain (mV) | cell current error (%) | array source V_SD (V) | bias current over I_REF (uA) | supply ramp, within 1 % after (us) | restart, VBP within 1 mV after (us) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.822 | 5.17 | 0.015 | 1.101 | 12.14 | 0.63 | 0.19 |
+| ss_hot | 0.657 | 5.02 | 0.033 | 1.013 | 12.02 | 0.64 | 0.21 |
+| ff_cold | 1.078 | 5.19 | 0.013 | 1.145 | 12.24 | 0.53 | 0.17 |
+| sf | 0.578 | 6.93 | 0.017 | 1.199 | 12.03 | 0.63 | 0.24 |
+| fs | 1.070 | 4.32 | 0.015 | 1.001 | 12.19 | 0.77 | 0.15 |
 
-The drain difference stays under 10 mV at every corner without mismatch. The amplifier reaches 0.656 V at ss_hot, which a single-stage amplifier could not (design review R6). The drain difference over mismatch was not part of this bench.
+The drain difference stays under 10 mV at every corner without mismatch. It is the amplifier's finite gain (43.7 at ss_hot by the sizer), about 5 mV, which moves a cell by 0.013 to 0.033 %, inside the half of the 0.2 % allotment that the sizer gives to the gain. The array source's V_SD lies inside each corner's drain window (0.961 to 1.065 V at ss_hot). Both start-up transients return within 1 us at every corner. The drain difference over mismatch was not part of this bench.
 
 ## Decoder and switch driver
 

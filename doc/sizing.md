@@ -32,7 +32,27 @@ The unit search accepts a length when the fit's A_term for one device, (A_beta^2
 
 The channel charge is the intrinsic gate capacitance cgg times (V_SG - |Vth|) at the switch's operating point, which is the saturated channel charge, about two thirds of W L Cox (V_SG - |Vth|). The charge outputs of the same operating point (|qd + qs| = 1.827 fC at ss_hot) agree with it. Zhang's expression for the channel charge (High-speed high-resolution low-power self-calibrated digital-to-analog converters, section 3.3.1) uses the full W L Cox (V_GS - Vt), which is 2.49 fC here. By that reading half the charge is 1.25 fC, the bound fails, and the width window closes. The sizer keeps the saturated charge, because the on-switch is saturated. The full-scale budget closes with 8 reference units only while sigma_u stays below about 2.02 %.
 
-The bias amplifier's output sizes (4/1 um devices at 2 uA) are the sizer's assumption until the bias is designed.
+The two-stage range in the table uses 4/1 um devices at 2 uA, the design review's check of the topology. The sized bias below checks its own devices.
+
+## Bias
+
+The regulated bias is sized in `dogleg size` after the budgets, in dogleg/sizing/bias.py, and sizing.json holds the result under `bias` with each equation under its name. The figures below were printed by `make dac8` on 2026-12-20.
+
+| equation | result | limit |
+|---|---|---|
+| branch currents, one unit a finger: generator 2, replica 4, tail 2, output 4 | 12 uA over I_REF | 24 uA allotted to the bias |
+| replica drop, V_SG at 1 uA a finger inside every corner's drain window with 20 mV to spare, nearest the ss_hot centre | 0.84/0.8 um, V_SG 1.009 V at ss_hot (window 0.961 to 1.065 V) | |
+| amplifier offset, input pair, diode loads and the output stage's current error referred to the input | input 1.26/4 um, loads 0.42/4 um, sinks 0.42/4 um, sigma 8.45 mV (6.89 mV first stage, 4.88 mV second) | 11.2 mV, half of 0.2 % at 3.4 sigma |
+| amplifier gain, output copying the load at four times its current | 43.7 at ss_hot, 70.9 at tt | 39 |
+| output range of the sized sink and output | 0.087 V to spare at ss_hot | |
+| compensation on the amplifier output for 60 degrees with the stage-1 and reference drain poles | 173 fF needed at ff_cold, 17 PMOS fingers of 2/2 um | |
+| link, resistance at VBP against 0.2 of the reference bank's 1/gm | 0.84/0.5 um NMOS, 10.9 kOhm at fs | 11.2 kOhm at fs |
+| VBP decap, charge of one 16-unit cell's switching in 20 ns scaled to full scale, held to 0.1 LSB | 0.033 pF needed at ff_cold, one 4/4 um finger (0.042 pF) | |
+| VCP decap, the same with the unit's gds/ID as the line's weight | 0.021 pF needed at ff_cold, one 4/4 um finger (0.043 pF) | |
+
+A drain difference dV between the reference bank and the array moves full scale by dV times the unit's gds/ID (0.026 per volt at tt from the tables). Half of the amplifier's 0.2 % share goes to its offset at 3.4 sigma and half to its finite gain over a swing of half the lowest supply. The offset adds the input pair (pair constant sqrt(2) times the kit's 8.2 mV um), the loads referred by gm_load/gm_in, and the relative error between the output device and its sink over gm_in/2. Among the candidates within that bound the sizer takes the least area that also meets the gain and the output range. The candidates keep the input pair and the sinks at 4 um or longer and the loads at 2 um or longer, because shorter devices made most points of the whole converter's code sweep fall back to gmin stepping (dc_convergence.md). The compensation and decap fingers come from each finger's cgg in an ngspice operating point at each corner.
+
+The generator mirrors VBP straight into the NBIAS diode. The earlier generator took its cascode gate from VCP, which is set by a sink on NBIAS, so the bias held a second state with no current and needed a start-up path. With VBP alone behind NBIAS a collapsed reference pulls IREF and VBP low and turns the generator on, so the start-up path is left out (the bias_startup entry). benches/dac8_bias_restart.sp starts the bias from that state and benches/dac8_bias.sp from a supply ramp at every corner (dac8_schematic_results.md).
 
 ## Studies
 
