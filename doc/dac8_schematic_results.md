@@ -97,6 +97,24 @@ benches/dac8_bias.sp runs bias_regulated with one 16-unit cell (dac8_block and d
 
 The drain difference stays under 10 mV at every corner without mismatch. It is the amplifier's finite gain (43.7 at ss_hot by the sizer), about 5 mV, which moves a cell by 0.013 to 0.033 %, inside the half of the 0.2 % allotment that the sizer gives to the gain. The array source's V_SD lies inside each corner's drain window (0.961 to 1.065 V at ss_hot). Both start-up transients return within 1 us at every corner. The drain difference over mismatch was not part of this bench.
 
+## Bias loop
+
+benches/bias_loop.py, a signoff command bench on bias_regulated, breaks the loop at the gates of the reference cascodes and measures its gain by Middlebrook's double injection (a voltage and a current injection, two ac runs), which counts the loading on both sides of the break. The figures were printed by `signoff sim signoff/dac8.toml bias_loop --schematic` on 2026-12-20, which `make check` runs.
+
+| corner | dc loop gain (dB) | unity-gain frequency (MHz) | phase margin (degrees) | sizer, margin at the drawn 185 fF (degrees) |
+|---|---|---|---|---|
+| tt | 36.9 | 8.68 | 67.2 | 61.9 |
+| ss_hot | 24.9 | 6.32 | 71.4 | 63.0 |
+| ff_cold | 43.2 | 11.14 | 65.8 | 61.0 |
+| sf | 29.3 | 8.58 | 68.2 | 61.6 |
+| fs | 39.5 | 8.70 | 67.1 | 62.2 |
+
+The sizer's pole model puts the crossover about 1.4 times higher than measured, because it leaves out the reference cascode's follower gain (0.80 with body effect), so the measured margin is 4 to 8 degrees above the sizer's 60 degree target. At tt the measured crossover agrees within about 20 % with gm/C at the operating point (10.5 MHz) and with the step response of a 0.1 uA step on IREF (6.6 % overshoot, an equivalent two-pole loop of 10.1 MHz and 62.6 degrees). The amplifier's dc gain from REFDRAIN to its output is 22.2 at ss_hot and 36.2 at sf, where the output sits lowest, against the sizer's 43.7 and 71.8. This is the pending row dogleg:check:amplifier_gain.
+
+## Amplifier offset's share of full scale
+
+`python3 benches/amplifier_share.py`, a study run by hand after `signoff sim signoff/dac8.toml weights --schematic --samples 30 --out build/amplifier_share/signoff`, reruns each of signoff's 30 weights samples (the same seeds and cells) with the amplifier's output disconnected from the reference cascodes and an ideal gain of 1e5 from REPDRAIN minus REFDRAIN in its place, every device keeping its mismatch draw. The difference of IOUTP at code 255 between the two is the amplifier's share. The run on 2026-12-20, with the committed bias and the array's cells still netlisted one device a unit, gave a mean of +0.017 %, a standard deviation of 0.025 % (3.4 sigma 0.085 %) and a largest value of +0.066 % (sample 29), against the 0.2 % allotted to the amplifier and the sizer's 0.075 % for its offset at 3.4 sigma. Full scale spreads by 0.782 % with the amplifier and 0.779 % with the ideal one, so the spread comes from the reference bank and the array.
+
 ## Decoder and switch driver
 
 `python -m dogleg.measure.logic`, which `make check` runs, checks all 256 codes of the decoder and the LSB delay at tt, ss_hot and ff_cold, and measures delays and the switch-driver crossing at every corner. Every code is correct at the three corners. The decoder delay is at most 0.68 ns (ss_hot, code 64 to 63) against the 3 ns allowed for it, and the LSB path follows the SEL lines within 0.14 ns. The two switch gates cross at 0.02 to 0.04 V, so both switches are never off together. No SEL line glitches at code 63 to 64 or back when the data inputs switch together.
