@@ -39,7 +39,7 @@ check: dac8
 	@status=0; start=$(STARTED); $(call lap,dac8); \
 	$(BIN)/pytest -q || status=1; $(call lap,pytest); \
 	$(DOGLEG) characterise --ci --unit-check || status=1; $(call lap,unit check); \
-	$(BIN)/python -m dogleg.measure.logic --sizing $(BUILD)/sizing.json --work build/logic || status=1; $(call lap,logic); \
+	$(BIN)/python -m dogleg.measure.logic --sizing $(BUILD)/sizing.json --work build/logic --jobs $$(nproc) || status=1; $(call lap,logic); \
 	$(BIN)/python -m dogleg.measure.weights_check || status=1; $(call lap,weights check); \
 	PATH="$(abspath $(BIN)):$$PATH" signoff sim signoff/dac8.toml msb_cell || status=1; $(call lap,signoff sim msb_cell); \
 	PATH="$(abspath $(BIN)):$$PATH" signoff sim signoff/dac8.toml bias --schematic || status=1; $(call lap,signoff sim bias); \

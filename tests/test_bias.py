@@ -117,7 +117,7 @@ def test_reference_bank_is_eight_units():
     _, block = subckt_lines(netlists["dac8_block"], "dac8_block")
     model, *sizes = block[0].split()[5:]
     size = dict(field.split("=") for field in sizes)
-    unit_size = [model, f"W={float(size['W']) / int(size['nf']):g}", f"L={size['L']}", "mult=1"]
+    unit_size = [model, f"W={size['W']}", f"L={size['L']}", "mult=1"]
     bank = [line.split() for line in body if re.match(r"XREF\d+ ", line)]
     assert len(bank) == 8
     assert all(fields[1:5] == ["REFDRAIN", "IREF", "AVDD", "AVDD"] and fields[5:] == unit_size for fields in bank)

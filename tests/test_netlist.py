@@ -40,7 +40,7 @@ def test_lsb_cells_scale_with_their_units():
         for prefix in ("XU", "XC", "XP", "XN"):
             devices = [line for line in body.splitlines() if line.startswith(prefix)]
             assert len(devices) == 1
-            assert f" W={0.42 * size:g} " in devices[0] and f" nf={size} " in devices[0]
+            assert " W=0.42 " in devices[0] and devices[0].endswith(f" mult={size} m={size}")
 
 
 def test_missing_block_order_refused():
@@ -51,11 +51,12 @@ def test_missing_block_order_refused():
 
 
 def test_block_holds_sixteen_units():
-    # the sixteen units are one device of sixteen fingers, which LVS matches to the sixteen drawn units
+    # the sixteen units are one unit device multiplied by sixteen, which LVS matches to the sixteen
+    # drawn units; mult scales the kit's mismatch draw to sixteen units in parallel
     block = render.render(EXAMPLE, "g")["dac8_block"]
     units = [line for line in block.splitlines() if line.startswith("XU")]
     assert len(units) == 1
-    assert " DRAIN VBP AVDD AVDD " in units[0] and "W=6.72 L=4.75 nf=16 " in units[0]
+    assert " DRAIN VBP AVDD AVDD " in units[0] and units[0].endswith("W=0.42 L=4.75 mult=16 m=16")
 
 
 def test_steer_fingers_split_width():
@@ -66,7 +67,7 @@ def test_steer_fingers_split_width():
     plus = [line for line in lines if line.startswith("XP")]
     minus = [line for line in lines if line.startswith("XN")]
     assert len(cascode) == 1 and len(plus) == 1 and len(minus) == 1
-    assert all("W=6.72 L=0.6 nf=16 " in line for line in cascode + plus + minus)
+    assert all(line.endswith("W=0.42 L=0.6 mult=16 m=16") for line in cascode + plus + minus)
     assert all(line.split()[1:4] == ["IOUTP", "SWP", "COMMON"] for line in plus)
     assert all(line.split()[1:4] == ["IOUTN", "SWN", "COMMON"] for line in minus)
 

@@ -1,10 +1,10 @@
 * {{ generator }}
 {% for size in lsb_cells -%}
 .subckt cell_lsb{{ size }} AVDD AVSS VBP VCP SEL IOUTP IOUTN
-XU DRAIN VBP AVDD AVDD {{ unit.device }} W={{ '%g' % (unit.finger_um|float * size) }} L={{ unit.l_um }} nf={{ size }} mult=1
-XC COMMON VCP DRAIN AVDD {{ cascode.device }} W={{ '%g' % (cascode.finger_um|float * size) }} L={{ cascode.l_um }} nf={{ size }} mult=1
-XP IOUTP SWP COMMON AVDD {{ switch.device }} W={{ '%g' % (switch.finger_um|float * size) }} L={{ switch.l_um }} nf={{ size }} mult=1
-XN IOUTN SWN COMMON AVDD {{ switch.device }} W={{ '%g' % (switch.finger_um|float * size) }} L={{ switch.l_um }} nf={{ size }} mult=1
+XU DRAIN VBP AVDD AVDD {{ unit.device }} W={{ unit.finger_um }} L={{ unit.l_um }} mult={{ size }} m={{ size }}
+XC COMMON VCP DRAIN AVDD {{ cascode.device }} W={{ cascode.finger_um }} L={{ cascode.l_um }} mult={{ size }} m={{ size }}
+XP IOUTP SWP COMMON AVDD {{ switch.device }} W={{ switch.finger_um }} L={{ switch.l_um }} mult={{ size }} m={{ size }}
+XN IOUTN SWN COMMON AVDD {{ switch.device }} W={{ switch.finger_um }} L={{ switch.l_um }} mult={{ size }} m={{ size }}
 XDRIVER AVDD AVSS SEL SWP SWN switch_driver
 .ends cell_lsb{{ size }}
 
