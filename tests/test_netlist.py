@@ -56,7 +56,7 @@ def test_block_holds_sixteen_units():
     block = render.render(EXAMPLE, "g")["dac8_block"]
     units = [line for line in block.splitlines() if line.startswith("XU")]
     assert len(units) == 1
-    assert " DRAIN VBP AVDD AVDD " in units[0] and units[0].endswith("W=0.42 L=4.75 mult=16 m=16")
+    assert " DRAIN VBP AVDD AVDD " in units[0] and units[0].endswith(f"W=0.42 L={EXAMPLE['unit']['l_um']:g} mult=16 m=16")
 
 
 def test_steer_fingers_split_width():

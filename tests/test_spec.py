@@ -38,7 +38,7 @@ def test_design_spec_maps_onto_todays_dac8():
     spec = load_spec(DESIGN, LIMITS)
     design = design_from_spec(spec)
     assert (design.units, design.cell_units, design.unit_current) == (255, 16, 1e-6)
-    assert (design.dnl_budget_lsb, design.dnl_sigmas) == (0.44, 4.0)
+    assert (design.dnl_budget_lsb, design.dnl_sigmas) == (0.44, 4.4)
     assert (design.inl_budget_lsb, design.inl_miss_per_sample) == (0.9, 0.005)
     assert design == Dac8()
 
@@ -109,7 +109,7 @@ def test_out_of_range():
         ('process = "ss"', 'process = "xx"', "corner.ss_hot.process", "not one of tt, ss, ff, sf, fs"),
         ("[supply]\navdd_v = 3.3", "[supply]\navdd_v = 0.9", "supply.avdd_v", "at least 1"),
         ("miss_per_sample = 0.005", "miss_per_sample = 1.5", "inl.miss_per_sample", "below 1"),
-        ("sigmas = 4.0", "sigmas = true", "dnl.sigmas", "must be a number, got boolean True"),
+        ("sigmas = 4.4", "sigmas = true", "dnl.sigmas", "must be a number, got boolean True"),
         ("samples = 30", "samples = 30.0", "mismatch.samples", "must be an integer"),
         ("min_length_um = 0.6", "min_length_um = 0.4", "switch.min_length_um", "shortest device"),
         ("decoder_delay_ns = 3.0", "decoder_delay_ns = 40.0", "settling.limit_ns", "nothing for the load pole"),

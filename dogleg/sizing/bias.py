@@ -40,7 +40,9 @@ class BiasDesign:
     line_time_s: float = 20e-9
     # the link's resistance against the reference bank's 1/gm
     link_fraction: float = 0.2
-    window_margin_v: float = 0.02
+    # the table's V_SG of the drop finger came within 3 mV of the bias bench's array V_SD
+    window_margin_v: float = 0.01
+    output_margin_v: float = 0.1
     lengths_um: tuple = (0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0)
     candidate_widths_um: tuple = (0.42, 0.84, 1.26, 1.68, 2.1, 4.2)
     # shortest lengths of the input pair and sinks and of the loads: with shorter devices most
@@ -50,6 +52,7 @@ class BiasDesign:
     widths_um: tuple = (0.42, 0.84, 1.26, 1.68, 2.1, 2.52, 3.36, 4.2)
     link_widths_um: tuple = (0.42, 0.84, 1.26, 1.68, 2.1, 2.52, 3.36, 4.2, 5.04, 6.72)
     link_length_um: float = 0.5
+    drop_fingers: tuple = (1, 2, 3, 4)
     decap_um: tuple = (4.0, 4.0)
     compensation_um: tuple = (2.0, 2.0)
     edge_s: float = 0.5e-9
@@ -333,21 +336,21 @@ def unit_lambda(tables_dir: Path, sizing: dict, corner_name: str = "tt") -> floa
 
 
 def size_drop(sizing: dict, tables_dir: Path, design: BiasDesign, unit_current: float) -> Equation:
+    # fingers of the table's own width, so that no width scaling enters V_SG
     windows = {where.name: tuple(entry(sizing, "headroom", where.name, "drain_window_v")) for where in CORNERS}
     candidates = {}
-    for width in design.widths_um:
+    for fingers in design.drop_fingers:
         for length in design.lengths_um:
             vsg = {}
             try:
                 for where in CORNERS:
-                    point = table_at(tables_dir, PMOS, where.name, length, unit_current, width)
-                    vsg[where.name] = point.vsg
+                    vsg[where.name] = table_at(tables_dir, PMOS, where.name, length, unit_current / fingers).vsg
             except BudgetError:
                 continue
-            candidates[(width, length)] = vsg
+            candidates[(round(TABLE_WIDTH_UM * fingers, 2), length)] = vsg
     equation = drop_choice(candidates, windows, design.window_margin_v)
-    equation.inputs["current_per_finger_a"] = unit_current
-    equation.inputs["source"] = "characterised tables at each corner, a finger scaled from W = 0.42 um by current density"
+    equation.inputs["current_per_unit_a"] = unit_current
+    equation.inputs["source"] = "characterised tables at each corner, fingers of 0.42 um sharing a unit's current"
     return equation
 
 
@@ -453,7 +456,7 @@ def size_amplifier(sizing: dict, tables_dir: Path, design: BiasDesign, unit_curr
     required_v = {name: entry(sizing, "headroom", name, "avdd_v") - entry(sizing, "headroom", name, "vcp_below_avdd_v")
                   for name in points}
     ranges = {name: output_range(entry(sizing, "headroom", name, "avdd_v"), point["sink"].vdsat, point["load"].vdsat,
-                                 design.window_margin_v * 5)
+                                 design.output_margin_v)
               for name, point in points.items()}
     fit = amplifier_fit(required_v, ranges)
     equations.append(Equation("bias_output_range",
@@ -555,7 +558,7 @@ def bias_entry(design: BiasDesign, branch: Equation, drop: Equation, link: Equat
         "replica_units": design.replica_units,
         "tail_units": design.tail_units,
         "output_units": design.output_units,
-        "drop": device(PMOS, drop.result["w_um"], drop.result["l_um"]),
+        "drop": device(PMOS, TABLE_WIDTH_UM, drop.result["l_um"], int(round(drop.result["w_um"] / TABLE_WIDTH_UM))),
         "sink": device(NMOS, *sink_size),
         "input": device(NMOS, *input_size),
         "load": device(PMOS, *load_size),

@@ -27,7 +27,7 @@ class Dac8:
     cell_units: int = 16
     unit_current: float = 1e-6
     dnl_budget_lsb: float = 0.44
-    dnl_sigmas: float = 4.0
+    dnl_sigmas: float = 4.4
     inl_budget_lsb: float = 0.9
     inl_miss_per_sample: float = 0.005
     unit_width_um: float = MIN_WIDTH_UM
@@ -99,6 +99,13 @@ def model_accepted(gm_id: float, a_vt: float, sigma: float, width_um: float, len
     return matching.accepts(matching.a_term(gm_id, a_vt), sigma, width_um * 1e-6, length_um * 1e-6)
 
 
+def both_accepted(mismatch: Mismatch, vov: float, sigma: float, width_um: float, length_um: float) -> bool:
+    # the fit's sigma came out 4 % under a 200-sample Monte Carlo of the unit and the square law's
+    # 1 % under it, so a length must meet the target by both
+    return unit_accepted(mismatch, vov, sigma, width_um, length_um) and \
+        model_accepted(2 / vov, mismatch.a_vt_model, sigma, width_um, length_um)
+
+
 def first_accepted(design: Dac8, points, accepted) -> float | None:
     longest = min(design.max_length_um, max(point.length_um for point in points))
     for length in length_grid(MIN_LENGTH_UM, longest):
@@ -123,7 +130,7 @@ def size_unit(design: Dac8, record: Record, work_dir: Path, sigma: float, mismat
 
     # table search on the layout grid, by the fit and by the kit's constant
     coarse = first_accepted(
-        design, points, lambda length: unit_accepted(mismatch, along(length, "vov"), sigma, design.unit_width_um, length)
+        design, points, lambda length: both_accepted(mismatch, along(length, "vov"), sigma, design.unit_width_um, length)
     )
     if coarse is None:
         raise SizingError(
@@ -150,7 +157,7 @@ def size_unit(design: Dac8, record: Record, work_dir: Path, sigma: float, mismat
     candidates = length_grid(max(MIN_LENGTH_UM, coarse - FINE_STEPS * GRID_UM), coarse + FINE_STEPS * GRID_UM)
     guesses = [along(length, "vsg") for length in candidates]
     exact = at_current_exact(work_dir, "unit_candidates_tt", candidates, design.unit_width_um, design.unit_current, guesses)
-    verdicts = [unit_accepted(mismatch, point.vov, sigma, design.unit_width_um, point.length_um) for point in exact]
+    verdicts = [both_accepted(mismatch, point.vov, sigma, design.unit_width_um, point.length_um) for point in exact]
     if True not in verdicts:
         raise SizingError(f"no candidate from {candidates[0]} to {candidates[-1]} um is accepted, the table search is off")
     first = verdicts.index(True)

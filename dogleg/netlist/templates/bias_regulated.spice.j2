@@ -9,7 +9,7 @@ X{{ name }}{{ index }} {{ drain }} {{ gate }} {{ source }} {{ body }} {{ part.de
 {{ fingers("REFC", "IREF", "AMPOUT", "REFDRAIN", "AVDD", cascode, bias.reference_units) -}}
 {{ fingers("LINK", "VBP", "AVDD", "IREF", "AVSS", bias.link, bias.link.fingers) -}}
 {{ fingers("DBP", "AVDD", "VBP", "AVDD", "AVDD", bias.decap_vbp, bias.decap_vbp.fingers) -}}
-{{ fingers("DROP", "REPDRAIN", "REPDRAIN", "AVDD", "AVDD", bias.drop, bias.replica_units) -}}
+{{ fingers("DROP", "REPDRAIN", "REPDRAIN", "AVDD", "AVDD", bias.drop, bias.replica_units * bias.drop.fingers) -}}
 {{ fingers("REPC", "REPCOMMON", "VCP", "REPDRAIN", "AVDD", cascode, bias.replica_units) -}}
 {{ fingers("REPS", "VCP", "AVSS", "REPCOMMON", "AVDD", switch, bias.replica_units) -}}
 {{ fingers("REPN", "VCP", "NBIAS", "AVSS", "AVSS", bias.sink, bias.replica_units) -}}

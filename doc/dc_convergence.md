@@ -20,6 +20,9 @@ The static and weights benches are dc sweeps of the whole converter, and signoff
 | whole converter, codes 0 to 31, the committed sizes at ss_hot and fs | 12 and 1 of 32 |
 | whole converter with the first bias and itl1 = 400, codes 0 to 31 at tt | 9 of 32 against 32, with 8456 iterations against 5814 |
 | whole converter as a quasi-static transient at tt, codes held 3 us in 1 us steps, gear order 1 | 776 time points and 13,274 iterations (17 a point), 152 s |
+| static bench at tt through `signoff sim`, each unit, cascode and switch finger its own device instance | 201 s, 32 of 256 codes fell back |
+| the same with each cell's fingers as one device of W = 6.72 um and nf = 16 | 125 s at tt, but the bias bench's cell current moved by -0.84 % at ss_hot and +2.4 % at fs, because the kit's corner shift of V_th scales with the instance's W, which is the whole cell's with nf |
+| the same with each cell's fingers as one 0.42 um device with m = 16 and mult = 16 | 49 s at tt, 33 of 256 codes fell back; the bias bench gives the figures of the separate fingers to the last digit at every corner |
 
 ## What was found
 
@@ -27,4 +30,4 @@ Three parts of the first bias made its cold start fail. Its NBIAS generator took
 
 Shorter amplifier and sink devices brought the fallbacks back (32 of 32 codes with the least-area sizes at 0.6 um), and no rule that follows from the equations separates the sizes that converge from those that do not: a search of 24 candidate sizings in order of area found none without a fallback at every corner. The sizer therefore keeps the input pair and sinks at 4 um or longer and the loads at 2 um or longer, where the measured fallbacks were fewest.
 
-The array and decoder fall back on their own once enough cells are on, with an ideal bias, so the static bench still falls back at some codes and corners, and a cold start of the 1,300 device instances costs about 25 to 40 iterations at about 12 ms each even when it converges. The 60 s static budget cannot be met by cold starts alone: 256 points at 25 iterations are about 80 s. The static and weights budgets and the convergence check stay on the pending list with the figures of the CI run in dac8_schematic_results.md.
+The array and decoder fall back on their own once enough cells are on, with an ideal bias, so the static bench still falls back at some codes and corners. With each finger its own instance, a cold start of the 1,300 device instances cost about 25 to 40 iterations at about 12 ms each even when it converged, so 256 cold starts took over 60 s at any fallback count. The schematic now writes each cell's fingers as one unit device with m, which multiplies its current, and mult, by whose square root the kit divides a device's mismatch, so a cell keeps the corner shift of a 0.42 um finger and the mismatch of its units in parallel. That leaves about 450 instances, and LVS matches each to its drawn fingers. The extracted netlist will hold the fingers apart again. The convergence check and the budgets stay on the pending list where the CI run misses them, with the figures of that run in the schematic results (Run times).
