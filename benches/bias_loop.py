@@ -1,13 +1,11 @@
 import math
 import os
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from dogleg.ngspice import FAILURE_PATTERNS
+from dogleg import ngspice
 
 CELL = "bias_regulated"
 OPEN_CELL = "bias_regulated_loop"
@@ -206,25 +204,10 @@ def loop_figures(frequency, gain) -> dict[str, float]:
 
 def simulate(deck: str, folder: Path, name: str = "loop", outputs=("voltage_injection.txt", "current_injection.txt"),
              environment=None) -> str:
-    program = shutil.which("ngspice")
-    if program is None:
-        raise LoopError("ngspice is not on PATH")
-    folder = Path(folder)
-    (folder / f"{name}.sp").write_text(deck)
-    log_path = folder / f"{name}.log"
-    for stale in (*outputs, log_path.name):
-        (folder / stale).unlink(missing_ok=True)
-    done = subprocess.run([program, "-b", f"{name}.sp", "-o", log_path.name], cwd=folder, stdin=subprocess.DEVNULL,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, env=environment)
-    log = log_path.read_text(errors="replace") if log_path.is_file() else ""
-    for line in (log + "\n" + done.stdout).splitlines():
-        if any(pattern.search(line) for pattern in FAILURE_PATTERNS):
-            raise LoopError(f"ngspice reported {line.strip()!r}, see {log_path}")
-    if done.returncode != 0:
-        raise LoopError(f"ngspice exited with {done.returncode}, see {log_path}")
-    if not log:
-        raise LoopError(f"ngspice wrote no log, expected {log_path}")
-    return log
+    try:
+        return ngspice.run(deck, folder, name, environment=environment, spiceinit=False, stale=outputs)
+    except ngspice.NgspiceError as error:
+        raise LoopError(str(error)) from None
 
 
 def main() -> int:

@@ -33,15 +33,18 @@ class NgspiceError(RuntimeError):
     pass
 
 
-def run(deck: str, folder: Path, name: str, executable: str = "ngspice", seed: int = 1) -> str:
+def run(deck: str, folder: Path, name: str, executable: str = "ngspice", seed: int = 1, environment=None,
+        spiceinit: bool = True, stale=()) -> str:
+    # a run under signoff takes signoff's start-up file from its environment, so it writes none
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)
-    (folder / ".spiceinit").write_text(SPICEINIT.format(seed=seed))
-    if log_path.exists():
-        log_path.unlink()
+    if spiceinit:
+        (folder / ".spiceinit").write_text(SPICEINIT.format(seed=seed))
+    for path in (*stale, log_path.name):
+        (folder / path).unlink(missing_ok=True)
 
     program = shutil.which(executable)
     if program is None:
@@ -55,6 +58,7 @@ def run(deck: str, folder: Path, name: str, executable: str = "ngspice", seed: i
         stdout=subprocess.PIPE,
         stderr=subprocess.STDOUT,
         text=True,
+        env=environment,
     )
 
     log = log_path.read_text(errors="replace") if log_path.exists() else ""

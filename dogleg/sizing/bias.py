@@ -49,7 +49,6 @@ class BiasDesign:
     # points of the whole converter's code sweep fell back to gmin stepping (the dc convergence study)
     input_sink_lengths_um: tuple = (4.0, 8.0)
     load_lengths_um: tuple = (2.0, 4.0, 8.0)
-    widths_um: tuple = (0.42, 0.84, 1.26, 1.68, 2.1, 2.52, 3.36, 4.2)
     link_widths_um: tuple = (0.42, 0.84, 1.26, 1.68, 2.1, 2.52, 3.36, 4.2, 5.04, 6.72)
     link_length_um: float = 0.5
     drop_fingers: tuple = (1, 2, 3, 4)

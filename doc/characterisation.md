@@ -44,8 +44,10 @@ The kit carries threshold mismatch only, yet A_beta is not zero. On a 7.07 um sq
 
 | device | W/L (um) | Vov (V) | predicted | measured | samples | seed | ratio |
 |---|---|---|---|---|---|---|---|
-| PMOS unit | 0.42/4.75 | 0.833 | 1.972 % | 2.059 % | 200 | 2009 | 0.958 |
-| NMOS study | 0.42/4.75 | 0.510 | 2.085 % | 2.141 % | 200 | 2009 | 0.974 |
+| PMOS unit | 0.42/5.35 | 0.893 | 1.747 % | 1.821 % | 200 | 2009 | 0.959 |
+| NMOS study | 0.42/5.35 | 0.545 | 1.846 % | 1.898 % | 200 | 2009 | 0.973 |
+
+The figures were printed by `dogleg characterise --ci --unit-check` in the clean-clone `.ci/run` of 2026-12-20. The unit of the previous sizing, 0.42/4.75 um, gave 1.972 % predicted against 2.059 % measured. The measured 1.821 % of the present unit lies 1.4 % over the 1.796 % that the DNL bound asks for, where the square law's 1.794 % meets it.
 
 ## Runs
 

@@ -8,43 +8,43 @@ The figures below were written by `make dac8` (`dogleg size`) into build/dac8/si
 
 | device | W/L (um) | fingers | set by |
 |---|---|---|---|
-| unit source | 0.42/4.75 | 1 | matching at the DNL bound, at minimum width |
+| unit source | 0.42/5.35 | 1 | matching at the DNL bound by the fit and the square law, at minimum width |
 | cascode, 16-unit cell | 6.72/0.6 | 16 | unit current density, Rout per unit of at least twice 325 MOhm |
 | switch, each of the pair | 6.72/0.6 | 16 | unit current density, L of at least 0.6 um |
 
-The DNL bound gives sigma_u of at most 1.976 % and the INL-yield bound 3.256 %, so DNL binds. At 1 uA the unit runs at 0.833 V overdrive, where the fit gives pair constants A_vt = 15.98 mV um and A_beta = 0.885 % um, so one unit of 1.995 um2 has sigma_u = 1.972 %. The next shorter length, 4.74 um, fails the acceptance test. The kit's own threshold constant (12 mV um per device) with the gm/ID of the operating point (2.21 per volt) would have accepted 4.54 um, and gives 1.88 % for the chosen unit. A 200-sample Monte Carlo of the unit measured 2.059 % (characterisation.md).
+The DNL bound at 4.4 sigma gives sigma_u of at most 1.796 % and the INL-yield bound 3.256 %, so DNL binds. At 1 uA the unit runs at 0.893 V overdrive, where the fit gives sigma_u = 1.747 % for the 2.247 um2 unit, the square law with the kit's 12 mV um 1.794 %, and the kit's constant with the gm/ID of the operating point (2.07 per volt) 1.654 %. The unit must meet the target by the fit and by the square law, and 5.34 um fails the second. The Monte Carlo of the unit from `dogleg characterise --unit-check` is in Device characterisation (Unit check).
 
 The stack is checked with the BSIM4 saturation voltage of the source and the cascode, the on-switch's V_SG at 16 uA with its body at AVDD and its drain at 0.255 V, and a margin of 0.1 V for each device.
 
 | corner | source vdsat (V) | cascode vdsat (V) | switch V_SG (V) | stack (V) | margin (V) | source drain window, V_SD (V) | Rout per unit (MOhm) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.687 | 0.240 | 1.503 | 2.730 | 0.570 | 0.787 to 1.357 | 1212 |
-| ss_hot | 0.861 | 0.306 | 1.400 | 2.866 | 0.104 | 0.961 to 1.065 | 366 |
-| ff_cold | 0.552 | 0.192 | 1.576 | 2.620 | 1.010 | 0.652 to 1.662 | 2029 |
-| sf | 0.695 | 0.242 | 1.583 | 2.821 | 0.479 | 0.795 to 1.274 | 1075 |
-| fs | 0.679 | 0.238 | 1.423 | 2.640 | 0.660 | 0.779 to 1.439 | 1344 |
+| tt | 0.734 | 0.241 | 1.503 | 2.777 | 0.523 | 0.833 to 1.357 | 1274 |
+| ss_hot | 0.922 | 0.306 | 1.400 | 2.928 | 0.042 | 1.022 to 1.064 | 327 |
+| ff_cold | 0.587 | 0.192 | 1.576 | 2.656 | 0.975 | 0.687 to 1.662 | 2198 |
+| sf | 0.742 | 0.243 | 1.583 | 2.868 | 0.432 | 0.842 to 1.274 | 1111 |
+| fs | 0.725 | 0.238 | 1.423 | 2.686 | 0.614 | 0.825 to 1.439 | 1432 |
 
-ss_hot leaves a window of 104 mV for the array drain, so the bias must hold the drain near 1.0 V below AVDD there. A V_SD of 1.0 V lies inside the window at every corner. The Rout column is one unit's small-signal output resistance through its cascode, without the switch, from the same ngspice runs.
+ss_hot leaves a window of 42 mV for the array drain, so the bias must hold the drain near 1.04 V below AVDD there. The replica drop puts it at 1.041 V by the tables and 1.038 V in the bias bench (dac8 on the schematic, Bias bench). The Rout column is one unit's small-signal output resistance through its cascode, without the switch, from the same ngspice runs.
 
 ## Layout
 
 | cell | width (um) | height (um) | area (um2) |
 |---|---|---|---|
-| dac8_block | 21.03 | 3.98 | 83.6 |
+| dac8_block | 23.43 | 3.98 | 93.1 |
 | dac8_steer | 29.07 | 3.03 | 88.1 |
 
 The areas were written by `dogleg layout` and match signoff's figures dac8_block.area_um2 and dac8_steer.area_um2. Each row of the block holds four units that share source and drain diffusion, and the gates of all rows join in poly. The steering cell places the cascode row over the switch row, with the two switches mirrored about the shared COMMON column. Every port is labelled on met1. The cells route in li1 and met1 only.
 
 ## Cell bench
 
-benches/msb_cell_dc.sp biases one dac8_block and one dac8_steer from a reference block and a replica cell, both held at V_SD = 1.0 V by ideal amplifiers in the bench, and drives each output from 0.255 V. It prints the cell current with each switch on, the off-switch leakage and the small-signal output resistance at IOUTP. The figures below were printed by `signoff sim signoff/dac8.toml msb_cell` on the extracted cells (Magic extraction with capacitance only).
+benches/msb_cell_dc.sp biases one dac8_block and one dac8_steer from a reference block and a replica cell, both held at V_SD = 1.0 V by ideal amplifiers in the bench, and drives each output from 0.255 V. It prints the cell current with each switch on, the off-switch leakage and the small-signal output resistance at IOUTP. The figures below were printed by `signoff sim signoff/dac8.toml msb_cell` on the extracted cells (Magic extraction with capacitance only) in the clean-clone CI run of commit 0a5f572 on 2026-12-20.
 
 | corner | IOUTP current (uA) | IOUTN current (uA) | source V_SD (V) | VCP below AVDD (V) | Rout (MOhm) | off leakage (nA) |
 |---|---|---|---|---|---|---|
-| tt | 16.001 | 16.001 | 1.001 | 2.358 | 3068 | 0.049 |
-| ss_hot | 16.002 | 16.002 | 1.001 | 2.317 | 873 | 0.044 |
-| ff_cold | 16.002 | 16.002 | 1.002 | 2.371 | 5475 | 0.054 |
-| sf | 16.001 | 16.001 | 1.001 | 2.488 | 2878 | 0.049 |
+| tt | 16.001 | 16.001 | 1.001 | 2.358 | 3049 | 0.049 |
+| ss_hot | 16.003 | 16.003 | 1.001 | 2.317 | 684 | 0.044 |
+| ff_cold | 16.001 | 16.001 | 1.001 | 2.370 | 5795 | 0.054 |
+| sf | 16.001 | 16.001 | 1.001 | 2.488 | 2841 | 0.049 |
 | fs | 16.002 | 16.002 | 1.001 | 2.229 | 3200 | 0.049 |
 
 The cell current equals the reference current because the bench holds the reference block at the same drain voltage and no mismatch is simulated, so it shows that the source stays saturated rather than measuring mirror accuracy. The switch in saturation adds its own gain to the cascode, so the cell's output resistance is well above the 20 MOhm that an MSB cell needs (325 MOhm per unit) at every corner.

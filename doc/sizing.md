@@ -1,18 +1,18 @@
 # dac8 sizing
 
-`dogleg size designs/dac8.toml` reads the converter specification, the committed device tables and the mismatch fit (characterisation.md), and writes build/dac8/sizing.json with every equation's inputs and result. It prints one line for each equation. The specification is checked against the locked limits in signoff/dac8.limits.toml before anything is sized, and a key that is missing, unknown, out of range or different from the lock stops the run with the key named. The figures below were printed by `make dac8` on 2026-12-19.
+`dogleg size designs/dac8.toml` reads the converter specification, the committed device tables and the mismatch fit (characterisation.md), and writes build/dac8/sizing.json with every equation's inputs and result. It prints one line for each equation. The specification is checked against the locked limits in signoff/dac8.limits.toml before anything is sized, and a key that is missing, unknown, out of range or different from the lock stops the run with the key named. The figures below were printed by `make dac8` on 2026-12-20.
 
 ## Unit source, cascode and switch
 
 | equation | result |
 |---|---|
-| DNL bound, 0.44 LSB at 4 sigma over a 31-unit carry | sigma_u <= 1.976 % |
+| DNL bound, 0.44 LSB at 4.4 sigma over a 31-unit carry | sigma_u <= 1.796 % |
 | INL-yield bound, 0.9 LSB at 0.5 % per sample, 255 units | sigma_u <= 3.256 % |
-| unit search at W = 0.42 um, 1 uA | 0.42/4.75 um at Vov 0.833 V, sigma_u 1.972 % |
-| cascode length, twice 325 MOhm per unit at tt | 0.6 um, 1489 MOhm per unit |
+| unit search at W = 0.42 um, 1 uA, by the fit and by the square law | 0.42/5.35 um at Vov 0.893 V, sigma_u 1.747 % by the fit and 1.794 % by the square law |
+| cascode length, twice 325 MOhm per unit at tt | 0.6 um, 1717 MOhm per unit |
 | switch | 6.72/0.6 um, 16 fingers |
 
-The unit search accepts a length when the fit's A_term for one device, (A_beta^2 + (2 A_vt / Vov)^2) / 2 with pair constants in metres, is at most sigma_target^2 W L, and takes the first accepted length on a 0.01 um grid. A length whose table stops short of 1 uA drops out of the search with a note, and a unit below the kit's smallest device would be clamped to 0.42/0.5 um with a note. dac8_cells.md gives the headroom at every corner.
+The unit search accepts a length when the fit's A_term for one device, (A_beta^2 + (2 A_vt / Vov)^2) / 2 with pair constants in metres, is at most sigma_target^2 W L, and when the square law (gm/ID = 2/Vov with the kit's 12 mV um) meets the same target. It takes the first length on a 0.01 um grid that both accept. The square law was added because the fit's sigma_u of the earlier 0.42/4.75 um unit, 1.972 %, lay 4 % under a 200-sample Monte Carlo of it (2.059 %) and the square law's 1 % under. The DNL bound holds each carry to 4.4 sigma, the count that keeps the chance of any of the 15 carries in any of the 30 samples past the budget near 0.5 %, as the INL bound does for its row. At 4 sigma one of the 30 fixed-seed samples of the redrawn bias read 0.508 LSB in the CI run of 2026-12-20, and the measured spread of the MSB cells over those samples gave sigma_u = 2.04 %, above the 1.976 % that 4 sigma asks for. A length whose table stops short of 1 uA drops out of the search with a note, and a unit below the kit's smallest device would be clamped to 0.42/0.5 um with a note. dac8_cells.md gives the headroom at every corner.
 
 ## Budgets
 
@@ -20,15 +20,15 @@ The unit search accepts a length when the fit's A_term for one device, (A_beta^2
 |---|---|---|
 | switch channel charge, 16 uA cell, worst corner ss_hot | 1.722 fC, half of it 0.861 fC (0.43 LSB) | half below 1 fC |
 | switch charge, LSB cells of 8, 4, 2 and 1 uA | half 0.431, 0.215, 0.108 and 0.054 fC | half below 1 fC |
-| switch width window at L = 0.6 um | 3.78 um (headroom at ss_hot) to 11.34 um (charge) | 6.72 um inside |
+| switch width window at L = 0.6 um | 5.46 um (headroom at ss_hot) to 11.34 um (charge) | 6.72 um inside |
 | output capacitance, 19 switch drains and 0.3 pF of wiring | 0.345 pF | |
 | C_out,max for 40 ns, 3 ns decoder, 0 ns bias recovery | 3.935 pF | |
 | load pole | 67.9 MHz, tau 2.35 ns | |
 | predicted settling to 0.5 LSB | 17.6 ns | 40 ns |
-| sigma_FS with 8 reference units | 0.708 %, 3.4 sigma 2.41 % | 2.47 % left for mismatch |
-| bias amplifier output needed | 0.671 V (ss_hot) to 1.054 V (ff_cold) | |
-| two-stage amplifier output range at ss_hot | 0.215 V to 2.688 V | fits with 0.456 V to spare |
-| single-stage NMOS-input amplifier, lowest output at ss_hot | 1.024 V | cannot reach 0.671 V |
+| sigma_FS with 8 reference units | 0.627 %, 3.4 sigma 2.13 % | 2.47 % left for mismatch |
+| bias amplifier output needed | 0.633 V (ss_hot) to 1.033 V (ff_cold) | |
+| two-stage amplifier output range at ss_hot, 4/1 um devices at 2 uA | fits with 0.418 V to spare | |
+| single-stage NMOS-input amplifier, lowest output at ss_hot | 0.999 V | cannot reach 0.633 V |
 
 The channel charge is the intrinsic gate capacitance cgg times (V_SG - |Vth|) at the switch's operating point, which is the saturated channel charge, about two thirds of W L Cox (V_SG - |Vth|). The charge outputs of the same operating point (|qd + qs| = 1.827 fC at ss_hot) agree with it. Zhang's expression for the channel charge (High-speed high-resolution low-power self-calibrated digital-to-analog converters, section 3.3.1) uses the full W L Cox (V_GS - Vt), which is 2.49 fC here. By that reading half the charge is 1.25 fC, the bound fails, and the width window closes. The sizer keeps the saturated charge, because the on-switch is saturated. The full-scale budget closes with 8 reference units only while sigma_u stays below about 2.02 %.
 
@@ -41,21 +41,21 @@ The regulated bias is sized in `dogleg size` after the budgets, in dogleg/sizing
 | equation | result | limit |
 |---|---|---|
 | branch currents, one unit a finger: generator 2, replica 4, tail 2, output 4 | 12 uA over I_REF | 24 uA allotted to the bias |
-| replica drop, V_SG at 1 uA a finger inside every corner's drain window with 20 mV to spare, nearest the ss_hot centre | 0.84/0.8 um, V_SG 1.009 V at ss_hot (window 0.961 to 1.065 V) | |
-| amplifier offset, input pair, diode loads and the output stage's current error referred to the input | input 1.26/4 um, loads 0.42/4 um, sinks 0.42/4 um, sigma 8.45 mV (6.89 mV first stage, 4.88 mV second) | 11.2 mV, half of 0.2 % at 3.4 sigma |
-| amplifier gain, output copying the load at four times its current | 43.7 at ss_hot, 70.9 at tt | 39 |
-| output range of the sized sink and output | 0.087 V to spare at ss_hot | |
-| compensation on the amplifier output for 60 degrees with the stage-1 and reference drain poles | 173 fF needed at ff_cold, 17 PMOS fingers of 2/2 um | |
-| link, resistance at VBP against 0.2 of the reference bank's 1/gm | 0.84/0.5 um NMOS, 10.9 kOhm at fs | 11.2 kOhm at fs |
-| VBP decap, charge of one 16-unit cell's switching in 20 ns scaled to full scale, held to 0.1 LSB | 0.033 pF needed at ff_cold, one 4/4 um finger (0.042 pF) | |
-| VCP decap, the same with the unit's gds/ID as the line's weight | 0.021 pF needed at ff_cold, one 4/4 um finger (0.043 pF) | |
+| replica drop, fingers of 0.42 um sharing a unit's current, V_SG inside every corner's drain window with 10 mV to spare, nearest the ss_hot centre | two fingers of 0.42/1 um a unit, V_SG 1.041 V at ss_hot (window 1.022 to 1.064 V) | |
+| amplifier offset, input pair, diode loads and the output stage's current error referred to the input | input 0.84/4 um, loads 0.42/4 um, sinks 0.42/4 um, sigma 10.3 mV (8.42 mV first stage, 5.94 mV second) | 12.9 mV, half of 0.2 % at 3.4 sigma |
+| amplifier gain, output copying the load at four times its current | 35.8 at ss_hot, 58.3 at tt | 33.9 |
+| output range of the sized sink and output, 0.1 V margin | 0.049 V to spare at ss_hot | |
+| compensation on the amplifier output for 60 degrees with the stage-1 and reference drain poles | 144 fF needed at ff_cold, 14 PMOS fingers of 2/2 um | |
+| link, resistance at VBP against 0.2 of the reference bank's 1/gm | 0.84/0.5 um NMOS, 9.44 kOhm at fs | 12.0 kOhm at fs |
+| VBP decap, charge of one 16-unit cell's switching in 20 ns scaled to full scale, held to 0.1 LSB | 0.031 pF needed at ff_cold, one 4/4 um finger (0.043 pF) | |
+| VCP decap, the same with the unit's gds/ID as the line's weight | 0.019 pF needed at ff_cold, one 4/4 um finger (0.043 pF) | |
 
-A drain difference dV between the reference bank and the array moves full scale by dV times the unit's gds/ID (0.026 per volt at tt from the tables). Half of the amplifier's 0.2 % share goes to its offset at 3.4 sigma and half to its finite gain over a swing of half the lowest supply. The offset adds the input pair (pair constant sqrt(2) times the kit's 8.2 mV um), the loads referred by gm_load/gm_in, and the relative error between the output device and its sink over gm_in/2. Among the candidates within that bound the sizer takes the least area that also meets the gain and the output range. The candidates keep the input pair and the sinks at 4 um or longer and the loads at 2 um or longer, because shorter devices made most points of the whole converter's code sweep fall back to gmin stepping (dc_convergence.md). The compensation and decap fingers come from each finger's cgg in an ngspice operating point at each corner.
+A drain difference dV between the reference bank and the array moves full scale by dV times the unit's gds/ID (0.023 per volt at tt from the tables for the 5.35 um unit). Half of the amplifier's 0.2 % share goes to its offset at 3.4 sigma and half to its finite gain over a swing of half the lowest supply. The offset adds the input pair (pair constant sqrt(2) times the kit's 8.2 mV um), the loads referred by gm_load/gm_in, and the relative error between the output device and its sink over gm_in/2. Among the candidates within that bound the sizer takes the least area that also meets the gain and the output range. The candidates keep the input pair and the sinks at 4 um or longer and the loads at 2 um or longer, because shorter devices made most points of the whole converter's code sweep fall back to gmin stepping (dc convergence of the bias and the static benches). The compensation and decap fingers come from each finger's cgg in an ngspice operating point at each corner.
 
-The generator mirrors VBP straight into the NBIAS diode. The earlier generator took its cascode gate from VCP, which is set by a sink on NBIAS, so the bias held a second state with no current and needed a start-up path. With VBP alone behind NBIAS a collapsed reference pulls IREF and VBP low and turns the generator on, so the start-up path is left out (the bias_startup entry). benches/dac8_bias_restart.sp starts the bias from that state and benches/dac8_bias.sp from a supply ramp at every corner (dac8_schematic_results.md).
+The generator mirrors VBP straight into the NBIAS diode. The earlier generator took its cascode gate from VCP, which is set by a sink on NBIAS, so the bias held a second state with no current and needed a start-up path. With VBP alone behind NBIAS a collapsed reference pulls IREF and VBP low and turns the generator on, so the start-up path is left out (the bias_startup entry). benches/dac8_bias_restart.sp starts the bias from that state and benches/dac8_bias.sp from a supply ramp at every corner (dac8 on the schematic, Bias bench).
 
 ## Studies
 
-The NMOS alternative, sized by the same search with the NMOS table and fit, is 0.42/5.01 um at Vov 0.525 V for sigma_u 1.974 %, 2.104 um2 a unit and 538.7 um2 for 256 units, against 1.995 um2 and 510.7 um2 for the PMOS. The PMOS is kept.
+The NMOS alternative, sized by the same search with the NMOS table and fit, needs 2.310 um2 a unit and 591.4 um2 for 256 units, against 2.247 um2 and 575.2 um2 for the PMOS. The PMOS is kept.
 
 `dogleg size --slides-example` reruns the unit source of Przyborowski (Development of general purpose low-power small-area 10 bit CMOS DAC, Circuit Design, 9 bit Current Sources Array I and II) with the SKY130 fit and prints it beside the slides' numbers. Their 0.5/40 um unit (W/L 1/80 at Vov 637 mV, 100 nA) carries 82 nA on SKY130's 5 V PMOS at that overdrive and needs 709 mV for 100 nA. Its sigma_u by the SKY130 fit is 0.82 %, against 1.05 % by the slides' own constants. The two do not match because the process, the mismatch constants and the bound differ. dogleg's own 9-bit bound (0.487 %) needs about 80 um2 for 100 nA, a 1.30/61.8 um device, which is past the 20 um length of the tables, so dogleg finds no 9-bit unit at W = 0.42 um.
