@@ -51,7 +51,7 @@ First review
      - The reference cascode gate must reach about 0.42 V at ss_hot, and a single-stage NMOS-input amplifier stops at 0.82 V (full scale 275 uA).
      - medium
      - Wide-swing bias with VCP from a replica, a two-stage or folded-cascode amplifier, drain window and margins printed at every corner.
-     - `dogleg size` prints the drain window and each device's saturation margin at all five corners, the bias amplifier's required output at each corner against a two-stage range, and the lowest output of a single-stage NMOS-input amplifier (tests/test_budget.py::test_amplifier_range_fits_and_does_not). benches/dac8_bias.sp prints the amplifier output, the reference-to-array drain difference, the cell current and the start-up error at every corner on the schematic (dac8_schematic_results.md).
+     - `dogleg size` prints the drain window and each device's saturation margin at all five corners, the bias amplifier's required output at each corner against a two-stage range, and the lowest output of a single-stage NMOS-input amplifier (tests/test_budget.py::test_amplifier_range_fits_and_does_not). benches/dac8_bias.sp prints the amplifier output, the reference-to-array drain difference, the cell current and the start-up error at every corner on the schematic (dac8 on the schematic).
    * - R7
      - The full-scale budget does not close.
      - 4 x 0.8 % exceeds 3 %. The correct sigma is sigma_u sqrt(1/8 + 1/255) = 0.72 %.

@@ -134,7 +134,7 @@ The sizer targets 60 degrees with 144 fF on the amplifier output. Its pole model
 
 ## Amplifier offset's share of full scale
 
-`python3 benches/amplifier_share.py`, a study run by hand after `signoff sim signoff/dac8.toml weights --schematic --samples 30 --out build/amplifier_share/signoff`, reruns each of signoff's 30 weights samples (the same seeds and cells) with the amplifier's output disconnected from the reference cascodes and an ideal gain of 1e5 from REPDRAIN minus REFDRAIN in its place, every device keeping its mismatch draw. The difference of IOUTP at code 255 between the two is the amplifier's share. The run on 2026-12-20, on the previous sizing (0.42/4.75 um unit, the same bias topology with an input pair of 1.26/4 um) with the array's cells netlisted one device a unit, gave a mean of +0.017 %, a standard deviation of 0.025 % (3.4 sigma 0.085 %) and a largest value of +0.066 % (sample 29), against the 0.2 % allotted to the amplifier and the sizer's 0.075 % for its offset at 3.4 sigma. Full scale spreads by 0.782 % with the amplifier and 0.779 % with the ideal one, so the spread comes from the reference bank and the array.
+`python3 benches/amplifier_share.py`, a study that `make check` does not run, reads the samples of `signoff sim signoff/dac8.toml weights --schematic --samples 30 --out build/amplifier_share/signoff` and reruns each of signoff's 30 weights samples (the same seeds and cells) with the amplifier's output disconnected from the reference cascodes and an ideal gain of 1e5 from REPDRAIN minus REFDRAIN in its place, every device keeping its mismatch draw. The difference of IOUTP at code 255 between the two is the amplifier's share. The run on 2026-12-20, on the previous sizing (0.42/4.75 um unit, the same bias topology with an input pair of 1.26/4 um) with the array's cells netlisted one device a unit, gave a mean of +0.017 %, a standard deviation of 0.025 % (3.4 sigma 0.085 %) and a largest value of +0.066 % (sample 29), against the 0.2 % allotted to the amplifier and the sizer's 0.075 % for its offset at 3.4 sigma. Full scale spreads by 0.782 % with the amplifier and 0.779 % with the ideal one, so the spread comes from the reference bank and the array.
 
 ## Decoder and switch driver
 
