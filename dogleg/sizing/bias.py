@@ -616,7 +616,7 @@ def size_bias(sizing: dict, work_dir: Path, tables_dir: Path, design: BiasDesign
     bias = bias_entry(design, branch, drop, link, decaps, sizes, ratio)
     equations += amplifier + [link] + decaps
 
-    # the generator feeds NBIAS from VBP alone, so no state without current is left to leave
+    # the generator feeds NBIAS from VBP alone, so the bias holds no state without current
     equations.append(Equation(
         "bias_startup",
         {"generator": "units on VBP into the NBIAS diode, no cascode on VCP",
