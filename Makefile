@@ -4,12 +4,15 @@ BIN := $(VENV)/bin
 DOGLEG := $(BIN)/dogleg
 BUILD := build/dac8
 
-.PHONY: dac8 characterise check test signoff pending clean
+.PHONY: dac8 design characterise check test signoff pending clean
 
 dac8: $(VENV)/installed
-	$(DOGLEG) size designs/dac8.toml --out $(BUILD)/sizing.json --work $(BUILD)/sizing_runs
-	$(DOGLEG) netlist --sizing $(BUILD)/sizing.json --out $(BUILD)/netlist
-	$(DOGLEG) layout --sizing $(BUILD)/sizing.json --out $(BUILD)
+	$(DOGLEG) build designs/dac8.toml --out $(BUILD)
+
+# any specification, into build/NAME: make design SPEC=path/to/spec.toml
+design: $(VENV)/installed
+	@test -n "$(SPEC)" || { echo "make design: name a specification, SPEC=path/to/spec.toml" >&2; exit 2; }
+	$(DOGLEG) build $(SPEC)
 
 # rewrites the committed tables under data/characterisation
 characterise: $(VENV)/installed

@@ -4,6 +4,9 @@ from pathlib import Path
 
 from dogleg.measure import linearity
 
+# nominal full scale of dac8, 255 units of 1 uA
+FULL_SCALE_UA = 255.0
+
 FIGURES = {
     "static": linearity.static_figures,
     "weights": linearity.weights_figures,
@@ -16,7 +19,7 @@ def main(argv) -> int:
         return 2
     table = Path(os.environ.get("SIGNOFF_DIR", ".")) / "currents.txt"
     try:
-        figures = FIGURES[argv[1]](linearity.read_currents(table))
+        figures = FIGURES[argv[1]](linearity.read_currents(table), FULL_SCALE_UA)
     except linearity.LinearityError as error:
         print(f"linearity: {error}", file=sys.stderr)
         return 1

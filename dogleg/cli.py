@@ -7,16 +7,66 @@ from pathlib import Path
 CI_LENGTHS_UM = (0.5, 4.5)
 
 
+def _load(args):
+    from dogleg.sizing import spec
+
+    specification = spec.load_spec(args.spec, Path(args.lock_dir))
+    name = specification.design.name
+    if specification.lock is None:
+        print(f"design {name}: no lock applies, sized from the values of {args.spec}")
+    else:
+        print(f"design {name}: held to the locked limits of {specification.lock}")
+    return specification
+
+
+def _size_spec(specification, out: Path, work: Path, tables: Path, command: str) -> dict:
+    from dogleg.sizing import bias, budget, spec, unit
+
+    return unit.run(out, work, spec.design_from_spec(specification), budget.budget_from_spec(specification),
+                    bias.bias_design_from_spec(specification), generator=command, tables_dir=tables,
+                    specification=spec.spec_entry(specification))
+
+
 def _size(args):
-    from dogleg.sizing import bias, budget, slides, spec, unit
+    from dogleg.sizing import slides
 
     if args.slides_example:
         print(slides.format_table(slides.slides_example(Path(args.tables))))
         return
-    specification = spec.load_spec(args.spec)
-    unit.run(Path(args.out), Path(args.work), design=spec.design_from_spec(specification),
-             generator=f"dogleg size {args.spec}", tables_dir=Path(args.tables),
-             budget=budget.budget_from_spec(specification), bias_design=bias.bias_design_from_spec(specification))
+    if args.spec is None:
+        raise ValueError("name a specification, for example designs/dac8.toml")
+    specification = _load(args)
+    folder = Path("build") / specification.design.name
+    out = Path(args.out) if args.out else folder / "sizing.json"
+    work = Path(args.work) if args.work else folder / "sizing_runs"
+    _size_spec(specification, out, work, Path(args.tables), f"dogleg size {args.spec}")
+
+
+def _build(args):
+    # sizes, renders and draws one specification into a folder of its own
+    from dogleg.layout import cells
+    from dogleg.netlist import render
+
+    specification = _load(args)
+    folder = Path(args.out) if args.out else Path("build") / specification.design.name
+    sizing_path = folder / "sizing.json"
+    print(f"build {specification.design.name} in {folder}")
+    print("step 1 of 3: sizing")
+    sizing = _size_spec(specification, sizing_path, folder / "sizing_runs", Path(args.tables),
+                        f"dogleg build {args.spec}")
+    print("step 2 of 3: netlists")
+    for path in render.write(sizing_path, folder / "netlist"):
+        print(f"wrote {path}")
+    print("step 3 of 3: layout")
+    _write_layout(cells, sizing, folder)
+
+
+def _write_layout(cells, sizing, out: Path):
+    result = cells.write_all(sizing, out)
+    for cell, entry in result.items():
+        print(f"wrote {entry['gds']}  {entry['width_um']:.2f} x {entry['height_um']:.2f} um"
+              f"  {entry['area_um2']:.1f} um2")
+    Path(out, "layout.json").write_text(json.dumps(result, indent=2, default=str) + "\n")
 
 
 def _characterise(args):
@@ -57,25 +107,29 @@ def _netlist(args):
 def _layout(args):
     from dogleg.layout import cells
     from dogleg.netlist.render import load_sizing
-    result = cells.write_all(load_sizing(args.sizing), Path(args.out))
-    for cell, entry in result.items():
-        print(f"wrote {entry['gds']}  {entry['width_um']:.2f} x {entry['height_um']:.2f} um"
-              f"  {entry['area_um2']:.1f} um2")
-    Path(args.out, "layout.json").write_text(json.dumps(result, indent=2, default=str) + "\n")
+    _write_layout(cells, load_sizing(args.sizing), Path(args.out))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="dogleg")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    size = commands.add_parser("size", help="size the unit source and the steering cell")
-    size.add_argument("spec", nargs="?", default="designs/dac8.toml")
-    size.add_argument("--out", default="build/dac8/sizing.json")
-    size.add_argument("--work", default="build/dac8/sizing_runs")
+    size = commands.add_parser("size", help="size a converter from its specification")
+    size.add_argument("spec", nargs="?", help="the specification, for example designs/dac8.toml")
+    size.add_argument("--out", help="sizing.json to write, build/NAME/sizing.json unless named")
+    size.add_argument("--work", help="folder of the sizing runs, build/NAME/sizing_runs unless named")
     size.add_argument("--tables", default="data/characterisation")
+    size.add_argument("--lock-dir", default="signoff", help="where a design's locked limits, NAME.limits.toml, live")
     size.add_argument("--slides-example", action="store_true",
                       help="Przyborowski's 9-bit unit source with the SKY130 fit, beside the slides' numbers")
     size.set_defaults(handler=_size)
+
+    build = commands.add_parser("build", help="size, render and draw a specification into build/NAME")
+    build.add_argument("spec", help="the specification, for example designs/dac8.toml")
+    build.add_argument("--out", help="the build folder, build/NAME unless named")
+    build.add_argument("--tables", default="data/characterisation")
+    build.add_argument("--lock-dir", default="signoff", help="where a design's locked limits, NAME.limits.toml, live")
+    build.set_defaults(handler=_build)
 
     characterise = commands.add_parser("characterise", help="device tables, mismatch fit and the unit check")
     characterise.add_argument("--tables", action="store_true", help="ID, gm and gds tables at every corner")

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 
 import pytest
@@ -70,18 +71,25 @@ def test_output_mismatch_hand_value():
     assert value == pytest.approx(math.hypot(10 * 12e-3 / 2, 12 * 8.2e-3 / 2))
 
 
-def test_branches_at_and_just_past_the_allotment():
-    design = bias.BiasDesign(supply_allotment_a=12e-6)
+def test_bias_design_from_the_specification(dac8_bias):
+    assert dac8_bias.reference_current_a == pytest.approx(8e-6)
+    assert dac8_bias.supply_allotment_a == pytest.approx(24e-6)
+    assert dac8_bias.amplifier_allotment == pytest.approx(0.002)
+    assert dac8_bias.offset_sigmas == 3.4
+
+
+def test_branches_at_and_just_past_the_allotment(dac8_bias):
+    design = dataclasses.replace(dac8_bias, supply_allotment_a=12e-6)
     assert bias.branches(design, 1e-6).result["passes"]
-    design = bias.BiasDesign(supply_allotment_a=11.99e-6)
+    design = dataclasses.replace(dac8_bias, supply_allotment_a=11.99e-6)
     assert not bias.branches(design, 1e-6).result["passes"]
 
 
-def test_branches_refuse_a_reference_of_no_whole_units():
+def test_branches_refuse_a_reference_of_no_whole_units(dac8_bias):
     with pytest.raises(BudgetError, match="whole number"):
-        bias.branches(bias.BiasDesign(reference_current_a=7.5e-6), 1e-6)
+        bias.branches(dataclasses.replace(dac8_bias, reference_current_a=7.5e-6), 1e-6)
     with pytest.raises(BudgetError, match="even"):
-        bias.branches(bias.BiasDesign(tail_units=3), 1e-6)
+        bias.branches(dataclasses.replace(dac8_bias, tail_units=3), 1e-6)
 
 
 WINDOWS = {"tt": (0.8, 1.3), "ss_hot": (0.96, 1.06)}

@@ -13,6 +13,7 @@ CASES = Path(__file__).parent / "cases" / "budget"
 TABLES = Path(__file__).parent.parent / "data" / "characterisation"
 SIZING = json.loads((CASES / "sizing_current.json").read_text())
 SYSTEMATIC = {"output_impedance": 0.0008, "avdd_drop": 0.0025, "amplifier_offset": 0.002}
+BANKS = dict(banks=(8, 16), array_units=255, premirror_supply_a=8e-6)
 LN_510 = math.log(510)
 
 
@@ -32,7 +33,7 @@ def test_full_scale_sigma_hand_value():
 
 
 def test_full_scale_closes_with_eight_at_two_percent():
-    name, inputs, result = budget.full_scale_budget(0.02, 0.03, 3.4, SYSTEMATIC)
+    name, inputs, result = budget.full_scale_budget(0.02, 0.03, 3.4, SYSTEMATIC, **BANKS)
     assert name == "full_scale_budget"
     assert result["left_for_mismatch_pct"] == pytest.approx(2.47, abs=1e-9)
     assert result["banks"]["8"]["mismatch_pct"] == pytest.approx(3.4 * 0.71812, rel=1e-4)
@@ -43,7 +44,7 @@ def test_full_scale_closes_with_eight_at_two_percent():
 
 def test_full_scale_just_past_three_percent_takes_sixteen():
     # 3.4 x 2.03 % x sqrt(1/8 + 1/255) = 2.478 % against 2.47 % left
-    result = budget.full_scale_budget(0.0203, 0.03, 3.4, SYSTEMATIC).result
+    result = budget.full_scale_budget(0.0203, 0.03, 3.4, SYSTEMATIC, **BANKS).result
     assert result["banks"]["8"]["total_pct"] > 3.0
     assert not result["banks"]["8"]["closes"]
     assert result["banks"]["16"]["closes"]
@@ -54,7 +55,7 @@ def test_full_scale_just_past_three_percent_takes_sixteen():
 
 def test_full_scale_fails_even_with_sixteen():
     # 3.4 x 2.85 % x sqrt(1/16 + 1/255) = 2.497 %
-    result = budget.full_scale_budget(0.0285, 0.03, 3.4, SYSTEMATIC).result
+    result = budget.full_scale_budget(0.0285, 0.03, 3.4, SYSTEMATIC, **BANKS).result
     assert not result["banks"]["8"]["closes"]
     assert not result["banks"]["16"]["closes"]
     assert result["reference_units"] is None
@@ -62,20 +63,20 @@ def test_full_scale_fails_even_with_sixteen():
 
 
 def test_load_pole_limit_hand_values():
-    with_decoder = budget.load_pole_limit(40e-9, 3e-9, 0.0, 1e3, 2e-12, 8).result
+    with_decoder = budget.load_pole_limit(40e-9, 3e-9, 0.0, 1e3, 2e-12, 8, 0.5).result
     assert with_decoder["time_constants"] == pytest.approx(LN_510, rel=1e-12)
     assert with_decoder["c_out_max_pf"] == pytest.approx(37e-9 / (1e3 * LN_510) * 1e12 - 2, rel=1e-9)
     # the exact values are 3.935 and 4.416 pF, which the design review rounds to 3.94 and 4.41
     assert with_decoder["c_out_max_pf"] == pytest.approx(3.94, abs=0.01)
-    without = budget.load_pole_limit(40e-9, 0.0, 0.0, 1e3, 2e-12, 8).result
+    without = budget.load_pole_limit(40e-9, 0.0, 0.0, 1e3, 2e-12, 8, 0.5).result
     assert without["c_out_max_pf"] == pytest.approx(40e-9 / (1e3 * LN_510) * 1e12 - 2, rel=1e-9)
     assert without["c_out_max_pf"] == pytest.approx(4.41, abs=0.01)
 
 
 def test_settling_just_past_forty_nanoseconds_fails():
     boundary = 37e-9 / (1e3 * LN_510) - 2e-12
-    past = budget.settling(3e-9, 0.0, 1e3, 2e-12, boundary * 1.001, 8, 40e-9).result
-    inside = budget.settling(3e-9, 0.0, 1e3, 2e-12, boundary * 0.999, 8, 40e-9).result
+    past = budget.settling(3e-9, 0.0, 1e3, 2e-12, boundary * 1.001, 8, 40e-9, 0.5).result
+    inside = budget.settling(3e-9, 0.0, 1e3, 2e-12, boundary * 0.999, 8, 40e-9, 0.5).result
     assert past["predicted_ns"] > 40 and not past["passes"]
     assert inside["predicted_ns"] < 40 and inside["passes"]
     assert inside["pole_mhz"] == pytest.approx(1 / (2 * math.pi * 1e3 * (2e-12 + boundary * 0.999)) / 1e6, rel=1e-9)
@@ -93,8 +94,8 @@ def test_output_capacitance_takes_the_larger_state():
 def test_lsb_charge_and_half_charge_bound():
     q_lsb = budget.lsb_charge(1e-6, 1e3, 2e-12)
     assert q_lsb == pytest.approx(2e-15, rel=1e-12)
-    inside = budget.switch_charge_check("switch_charge_16u", {"tt": 1.5e-15, "ss_hot": 1.999e-15}, q_lsb).result
-    past = budget.switch_charge_check("switch_charge_16u", {"ss_hot": 2.001e-15, "tt": 1.5e-15}, q_lsb).result
+    inside = budget.switch_charge_check("switch_charge_16u", {"tt": 1.5e-15, "ss_hot": 1.999e-15}, q_lsb, 0.5).result
+    past = budget.switch_charge_check("switch_charge_16u", {"ss_hot": 2.001e-15, "tt": 1.5e-15}, q_lsb, 0.5).result
     assert inside["worst_corner"] == "ss_hot" and inside["half_charge_fc"] == pytest.approx(0.9995)
     assert inside["passes"]
     assert past["worst_corner"] == "ss_hot" and past["half_charge_fc"] == pytest.approx(1.0005)
@@ -147,8 +148,8 @@ def test_amplifier_range_fits_and_does_not():
         budget.amplifier_fit(required, {"tt": (0.19, 3.05)})
 
 
-def test_amplifier_from_the_tables():
-    required, fit = budget.amplifier_equations(SIZING, TABLES)
+def test_amplifier_from_the_tables(dac8_budget):
+    required, fit = budget.amplifier_equations(SIZING, TABLES, dac8_budget)
     assert required.result["lowest_corner"] == "ss_hot"
     assert required.result["lowest_v"] == pytest.approx(2.97 - 2.299254, rel=1e-9)
     assert required.result["highest_corner"] == "ff_cold"
@@ -163,31 +164,33 @@ def test_single_stage_bottom_hand_value():
 
 def test_bad_inputs_raise():
     with pytest.raises(BudgetError, match="load capacitance"):
-        budget.load_pole_limit(40e-9, 3e-9, 0.0, 1e3, -2e-12, 8)
+        budget.load_pole_limit(40e-9, 3e-9, 0.0, 1e3, -2e-12, 8, 0.5)
     with pytest.raises(BudgetError, match="load resistance"):
-        budget.settling(3e-9, 0.0, 0.0, 2e-12, 0.3e-12, 8, 40e-9)
+        budget.settling(3e-9, 0.0, 0.0, 2e-12, 0.3e-12, 8, 40e-9, 0.5)
     with pytest.raises(BudgetError, match="output capacitance"):
-        budget.settling(3e-9, 0.0, 1e3, 2e-12, -0.3e-12, 8, 40e-9)
+        budget.settling(3e-9, 0.0, 1e3, 2e-12, -0.3e-12, 8, 40e-9, 0.5)
     with pytest.raises(BudgetError, match="load resistance"):
         budget.lsb_charge(1e-6, 0.0, 2e-12)
     with pytest.raises(BudgetError, match="sigma_u"):
-        budget.full_scale_sigma(float("nan"), 8)
+        budget.full_scale_sigma(float("nan"), 8, 255)
     with pytest.raises(BudgetError, match="bits"):
-        budget.settle_log(0)
+        budget.settle_log(0, 0.5)
+    with pytest.raises(BudgetError, match="no tighter"):
+        budget.settle_log(8, 255.0)
 
 
 @pytest.mark.parametrize(
     "path",
     [("switch",), ("switch", "fingers"), ("unit", "sigma_u_pct"), ("headroom", "ss_hot", "source_vsd_v"), ("headroom", "ff_cold")],
 )
-def test_missing_sizing_key_raises(path, tmp_path):
+def test_missing_sizing_key_raises(path, tmp_path, dac8_budget):
     sizing = copy.deepcopy(SIZING)
     parent = sizing
     for key in path[:-1]:
         parent = parent[key]
     del parent[path[-1]]
     with pytest.raises(BudgetError, match="sizing has no entry " + "/".join(path)):
-        budget.budget_equations(sizing, tmp_path, TABLES)
+        budget.budget_equations(sizing, tmp_path, TABLES, dac8_budget)
     assert not any(tmp_path.iterdir())
 
 
@@ -198,11 +201,12 @@ def test_cell_units_must_split_into_binary_cells():
         budget.switch_cells(sizing)
 
 
-def test_switch_and_single_stage_decks_at_tt_and_ss_hot(tmp_path):
+def test_switch_and_single_stage_decks_at_tt_and_ss_hot(tmp_path, dac8_budget, dac8_corners):
     # one switch pair per end of the cell range and a two-width sweep, to keep the run short
     with ThreadPoolExecutor(max_workers=2) as pool:
-        switches = pool.submit(budget.measure_switches, tmp_path, "tt", 0.42, 0.6, 1, [16, 1], 1e-6, 2)
-        alternative = pool.submit(budget.single_stage_equation, SIZING, tmp_path)
+        switches = pool.submit(budget.measure_switches, tmp_path, dac8_corners["tt"], 0.42, 0.6, 1, [16, 1], 1e-6, 2,
+                               0.255)
+        alternative = pool.submit(budget.single_stage_equation, SIZING, tmp_path, dac8_budget)
         points = switches.result()
         single_stage = alternative.result()
 
@@ -222,21 +226,61 @@ def test_switch_and_single_stage_decks_at_tt_and_ss_hot(tmp_path):
     assert result["bottom_v"] == pytest.approx(
         single_stage.inputs["input_v"] - single_stage.inputs["input_vgs_v"] + single_stage.inputs["input_vdsat_v"], rel=1e-12
     )
-    assert result["bottom_v"] > result["required_ss_hot_v"]
-    assert not result["reaches_ss_hot"]
+    assert single_stage.inputs["corner"] == "ss_hot"
+    assert result["bottom_v"] > result["required_v"]
+    assert not result["reaches"]
 
 
-def test_budget_from_the_specification_equals_the_defaults():
-    from dogleg.sizing.spec import load_spec
+def test_settle_log_from_the_accuracy():
+    assert budget.settle_log(8, 0.5) == pytest.approx(LN_510, rel=1e-12)
+    assert budget.settle_log(8, 0.25) == pytest.approx(math.log(1020), rel=1e-12)
 
-    import dataclasses
 
-    mapped = budget.budget_from_spec(load_spec("designs/dac8.toml"))
-    for field in dataclasses.fields(budget.Budget):
-        value, default = getattr(mapped, field.name), getattr(budget.Budget(), field.name)
-        if field.name == "systematic":
-            assert dict(value) == pytest.approx(dict(default), rel=1e-12)
-        elif isinstance(default, float):
-            assert value == pytest.approx(default, rel=1e-12), field.name
-        else:
-            assert value == default, field.name
+def test_switch_charge_limit_from_the_specification():
+    # 0.3 LSB of 2 fC is 0.6 fC against half of 1.3 fC of channel charge
+    q_lsb = 2e-15
+    assert budget.switch_charge_check("c", {"tt": 1.19e-15}, q_lsb, 0.3).result["passes"]
+    assert not budget.switch_charge_check("c", {"tt": 1.21e-15}, q_lsb, 0.3).result["passes"]
+
+
+def test_budget_from_the_specification_hand_values(dac8_budget):
+    assert (dac8_budget.settle_accuracy_lsb, dac8_budget.switch_charge_limit_lsb) == (0.5, 0.5)
+    assert (dac8_budget.load_ohm, dac8_budget.load_f, dac8_budget.wiring_f) == (1e3, 2e-12, pytest.approx(0.3e-12))
+    assert (dac8_budget.settle_limit_s, dac8_budget.decoder_delay_s) == (pytest.approx(40e-9), pytest.approx(3e-9))
+    assert dac8_budget.reference_banks == (8, 16)
+    assert dac8_budget.premirror_supply_a == pytest.approx(8e-6)
+    assert dac8_budget.amplifier_current_a == pytest.approx(2e-6)
+    assert dac8_budget.full_scale_output_v == pytest.approx(0.255)
+    assert dict(dac8_budget.systematic) == pytest.approx(SYSTEMATIC)
+    assert (dac8_budget.device_margin_v, dac8_budget.bits) == (0.1, 8)
+
+
+HEADROOM = {"avdd_v": 2.97, "source_vdsat_v": 0.25, "cascode_vdsat_v": 0.3}
+
+
+def test_tightest_switch_corner_in_both_orders():
+    # 2.97 - 0.25 - 0.3 - 0.3 = 2.12 V against 3.3 - 0.25 - 0.3 - 0.3 = 2.45 V
+    slow = dict(HEADROOM)
+    typical = dict(HEADROOM, avdd_v=3.3)
+    for order in ((("slow", slow), ("typical", typical)), (("typical", typical), ("slow", slow))):
+        name, found = budget.tightest_switch_corner(dict(order), 0.1)
+        assert name == "slow"
+        assert found["vsg_allowed_v"] == pytest.approx(2.12)
+
+
+def test_tightest_switch_corner_by_a_millivolt():
+    near = dict(HEADROOM, cascode_vdsat_v=0.299)
+    name, _ = budget.tightest_switch_corner({"near": near, "far": HEADROOM}, 0.1)
+    assert name == "far"
+
+
+def test_tightest_switch_corner_missing_figure_fails():
+    with pytest.raises(BudgetError, match="cascode_vdsat_v"):
+        budget.tightest_switch_corner({"tt": {"avdd_v": 3.3, "source_vdsat_v": 0.25}}, 0.1)
+
+
+def test_budget_without_corners_fails(tmp_path, dac8_budget):
+    sizing = copy.deepcopy(SIZING)
+    del sizing["corners"]
+    with pytest.raises(BudgetError, match="no corners"):
+        budget.budget_equations(sizing, tmp_path, TABLES, dac8_budget)

@@ -1,3 +1,4 @@
+import json
 import re
 import shutil
 from pathlib import Path
@@ -5,9 +6,11 @@ from pathlib import Path
 import pytest
 
 from dogleg.measure import convergence
-from dogleg.sizing.kit import CORNERS
 
 CASES = Path(__file__).parent / "cases" / "convergence"
+SIZING = CASES / "sizing.json"
+DESIGN = convergence.read_sizing(SIZING)
+CORNERS = DESIGN.corners
 
 
 def test_a_clean_log_passes():
@@ -48,8 +51,9 @@ def test_an_unreadable_log_fails(case, expected, message):
 
 
 def test_the_sweep_holds_eleven_points_around_each_supply():
+    assert [where.name for where in CORNERS] == ["tt", "ss_hot", "ff_cold", "sf", "fs"]
     for where in CORNERS:
-        deck = convergence.sweep_deck(where, CASES / "bias.spice")
+        deck = convergence.sweep_deck(where, CASES / "bias.spice", DESIGN.reference_ua)
         start, stop, step = (float(text) for text in re.search(r"^dc vavdd (\S+) (\S+) (\S+)$", deck, re.M).groups())
         assert round((stop - start) / step) + 1 == 11
         assert (start + stop) / 2 == pytest.approx(where.avdd)
@@ -59,7 +63,7 @@ def test_the_sweep_holds_eleven_points_around_each_supply():
 
 def test_a_missing_netlist_fails_before_ngspice(tmp_path):
     with pytest.raises(convergence.ConvergenceError, match="no bias netlist"):
-        convergence.bias_sweep(CORNERS[0], tmp_path / "none.spice", tmp_path)
+        convergence.bias_sweep(CORNERS[0], tmp_path / "none.spice", tmp_path, DESIGN.reference_ua)
     assert not (tmp_path / CORNERS[0].name).exists()
 
 
@@ -92,11 +96,11 @@ def static(tmp_path):
 @pytest.fixture
 def clean_sweeps(monkeypatch):
     monkeypatch.setattr(convergence, "bias_sweep",
-                        lambda where, netlist, work: convergence.read_log(CASES / "clean.log", 11))
+                        lambda where, netlist, work, reference_ua: convergence.read_log(CASES / "clean.log", 11))
 
 
-def arguments(static, pending):
-    return ["--static", str(static), "--pending", str(CASES / pending)]
+def arguments(static, pending, sizing=SIZING):
+    return ["--sizing", str(sizing), "--static", str(static), "--pending", str(CASES / pending)]
 
 
 def test_main_passes_only_without_the_row(static, clean_sweeps, capsys):
@@ -114,3 +118,59 @@ def test_main_fails_on_a_missing_static_log_unless_pending(static, clean_sweeps,
     assert "fs static bench:" in output and "no log" in output
     assert convergence.main(arguments(static, "pending_with_row")) == 0
     assert "open, " in capsys.readouterr().out
+
+
+def test_the_reference_current_comes_from_the_sizing(tmp_path):
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps({**json.loads(SIZING.read_text()), "reference_current_ua": 4.5}))
+    bench = convergence.read_sizing(path)
+    assert "IREF iref 0 4.5u" in convergence.sweep_deck(bench.corners[0], CASES / "bias.spice", bench.reference_ua)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda sizing: sizing.pop("corners"), "no corners"),
+    (lambda sizing: sizing["corners"][2].pop("temperature_c"), "corner 2 is garbled"),
+    (lambda sizing: sizing["corners"][0].update(avdd_v="3.3 V"), "corner 0 is garbled"),
+    (lambda sizing: sizing.pop("reference_current_ua"), "reference_current_ua is missing"),
+    (lambda sizing: sizing.update(reference_current_ua="8u"), "reference_current_ua is missing or garbled"),
+    (lambda sizing: sizing.update(reference_current_ua=0.0), "not a positive current"),
+])
+def test_a_garbled_sizing_fails(tmp_path, change, message):
+    sizing = json.loads(SIZING.read_text())
+    change(sizing)
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps(sizing))
+    with pytest.raises(convergence.ConvergenceError, match=message):
+        convergence.read_sizing(path)
+
+
+def test_a_missing_or_broken_sizing_file_fails(tmp_path):
+    with pytest.raises(convergence.ConvergenceError, match="no sizing"):
+        convergence.read_sizing(tmp_path / "none.json")
+    (tmp_path / "broken.json").write_text('{"corners": [')
+    with pytest.raises(convergence.ConvergenceError, match="not JSON"):
+        convergence.read_sizing(tmp_path / "broken.json")
+
+
+def test_main_sweeps_the_corners_of_the_sizing(tmp_path, static, clean_sweeps, capsys):
+    sizing = json.loads(SIZING.read_text())
+    sizing["corners"] = [corner for corner in sizing["corners"] if corner["name"] in ("ss_hot", "sf")]
+    path = tmp_path / "two.json"
+    path.write_text(json.dumps(sizing))
+    assert convergence.main(arguments(static, "pending_without_row", path)) == 0
+    rows = [line.split()[0] for line in capsys.readouterr().out.splitlines()[2:-1]]
+    assert rows == ["ss_hot", "sf"]
+
+
+def test_main_fails_without_a_sizing_before_any_sweep(tmp_path, static, monkeypatch, capsys):
+    swept = []
+    monkeypatch.setattr(convergence, "bias_sweep", lambda *task: swept.append(task))
+    assert convergence.main(arguments(static, "pending_without_row", tmp_path / "none.json")) == 1
+    assert "no sizing" in capsys.readouterr().err
+    assert swept == []
+
+
+@pytest.mark.parametrize("jobs", ["0", "-1", "two"])
+def test_jobs_below_one_are_refused(static, jobs):
+    with pytest.raises(SystemExit):
+        convergence.main(arguments(static, "pending_without_row") + ["--jobs", jobs])

@@ -21,7 +21,7 @@ SIZING = ROOT / "tests" / "cases" / "bias" / "sizing.json"
 
 def project_copy(destination: Path) -> Path:
     copy = destination / "project"
-    for folder in ("dogleg", "data", "designs"):
+    for folder in ("dogleg", "data", "designs", "signoff"):
         if (ROOT / folder).exists():
             shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
     return copy
@@ -41,8 +41,8 @@ def size_copy(copy: Path) -> dict:
     environment = dict(os.environ, PYTHONPATH=str(copy))
     out = copy / "build" / "sizing.json"
     completed = subprocess.run(
-        [sys.executable, "-m", "dogleg.sizing.unit", "--out", str(out), "--work-dir", str(copy / "build" / "runs"),
-         "--tables", str(copy / "data" / "characterisation")],
+        [sys.executable, "-m", "dogleg.cli", "size", "designs/dac8.toml", "--out", str(out),
+         "--work", str(copy / "build" / "runs"), "--tables", str(copy / "data" / "characterisation")],
         cwd=copy, env=environment, text=True, capture_output=True,
     )
     assert completed.returncode == 0, f"dogleg size failed on the copy:\n{completed.stdout[-3000:]}{completed.stderr[-3000:]}"

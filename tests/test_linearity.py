@@ -1,8 +1,13 @@
+import subprocess
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from dogleg.measure import linearity
 
+ROOT = Path(__file__).resolve().parents[1]
 LSB = 1e-6
 
 
@@ -73,10 +78,44 @@ def test_full_scale_takes_the_output_further_from_255(positive_ua, negative_ua, 
     assert linearity.further(positive_ua, negative_ua, 255.0) == expected
 
 
+def test_weight_codes_follow_the_segmentation():
+    assert linearity.WEIGHT_CODES == (0, 1, 2, 4, 8, 15) + tuple(16 * step for step in range(1, 16)) + (255,)
+    assert linearity.MSB_CELLS == 15
+
+
+@pytest.mark.parametrize("positive_ua, negative_ua, nominal_ua, expected", [
+    (250.0, 262.0, 255.0, 262.0),
+    (262.0, 250.0, 255.0, 262.0),
+    (250.0, 262.0, 260.0, 250.0),
+    (262.0, 250.0, 260.0, 250.0),
+])
+def test_full_scale_is_picked_against_the_nominal_given(positive_ua, negative_ua, nominal_ua, expected):
+    curve = ideal()
+    curve[1:] += (positive_ua - 255.0) / 255 * np.arange(1, 256) * LSB
+    negative = ideal()[::-1].copy()
+    negative[0] = negative_ua * 1e-6
+    rows = {code: (curve[code], negative[code]) for code in range(256)}
+    assert linearity.static_figures(rows, nominal_ua)["full_scale_ua"] == pytest.approx(expected)
+    weights = linearity.weights_figures({code: rows[code] for code in linearity.WEIGHT_CODES}, nominal_ua)
+    assert weights["full_scale_ua"] == pytest.approx(expected)
+
+
+def test_full_scale_needs_a_nominal():
+    curve = ideal()
+    rows = {code: (curve[code], curve[255 - code]) for code in range(256)}
+    figures = linearity.static_figures(rows)
+    assert "full_scale_ua" not in figures
+    assert figures["full_scale_p_ua"] == pytest.approx(255.0)
+    for nominal_ua in (0.0, -255.0, float("nan")):
+        with pytest.raises(linearity.LinearityError, match="not a positive current"):
+            linearity.static_figures(rows, nominal_ua)
+
+
 def test_superposition_rebuilds_an_ideal_curve(tmp_path):
     curve = ideal() + 3e-9
     rows = {code: (curve[code], curve[255 - code]) for code in linearity.WEIGHT_CODES}
-    figures = linearity.weights_figures(rows)
+    figures = linearity.weights_figures(rows, 255.0)
+    assert figures["full_scale_ua"] == pytest.approx(255.003)
     assert figures["dnl_max_lsb"] < 1e-6 and figures["inl_max_lsb"] < 1e-6
     assert figures["inl_within_1lsb"] == 1.0
     assert figures["cell_msb7_ua"] == pytest.approx(16.0)
@@ -140,3 +179,24 @@ def test_weights_check_compares_code_by_code():
     assert differs["inl_p_difference_lsb"] == pytest.approx(0.03, abs=1e-4)
     assert differs["inl_n_difference_lsb"] < 1e-12
     assert differs["largest_difference_lsb"] > weights_check.TOLERANCE_LSB
+
+
+def run_bench(folder, kind):
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "linearity.py"), kind], cwd=ROOT, text=True,
+                          capture_output=True, env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin",
+                                                    "PYTHONPATH": str(ROOT)})
+
+
+def test_bench_reports_the_full_scale_against_255_ua(tmp_path):
+    positive = ideal() * 250.0 / 255
+    negative = (255 - np.arange(256)) * LSB * 262.0 / 255
+    table(tmp_path / "currents.txt", positive, negative)
+    completed = run_bench(tmp_path, "static")
+    assert completed.returncode == 0, completed.stderr
+    assert "full_scale_ua = 262" in completed.stdout.splitlines()
+
+
+def test_bench_fails_without_its_table(tmp_path):
+    completed = run_bench(tmp_path, "weights")
+    assert completed.returncode == 1
+    assert "no current table" in completed.stderr

@@ -1,3 +1,4 @@
+import copy
 import json
 import re
 from pathlib import Path
@@ -6,6 +7,7 @@ import pytest
 
 from dogleg.measure import logic as measure
 from dogleg.netlist import logic
+from dogleg.sizing.kit import Corner
 
 CASES = Path(__file__).parent / "cases" / "logic"
 SIZING = json.loads((CASES / "sizing_switch.json").read_text())
@@ -206,3 +208,135 @@ def test_row_and_column_lines_are_named_nets():
     gates = {gate for _, gate, *_ in found}
     for line in ("R1", "R2", "R3", "C1", "C2", "C3"):
         assert line in drains and line in gates
+
+
+def corner(name, avdd):
+    return Corner(name, "tt", avdd, 27.0)
+
+
+def names(corners):
+    return [where.name for where in corners]
+
+
+def test_levels_run_at_the_nominal_corner_and_both_supply_extremes():
+    # the corners of designs/dac8.toml
+    corners = (Corner("tt", "tt", 3.3, 27.0), Corner("ss_hot", "ss", 2.97, 125.0), Corner("ff_cold", "ff", 3.63, -40.0),
+               Corner("sf", "sf", 3.3, 27.0), Corner("fs", "fs", 3.3, 27.0))
+    assert names(measure.logic_corners(corners, corners[0])) == ["tt", "ss_hot", "ff_cold"]
+    assert names(measure.logic_corners(corners[::-1], corners[0])) == ["tt", "ss_hot", "ff_cold"]
+
+
+@pytest.mark.parametrize("order", [("low", "high", "middle"), ("high", "low", "middle"), ("middle", "high", "low")])
+def test_supply_extremes_are_found_in_any_order(order):
+    supplies = {"low": 3.0, "middle": 3.3, "high": 3.6}
+    corners = tuple(corner(name, supplies[name]) for name in order)
+    picked = measure.logic_corners(corners, corners[order.index("middle")])
+    assert names(picked) == ["middle", "low", "high"]
+
+
+def test_a_pick_that_coincides_leaves_fewer_corners():
+    low, high = corner("low", 2.97), corner("high", 3.63)
+    assert names(measure.logic_corners((low, high), low)) == ["low", "high"]
+    assert names(measure.logic_corners((high, low), high)) == ["high", "low"]
+    assert names(measure.logic_corners((low,), low)) == ["low"]
+
+
+def test_corners_come_from_the_sizing():
+    assert measure.sizing_corner(SIZING, "ss_hot") == Corner("ss_hot", "ss", 2.97, 125.0)
+    with pytest.raises(measure.LogicError, match="unknown corner 'nokit'"):
+        measure.sizing_corner(SIZING, "nokit")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda sizing: sizing.pop("corners"), "no corners"),
+    (lambda sizing: sizing["corners"][1].pop("avdd_v"), "corner 1 is garbled"),
+    (lambda sizing: sizing.pop("nominal_corner"), "no nominal_corner"),
+    (lambda sizing: sizing.update(nominal_corner="fs"), "unknown corner 'fs'"),
+])
+def test_missing_or_garbled_corners_fail(change, message):
+    sizing = copy.deepcopy(SIZING)
+    change(sizing)
+    with pytest.raises(measure.LogicError, match=message):
+        measure.sizing_corners(sizing)
+
+
+def test_output_is_held_at_half_the_full_scale_output():
+    assert measure.output_level(SIZING) == pytest.approx(0.1275)
+    deck, _ = measure.driver_deck(measure.sizing_corner(SIZING, "tt"), SIZING, measure.netlists())
+    assert "VOUT out 0 0.1275" in deck.splitlines()
+
+
+@pytest.mark.parametrize("specification, message", [
+    (None, "missing or garbled"),
+    ({}, "missing or garbled"),
+    ({"full_scale_output_v": "0.255 V"}, "missing or garbled"),
+    ({"full_scale_output_v": 0.0}, "not a positive voltage"),
+    ({"full_scale_output_v": -0.255}, "not a positive voltage"),
+    ({"full_scale_output_v": float("nan")}, "not a positive voltage"),
+])
+def test_missing_or_garbled_full_scale_output_fails(specification, message):
+    sizing = copy.deepcopy(SIZING)
+    if specification is None:
+        del sizing["specification"]
+    else:
+        sizing["specification"] = specification
+    with pytest.raises(measure.LogicError, match=message):
+        measure.output_level(sizing)
+
+
+def fake_runs(monkeypatch, crossing_v=0.1, limit_v=0.5):
+    calls = {"levels": [], "timing": [], "driver": []}
+
+    def levels(where, folder):
+        calls["levels"].append(where.name)
+        return {"corner": where.name, "codes": 256, "failures": []}
+
+    def timing(sizing, name, folder):
+        calls["timing"].append(name)
+        return {"corner": name, "crossing_limit_v": limit_v, "edges": []}
+
+    def driver(sizing, name, folder):
+        calls["driver"].append(name)
+        return {"corner": name, "crossing_v": [crossing_v], "crossing_limit_v": limit_v,
+                "fall_delay_ns": [0.2], "rise_delay_ns": [0.5]}
+
+    monkeypatch.setattr(measure, "check_logic", levels)
+    monkeypatch.setattr(measure, "measure_timing", timing)
+    monkeypatch.setattr(measure, "measure_driver", driver)
+    return calls
+
+
+def write_sizing(path, sizing):
+    path.write_text(json.dumps(sizing))
+    return ["--sizing", str(path), "--work", str(path.parent / "work"), "--jobs", "1"]
+
+
+def test_main_runs_levels_at_the_picks_and_timing_at_every_corner(tmp_path, monkeypatch):
+    sizing = copy.deepcopy(SIZING)
+    sizing["corners"].append({"name": "fs", "process": "fs", "avdd_v": 3.3, "temperature_c": 27.0, "table": "fs"})
+    calls = fake_runs(monkeypatch)
+    assert measure.main(write_sizing(tmp_path / "sizing.json", sizing)) == 0
+    assert calls["levels"] == ["tt", "ss_hot", "ff_cold"]
+    assert calls["timing"] == calls["driver"] == ["tt", "ss_hot", "ff_cold", "fs"]
+
+
+@pytest.mark.parametrize("crossing_v, code", [(0.499, 0), (0.5, 1), (0.501, 1)])
+def test_main_fails_a_crossing_at_or_past_its_limit(tmp_path, monkeypatch, crossing_v, code):
+    fake_runs(monkeypatch, crossing_v=crossing_v)
+    assert measure.main(write_sizing(tmp_path / "sizing.json", SIZING)) == code
+
+
+@pytest.mark.parametrize("key, message", [("corners", "no corners"), ("specification", "full_scale_output_v")])
+def test_main_fails_before_ngspice_without_corners_or_full_scale(tmp_path, monkeypatch, capsys, key, message):
+    calls = fake_runs(monkeypatch)
+    sizing = copy.deepcopy(SIZING)
+    del sizing[key]
+    assert measure.main(write_sizing(tmp_path / "sizing.json", sizing)) == 1
+    assert message in capsys.readouterr().err
+    assert calls == {"levels": [], "timing": [], "driver": []}
+    assert not (tmp_path / "work").exists()
+
+
+def test_main_fails_without_a_sizing(tmp_path, capsys):
+    assert measure.main(["--sizing", str(tmp_path / "none.json"), "--work", str(tmp_path / "work")]) == 1
+    assert "no sizing file" in capsys.readouterr().err

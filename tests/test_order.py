@@ -25,8 +25,8 @@ def test_worst_gradient_picked_in_both_orders():
 
 
 def test_chosen_order_is_fixed_and_beats_raster_order():
-    first = order.choose_order()
-    second = order.choose_order()
+    first = order.choose_order(16)
+    second = order.choose_order(16)
     assert first["msb_blocks"] == second["msb_blocks"]
     assert sorted(map(tuple, first["msb_blocks"] + [first["lsb_block"]])) == [(r, c) for r in range(4) for c in range(4)]
     assert first["worst_inl_lsb"] < first["sequential_worst_inl_lsb"] / 3
@@ -34,4 +34,4 @@ def test_chosen_order_is_fixed_and_beats_raster_order():
 
 def test_block_off_the_grid_refused():
     with pytest.raises(order.OrderError, match="not on the 4 x 4 grid"):
-        order.choose_order(lsb_block=16)
+        order.choose_order(16, lsb_block=16)

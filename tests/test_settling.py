@@ -49,7 +49,7 @@ def wrdata(path, time, columns):
 
 def test_known_exponential_rise_and_fall():
     time = grid()
-    figures = settling.step_figures(time, waves(time), (RISE, FALL))
+    figures = settling.step_figures(time, waves(time), (RISE, FALL), 0.5)
     for name in ("settle_ns", "settle_rise_ns", "settle_fall_ns", "settle_ioutp_ns", "settle_ioutn_ns"):
         assert figures[name] == pytest.approx(expected_ns(TAU), abs=0.01)
     assert figures["full_scale_ua"] == pytest.approx(255.0, abs=1e-6)
@@ -59,7 +59,7 @@ def test_known_exponential_rise_and_fall():
 def test_just_past_and_just_under_40ns(target_ns, passes):
     tau = (target_ns * 1e-9 - DELAY) / STEPS_TO_BAND
     time = grid()
-    figures = settling.step_figures(time, waves(time, tau, tau, tau, tau), (RISE, FALL))
+    figures = settling.step_figures(time, waves(time, tau, tau, tau, tau), (RISE, FALL), 0.5)
     assert figures["settle_ns"] == pytest.approx(target_ns, abs=0.02)
     assert (figures["settle_ns"] <= 40.0) is passes
 
@@ -69,7 +69,7 @@ def test_swapped_outputs_are_caught():
     swapped = waves(time)
     swapped = {"ioutp": swapped["ioutn"], "ioutn": swapped["ioutp"]}
     with pytest.raises(settling.SettlingError, match="ioutp moved the wrong way on the 0 to 255 step"):
-        settling.step_figures(time, swapped, (RISE, FALL))
+        settling.step_figures(time, swapped, (RISE, FALL), 0.5)
 
 
 @pytest.mark.parametrize("slow", ["ioutp", "ioutn"])
@@ -78,7 +78,7 @@ def test_slower_output_sets_the_figure(slow):
     time = grid()
     taus = {"rise_p": TAU, "fall_p": TAU, "rise_n": TAU, "fall_n": TAU}
     taus.update({"rise_p": slow_tau, "fall_p": slow_tau} if slow == "ioutp" else {"rise_n": slow_tau, "fall_n": slow_tau})
-    figures = settling.step_figures(time, waves(time, **taus), (RISE, FALL))
+    figures = settling.step_figures(time, waves(time, **taus), (RISE, FALL), 0.5)
     fast = "ioutn" if slow == "ioutp" else "ioutp"
     assert figures[f"settle_{slow}_ns"] == pytest.approx(expected_ns(slow_tau), abs=0.01)
     assert figures[f"settle_{fast}_ns"] == pytest.approx(expected_ns(TAU), abs=0.01)
@@ -91,7 +91,7 @@ def test_slower_step_sets_the_figure(slow):
     slow_tau = 3.1e-9
     time = grid()
     taus = {"rise_p": slow_tau, "rise_n": slow_tau} if slow == "rise" else {"fall_p": slow_tau, "fall_n": slow_tau}
-    figures = settling.step_figures(time, waves(time, **taus), (RISE, FALL))
+    figures = settling.step_figures(time, waves(time, **taus), (RISE, FALL), 0.5)
     fast = "fall" if slow == "rise" else "rise"
     assert figures[f"settle_{slow}_ns"] == pytest.approx(expected_ns(slow_tau), abs=0.01)
     assert figures[f"settle_{fast}_ns"] == pytest.approx(expected_ns(TAU), abs=0.01)
@@ -127,7 +127,7 @@ def test_wrdata_file_round_trip(tmp_path):
     read_time, read = settling.read_waveforms(path, names=("ioutp", "ioutn"))
     assert np.allclose(read_time, time, rtol=1e-8)
     assert np.allclose(read["ioutn"], traces["ioutn"], rtol=1e-8, atol=1e-18)
-    figures = settling.step_figures(read_time, read, (RISE, FALL))
+    figures = settling.step_figures(read_time, read, (RISE, FALL), 0.5)
     assert figures["settle_ns"] == pytest.approx(expected_ns(TAU), abs=0.01)
 
 

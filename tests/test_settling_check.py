@@ -8,12 +8,19 @@ from dogleg.measure import settling_check
 CASES = Path(__file__).parent / "cases" / "settling"
 
 
-def sizing(predicted_ns):
-    return {"equations": [{"name": "settling", "inputs": {}, "result": {"predicted_ns": predicted_ns}}]}
+CORNERS = [{"name": name, "process": process, "avdd_v": avdd, "temperature_c": temperature, "table": name}
+           for name, process, avdd, temperature in (("tt", "tt", 3.3, 27.0), ("ss_hot", "ss", 2.97, 125.0),
+                                                    ("ff_cold", "ff", 3.63, -40.0))]
 
 
-def test_tt_decides_and_every_corner_is_shown():
+def sizing(predicted_ns, nominal="tt"):
+    return {"corners": CORNERS, "nominal_corner": nominal,
+            "equations": [{"name": "settling", "inputs": {}, "result": {"predicted_ns": predicted_ns}}]}
+
+
+def test_the_nominal_corner_decides_and_every_corner_is_shown():
     report = settling_check.check(sizing(17.62), CASES / "values.csv")
+    assert report["corner"] == "tt"
     assert report["corners"]["tt"]["ratio"] == pytest.approx(17.62 / 13.77)
     assert report["corners"]["tt"]["verdict"] == "pass"
     assert set(report["corners"]) == {"tt", "ss_hot", "ff_cold"}
@@ -56,3 +63,36 @@ def test_main_fails_on_a_miss(tmp_path):
     assert settling_check.main(["--sizing", str(path), "--values", str(CASES / "values.csv")]) == 1
     path.write_text(json.dumps(sizing(17.62)))
     assert settling_check.main(["--sizing", str(path), "--values", str(CASES / "values.csv")]) == 0
+
+
+@pytest.mark.parametrize("nominal, verdict", [("tt", "pass"), ("ff_cold", "fail")])
+def test_the_judged_corner_follows_the_sizing(nominal, verdict):
+    # 17.62 ns is within 30 % of tt (13.77 ns) but not of ff_cold (12.0 ns)
+    report = settling_check.check(sizing(17.62, nominal), CASES / "values.csv")
+    assert (report["corner"], report["verdict"]) == (nominal, verdict)
+
+
+def test_a_nominal_corner_without_a_figure_fails():
+    with pytest.raises(settling_check.SettlingCheckError, match="no settling figure at ff_cold"):
+        settling_check.check(sizing(17.62, "ff_cold"), CASES / "values_no_tt.csv")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda entry: entry.pop("nominal_corner"), "no nominal_corner"),
+    (lambda entry: entry.pop("corners"), "no corners"),
+    (lambda entry: entry.update(nominal_corner="nokit"), "unknown corner 'nokit'"),
+])
+def test_a_sizing_without_its_nominal_corner_fails(change, message):
+    entry = sizing(17.62)
+    change(entry)
+    with pytest.raises(settling_check.SettlingCheckError, match=message):
+        settling_check.check(entry, CASES / "values.csv")
+
+
+def test_main_names_the_judged_corner(tmp_path, capsys):
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps(sizing(17.62, "ff_cold")))
+    assert settling_check.main(["--sizing", str(path), "--values", str(CASES / "values.csv")]) == 1
+    output = capsys.readouterr().out
+    assert "ff_cold  schematic  measured 12.00 ns" in output and "fail (judged)" in output
+    assert "settling check: fail at ff_cold" in output

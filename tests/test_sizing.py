@@ -7,7 +7,7 @@ from dogleg.sizing import matching
 from dogleg.sizing.headroom import Device, HeadroomError, check_stack
 from dogleg.sizing.kit import KitError, NMOS, PMOS, mismatch_constant
 from dogleg.sizing.tables import Point, at_current_exact
-from dogleg.sizing.unit import Dac8, Mismatch, Record, model_accepted, size_cascode, unit_accepted
+from dogleg.sizing.unit import Mismatch, Record, model_accepted, size_cascode, unit_accepted
 
 CASES = Path(__file__).parent / "cases" / "sizing"
 A_VT = 12e-3 * 1e-6
@@ -101,40 +101,40 @@ def test_broken_model_value_names_file_and_key(case, message):
     assert f"sw_mm_vth0_{PMOS}" in str(caught.value)
 
 
-def test_unit_operating_point_at_one_microamp(tmp_path):
-    (point,) = at_current_exact(tmp_path, "unit", [5.0], 0.42, 1e-6, [1.8])
+def test_unit_operating_point_at_one_microamp(tmp_path, dac8_corners):
+    (point,) = at_current_exact(tmp_path, "unit", [5.0], 0.42, 1e-6, [1.8], dac8_corners["tt"])
     assert point.current == pytest.approx(1e-6, rel=1e-4)
     assert 0.75 < point.vov < 0.95
     assert 2.0 < point.gm_id < 2.4
     assert point.vsd == pytest.approx(max(point.vov + 0.3, 1.0), abs=5e-3)
 
 
-def test_minimum_switch_refused_at_ss_hot(tmp_path):
+def test_minimum_switch_refused_at_ss_hot(tmp_path, dac8_corners):
     source = Device(6.72, 4.54, 16)
     cascode = Device(6.72, 0.6, 16)
     switch = Device(0.42, 0.5, 1)
     with pytest.raises(HeadroomError, match=r"ss_hot: .*exceeds AVDD 2.97 V.*switch 0.42/0.50 um"):
-        check_stack(tmp_path, "ss_hot", source, cascode, switch, 16, 1e-6)
+        check_stack(tmp_path, dac8_corners["ss_hot"], source, cascode, switch, 16, 1e-6, (1.8, 1.6), 0.1, 0.255)
 
 
-def test_cell_switch_fits_at_ss_hot(tmp_path):
+def test_cell_switch_fits_at_ss_hot(tmp_path, dac8_corners):
     source = Device(6.72, 4.54, 16)
     cascode = Device(6.72, 0.6, 16)
     switch = Device(6.72, 0.6, 16)
-    result = check_stack(tmp_path, "ss_hot", source, cascode, switch, 16, 1e-6)
+    result = check_stack(tmp_path, dac8_corners["ss_hot"], source, cascode, switch, 16, 1e-6, (1.8, 1.6), 0.1, 0.255)
     assert 0 < result["headroom_margin_v"] < 0.5
     low, high = result["drain_window_v"]
     assert low < result["source_vsd_v"] < high
 
 
-def test_cascode_shortest_length_meeting_output_resistance():
+def test_cascode_shortest_length_meeting_output_resistance(dac8_design):
     unit_point = Point(4.54, 1e-6, 1.74, 0.81, 1.11, 2.27, 2.6e-8, 0.67)
     points = [
         Point(0.5, 1e-6, 1.03, 0.22, 1.0, 9.06, 2.0e-7, 0.23),
         Point(0.6, 1e-6, 1.10, 0.23, 1.0, 7.49, 1.9e-7, 0.23),
         Point(1.0, 1e-6, 1.22, 0.34, 1.0, 5.66, 9.5e-8, 0.31),
     ]
-    cascode, chosen = size_cascode(Dac8(), Record(), points, unit_point)
+    cascode, chosen = size_cascode(dac8_design, Record(), points, unit_point)
     assert chosen.length_um == 0.6
     assert cascode["rout_unit_mohm"] == pytest.approx(7.49 / 0.19 / 2.6e-8 / 1e6, rel=1e-2)
     assert cascode["w_um"] == 6.72 and cascode["fingers"] == 16

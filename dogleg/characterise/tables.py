@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from dogleg import ngspice
-from dogleg.sizing.kit import CORNERS, GRID_UM, MIN_LENGTH_UM, MIN_WIDTH_UM, NMOS, PMOS, Corner, corner, model_library
+from dogleg.sizing.kit import CHARACTERISED_CORNERS, GRID_UM, MIN_LENGTH_UM, MIN_WIDTH_UM, NMOS, PMOS, Corner, characterised_corner, model_library
 
 LENGTHS_UM = (0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 4.5, 5.0, 6.0, 8.0, 10.0, 14.0, 20.0)
 WIDTHS_UM = (0.42, 4.0)
@@ -301,7 +301,7 @@ def run_tables(
     out_dir: Path,
     work_dir: Path,
     command: str,
-    corners=CORNERS,
+    corners=CHARACTERISED_CORNERS,
     lengths_um=LENGTHS_UM,
     devices=(PMOS, NMOS),
     jobs: int | None = None,
@@ -309,7 +309,7 @@ def run_tables(
     overdrives_v=OVERDRIVES_V,
 ) -> list[Path]:
     jobs = jobs or os.cpu_count() or 1
-    corners = [corner(where) if isinstance(where, str) else where for where in corners]
+    corners = [characterised_corner(where) if isinstance(where, str) else where for where in corners]
     check_grid(widths_um, lengths_um)
     sizes = [(width, length) for width in widths_um for length in lengths_um]
 

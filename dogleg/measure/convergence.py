@@ -1,4 +1,6 @@
 import argparse
+import json
+import math
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -6,21 +8,21 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from dogleg import ngspice
-from dogleg.sizing.kit import CORNERS, Corner
+from dogleg.sizing import kit
+from dogleg.sizing.kit import Corner
 from dogleg.sizing.tables import control_start, preamble
 
 KEY = "dogleg:check:convergence"
+SIZING = Path("build/dac8/sizing.json")
 NETLIST = Path("build/dac8/netlist/bias_regulated.spice")
 WORK = Path("build/convergence")
 STATIC = Path("build/signoff/dac8/spec/static")
 PENDING = Path("signoff/pending")
 
-REFERENCE = "8u"
 STEP_V = 0.005
 SIDE_STEPS = 5
 SWEEP_POINTS = 2 * SIDE_STEPS + 1
 STATIC_POINTS = 256
-WORKERS = len(CORNERS)
 
 # ngspice's notes as each dc point gives up on plain newton, in the order it tries them
 FALLBACKS = {
@@ -82,7 +84,33 @@ def read_log(path, expected: int) -> Reading:
     return Reading(fallbacks, int(count))
 
 
-def sweep_deck(where: Corner, netlist: Path) -> str:
+@dataclass(frozen=True)
+class Sizing:
+    corners: tuple[Corner, ...]
+    reference_ua: float
+
+
+def read_sizing(path) -> Sizing:
+    path = Path(path)
+    if not path.is_file():
+        raise ConvergenceError(f"{path}: no sizing; run make dac8 first")
+    try:
+        sizing = json.loads(path.read_text())
+        corners = kit.corners_of(sizing)
+    except json.JSONDecodeError as error:
+        raise ConvergenceError(f"{path}: not JSON ({error})") from None
+    except kit.KitError as error:
+        raise ConvergenceError(f"{path}: {error}") from None
+    try:
+        reference = float(sizing["reference_current_ua"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise ConvergenceError(f"{path}: reference_current_ua is missing or garbled ({error!r})") from None
+    if not 0 < reference < math.inf:
+        raise ConvergenceError(f"{path}: reference_current_ua = {reference} is not a positive current")
+    return Sizing(corners, reference)
+
+
+def sweep_deck(where: Corner, netlist: Path, reference_ua: float) -> str:
     # write the bounds in their shortest form: the fallback count follows the last bit of
     # the swept value, and 2.9450 against 2.945 gave 3 against 6 fallbacks at ss_hot
     start = round(where.avdd - SIDE_STEPS * STEP_V, 6)
@@ -91,7 +119,7 @@ def sweep_deck(where: Corner, netlist: Path) -> str:
     lines += [
         f".include {Path(netlist).resolve()}",
         f"VAVDD avdd 0 {where.avdd}",
-        f"IREF iref 0 {REFERENCE}",
+        f"IREF iref 0 {reference_ua:g}u",
         "XBIAS avdd 0 iref vbp vcp bias_regulated",
         *control_start(),
         f"dc vavdd {start:g} {stop:g} {STEP_V:g}",
@@ -101,12 +129,12 @@ def sweep_deck(where: Corner, netlist: Path) -> str:
     return "\n".join(lines) + "\n"
 
 
-def bias_sweep(where: Corner, netlist: Path, work: Path) -> Reading:
+def bias_sweep(where: Corner, netlist: Path, work: Path, reference_ua: float) -> Reading:
     if not Path(netlist).is_file():
         raise ConvergenceError(f"{netlist}: no bias netlist; run make dac8 first")
     folder = Path(work) / where.name
     try:
-        ngspice.run(sweep_deck(where, netlist), folder, "bias")
+        ngspice.run(sweep_deck(where, netlist, reference_ua), folder, "bias")
     except ngspice.NgspiceError as error:
         raise ConvergenceError(str(error)) from None
     return read_log(folder / "bias.log", SWEEP_POINTS)
@@ -133,17 +161,19 @@ def verdict(failures: list[str], reason: str | None, pending: Path = PENDING) ->
     return 0, "pass, no point of any run fell back"
 
 
-def collect(netlist: Path, work: Path, static: Path, jobs: int = WORKERS) -> dict:
+def collect(sizing: Sizing, netlist: Path, work: Path, static: Path, jobs: int | None = None) -> dict:
     def attempt(task):
         try:
             return task()
         except ConvergenceError as error:
             return error
 
-    with ThreadPoolExecutor(max_workers=min(jobs, WORKERS)) as pool:
-        sweeps = list(pool.map(lambda where: attempt(lambda: bias_sweep(where, netlist, work)), CORNERS))
+    workers = min(jobs or len(sizing.corners), len(sizing.corners))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        sweeps = list(pool.map(lambda where: attempt(lambda: bias_sweep(where, netlist, work, sizing.reference_ua)),
+                               sizing.corners))
     results = {}
-    for where, sweep in zip(CORNERS, sweeps):
+    for where, sweep in zip(sizing.corners, sweeps):
         bench = attempt(lambda: read_log(Path(static) / where.name / "run.log", STATIC_POINTS))
         results[where.name] = {"bias sweep": sweep, "static bench": bench}
     return results
@@ -166,23 +196,31 @@ def cell(outcome) -> str:
     return f"{outcome.total}/{outcome.points}"
 
 
+def positive(text: str) -> int:
+    if not text.isdigit() or int(text) < 1:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number of at least 1")
+    return int(text)
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m dogleg.measure.convergence",
                                      description="counts the dc points that fell back from plain newton "
                                                  "in the bias sweep and the static bench")
+    parser.add_argument("--sizing", type=Path, default=SIZING)
     parser.add_argument("--netlist", type=Path, default=NETLIST)
     parser.add_argument("--work", type=Path, default=WORK)
     parser.add_argument("--static", type=Path, default=STATIC, help="signoff's static bench folder, a folder per corner")
     parser.add_argument("--pending", type=Path, default=PENDING)
-    parser.add_argument("--jobs", type=int, default=WORKERS, choices=range(1, WORKERS + 1))
+    parser.add_argument("--jobs", type=positive, help="runs at once, one for each corner unless given")
     arguments = parser.parse_args(argv)
 
     try:
         reason = pending_reason(arguments.pending)
+        sizing = read_sizing(arguments.sizing)
     except ConvergenceError as error:
         print(f"convergence: {error}", file=sys.stderr)
         return 1
-    results = collect(arguments.netlist, arguments.work, arguments.static, arguments.jobs)
+    results = collect(sizing, arguments.netlist, arguments.work, arguments.static, arguments.jobs)
 
     print("convergence: fallbacks/points")
     print(f"  {'corner':8s} {PARTS[0]:12s} {PARTS[1]}")

@@ -4,11 +4,15 @@ from pathlib import Path
 
 import numpy as np
 
-CODES = 256
+BITS = 8
 LSB_BITS = 4
-MSB_CELLS = 15
-FULL_SCALE_UA = 255.0
-WEIGHT_CODES = (0, 1, 2, 4, 8, 15) + tuple(16 * step for step in range(1, 16)) + (255,)
+CODES = 2**BITS
+TOP_CODE = CODES - 1
+MSB_STEP = 2**LSB_BITS
+MSB_CELLS = CODES // MSB_STEP - 1
+# each LSB alone, all LSBs, then each MSB cell added in turn
+WEIGHT_CODES = ((0,) + tuple(1 << bit for bit in range(LSB_BITS)) + (MSB_STEP - 1,)
+                + tuple(MSB_STEP * step for step in range(1, MSB_CELLS + 1)) + (TOP_CODE,))
 # index, then code, IOUTP and IOUTN, with the sweep value first in a dc plot
 ROW = re.compile(r"^\s*(\d+)(?:\s+\S+)?\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 
@@ -73,7 +77,7 @@ def largest(values) -> float:
 
 
 def both_outputs(positive, negative) -> dict:
-    # IOUTN carries 255 minus the code, so its curve is read backwards
+    # IOUTN carries the top code minus the code, so its curve is read backwards
     dnl_p, inl_p = endpoint_errors(positive)
     dnl_n, inl_n = endpoint_errors(np.asarray(negative, dtype=float)[::-1])
     figures = {
@@ -97,8 +101,8 @@ def cell_weights(rows: dict) -> tuple[dict, dict]:
         weights_p[f"lsb{bit}"] = at[code][0] - at[0][0]
         weights_n[f"lsb{bit}"] = at[0][1] - at[code][1]
     for step in range(1, MSB_CELLS + 1):
-        weights_p[f"msb{step - 1}"] = at[16 * step][0] - at[16 * (step - 1)][0]
-        weights_n[f"msb{step - 1}"] = at[16 * (step - 1)][1] - at[16 * step][1]
+        weights_p[f"msb{step - 1}"] = at[MSB_STEP * step][0] - at[MSB_STEP * (step - 1)][0]
+        weights_n[f"msb{step - 1}"] = at[MSB_STEP * (step - 1)][1] - at[MSB_STEP * step][1]
     return weights_p, weights_n
 
 
@@ -111,18 +115,19 @@ def superposed(offset: float, weights: dict) -> np.ndarray:
     return curve
 
 
-def weights_figures(rows: dict) -> dict:
+def weights_figures(rows: dict, nominal_full_scale_ua: float | None = None) -> dict:
     weights_p, weights_n = cell_weights(rows)
     positive = superposed(rows[0][0], weights_p)
     negative = rows[0][1] - (superposed(0.0, weights_n))
     figures = both_outputs(positive, negative)
     figures["inl_within_1lsb"] = 1.0 if figures["inl_max_lsb"] <= 1.0 else 0.0
-    figures["full_scale_p_ua"] = rows[255][0] * 1e6
+    figures["full_scale_p_ua"] = rows[TOP_CODE][0] * 1e6
     figures["full_scale_n_ua"] = rows[0][1] * 1e6
-    figures["full_scale_ua"] = further(figures["full_scale_p_ua"], figures["full_scale_n_ua"], FULL_SCALE_UA)
+    full_scale(figures, nominal_full_scale_ua)
     # the measured codes 15 and 255 against their superposition, a check on the method
     figures["superposition_error_lsb"] = max(
-        abs(positive[code] - rows[code][0]) / ((positive[-1] - positive[0]) / 255) for code in (15, 255)
+        abs(positive[code] - rows[code][0]) / ((positive[-1] - positive[0]) / TOP_CODE)
+        for code in (MSB_STEP - 1, TOP_CODE)
     )
     for name, value in weights_p.items():
         figures[f"cell_{name}_ua"] = value * 1e6
@@ -133,10 +138,19 @@ def further(first: float, second: float, centre: float) -> float:
     return first if abs(first - centre) >= abs(second - centre) else second
 
 
-def static_figures(rows: dict) -> dict:
+def full_scale(figures: dict, nominal_ua: float | None):
+    # full_scale_ua, the output further from nominal, is given only against a nominal
+    if nominal_ua is None:
+        return
+    if not 0 < nominal_ua < math.inf:
+        raise LinearityError(f"nominal full scale of {nominal_ua} uA is not a positive current")
+    figures["full_scale_ua"] = further(figures["full_scale_p_ua"], figures["full_scale_n_ua"], nominal_ua)
+
+
+def static_figures(rows: dict, nominal_full_scale_ua: float | None = None) -> dict:
     positive, negative = transfer(rows)
     figures = both_outputs(positive, negative)
     figures["full_scale_p_ua"] = positive[-1] * 1e6
     figures["full_scale_n_ua"] = negative[0] * 1e6
-    figures["full_scale_ua"] = further(figures["full_scale_p_ua"], figures["full_scale_n_ua"], FULL_SCALE_UA)
+    full_scale(figures, nominal_full_scale_ua)
     return figures

@@ -16,7 +16,6 @@ SELECTS = tuple(f"sel{k}" for k in range(15))
 LSBS = ("l3", "l2", "l1", "l0")
 OUTPUTS = SELECTS + LSBS
 ALL_CODES = tuple(range(256))
-LOGIC_CORNERS = ("tt", "ss_hot", "ff_cold")
 
 # a valid level lies within 10 % of AVDD of its rail
 LEVEL_FRACTION = 0.1
@@ -30,12 +29,33 @@ PERIOD_NS = 6.0
 INPUT_EDGE_PS = 100.0
 STEP_PS = 5.0
 
-# the switch drain sits near mid-scale on the 1 kOhm load
-OUTPUT_V = 0.128
-
 
 class LogicError(RuntimeError):
     pass
+
+
+def sizing_corners(sizing):
+    try:
+        return kit.corners_of(sizing), kit.nominal_of(sizing)
+    except kit.KitError as error:
+        raise LogicError(str(error)) from None
+
+
+def sizing_corner(sizing, name):
+    corners, _ = sizing_corners(sizing)
+    try:
+        return kit.find_corner(corners, name)
+    except kit.KitError as error:
+        raise LogicError(str(error)) from None
+
+
+def logic_corners(corners, nominal):
+    # the levels are checked at the nominal corner and at both supply extremes
+    picks = (nominal, min(corners, key=lambda where: where.avdd), max(corners, key=lambda where: where.avdd))
+    chosen = {}
+    for pick in picks:
+        chosen.setdefault(pick.name, pick)
+    return tuple(chosen.values())
 
 
 def expected_outputs(code):
@@ -158,8 +178,7 @@ def logic_deck(corner, codes, cells):
     return "\n".join(lines) + "\n"
 
 
-def check_logic(corner_name, folder, codes=ALL_CODES, cells=None):
-    corner = kit.corner(corner_name)
+def check_logic(corner, folder, codes=ALL_CODES, cells=None):
     folder = Path(folder)
     ngspice.run(logic_deck(corner, codes, cells or netlists()), folder, "logic")
     table = read_table(folder / "logic.dat", codes)
@@ -210,8 +229,20 @@ def _control(data_file, vectors, edges):
     ]
 
 
+def output_level(sizing):
+    # the switch drain is held at mid-scale of the output swing
+    try:
+        full_scale = float(sizing["specification"]["full_scale_output_v"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise LogicError(f"sizing entry specification.full_scale_output_v is missing or garbled ({error!r})") from None
+    if not 0 < full_scale < math.inf:
+        raise LogicError(f"sizing entry specification.full_scale_output_v = {full_scale} is not a positive voltage")
+    return full_scale / 2
+
+
 def _bench_supplies(sizing, corner):
-    return [f"VCOMMON common 0 {_headroom(sizing, corner.name, 'switch_vsg_v'):g}", f"VOUT out 0 {OUTPUT_V:g}"]
+    return [f"VCOMMON common 0 {_headroom(sizing, corner.name, 'switch_vsg_v'):g}",
+            f"VOUT out 0 {output_level(sizing):g}"]
 
 
 def timing_deck(corner, sizing, cells, sequence=SEQUENCE):
@@ -331,7 +362,7 @@ def line_levels(code):
 
 
 def measure_timing(sizing, corner_name, folder, sequence=SEQUENCE):
-    corner = kit.corner(corner_name)
+    corner = sizing_corner(sizing, corner_name)
     folder = Path(folder)
     deck, vectors = timing_deck(corner, sizing, netlists(), sequence)
     ngspice.run(deck, folder, "timing")
@@ -384,7 +415,7 @@ def measure_timing(sizing, corner_name, folder, sequence=SEQUENCE):
 
 
 def measure_driver(sizing, corner_name, folder):
-    corner = kit.corner(corner_name)
+    corner = sizing_corner(sizing, corner_name)
     folder = Path(folder)
     deck, vectors = driver_deck(corner, sizing, netlists())
     ngspice.run(deck, folder, "driver")
@@ -444,14 +475,23 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=4)
     args = parser.parse_args(argv)
 
-    sizing = render.load_sizing(args.sizing)
+    try:
+        sizing = render.load_sizing(args.sizing)
+        corners, nominal = sizing_corners(sizing)
+        output_level(sizing)
+    except (render.SizingError, LogicError) as error:
+        print(f"logic: {error}", file=sys.stderr)
+        return 1
+
     work = Path(args.work)
+    work.mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        logic_runs = [pool.submit(check_logic, name, work / f"levels_{name}") for name in LOGIC_CORNERS]
+        logic_runs = [pool.submit(check_logic, corner, work / f"levels_{corner.name}")
+                      for corner in logic_corners(corners, nominal)]
         timing_runs = [pool.submit(measure_timing, sizing, corner.name, work / f"timing_{corner.name}")
-                       for corner in kit.CORNERS]
+                       for corner in corners]
         driver_runs = [pool.submit(measure_driver, sizing, corner.name, work / f"driver_{corner.name}")
-                       for corner in kit.CORNERS]
+                       for corner in corners]
         logic_results = [run.result() for run in logic_runs]
         timing_results = [run.result() for run in timing_runs]
         driver_results = [run.result() for run in driver_runs]

@@ -121,7 +121,7 @@ def step_finals(time, waves: dict, edges, hold_window: float = HOLD_WINDOW_S):
     return time, traces, holds, finals
 
 
-def step_figures(time, waves: dict, edges, lsb_fraction: float = 0.5, hold_window: float = HOLD_WINDOW_S) -> dict:
+def step_figures(time, waves: dict, edges, lsb_fraction: float, hold_window: float = HOLD_WINDOW_S) -> dict:
     if not (math.isfinite(lsb_fraction) and lsb_fraction > 0):
         raise SettlingError(f"the band must be a positive fraction of an LSB, not {lsb_fraction!r}")
     time, traces, holds, finals = step_finals(time, waves, edges, hold_window)

@@ -6,12 +6,12 @@ import sys
 from pathlib import Path
 
 from dogleg.measure import settling
+from dogleg.sizing import kit
 
 VALUES = Path("build/signoff/dac8/spec/values.csv")
 SIZING = Path("build/dac8/sizing.json")
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 ROW = "settling"
-CORNER = "tt"
 # the extracted figure stands in for the schematic one once it exists
 PREFERENCE = ("extracted", "schematic")
 
@@ -59,12 +59,21 @@ def chosen(figures: dict[str, float]) -> tuple[str, float]:
     raise SettlingCheckError(f"no figure from the {' or '.join(PREFERENCE)} netlist, only {sorted(figures)}")
 
 
-def check(sizing: dict, values_path, corner: str = CORNER, tolerance: float = settling.TOLERANCE) -> dict:
+def nominal_corner(sizing: dict) -> str:
+    try:
+        return kit.nominal_of(sizing).name
+    except kit.KitError as error:
+        raise SettlingCheckError(str(error)) from None
+
+
+def check(sizing: dict, values_path, corner: str | None = None, tolerance: float = settling.TOLERANCE) -> dict:
+    # only the nominal corner is judged unless another is named
+    corner = corner or nominal_corner(sizing)
     predicted = settling.predicted_settling_ns(sizing)
     measured = read_settling(values_path)
     if corner not in measured:
         raise SettlingCheckError(f"no {ROW} figure at {corner}, only at {', '.join(sorted(measured))}")
-    report = {"predicted_ns": predicted, "corners": {}}
+    report = {"predicted_ns": predicted, "corner": corner, "corners": {}}
     for name, figures in measured.items():
         netlist, value = chosen(figures)
         report["corners"][name] = {"netlist": netlist, "measured_ns": value,
@@ -88,10 +97,10 @@ def main(argv=None) -> int:
         return 1
     print(f"settling check: predicted {report['predicted_ns']:.2f} ns")
     for name, entry in report["corners"].items():
-        judged = "judged" if name == CORNER else "shown"
+        judged = "judged" if name == report["corner"] else "shown"
         print(f"  {name:8s} {entry['netlist']:10s} measured {entry['measured_ns']:.2f} ns, "
               f"ratio {entry['ratio']:.3f}, {entry['verdict']} ({judged})")
-    print(f"settling check: {report['verdict']} at {CORNER}, within {settling.TOLERANCE:.0%}")
+    print(f"settling check: {report['verdict']} at {report['corner']}, within {settling.TOLERANCE:.0%}")
     return 0 if report["verdict"] == "pass" else 1
 
 

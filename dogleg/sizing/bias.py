@@ -7,8 +7,9 @@ from pathlib import Path
 import jinja2
 
 from dogleg import ngspice
-from dogleg.sizing.budget import BudgetError, Equation, amplifier_fit, entry, output_range, pick_highest, pick_lowest, positive
-from dogleg.sizing.kit import CORNERS, NMOS, PMOS, corner, mismatch_constant
+from dogleg.sizing.budget import (BudgetError, Equation, amplifier_fit, design_corners, entry, output_range, pick_highest,
+                                  pick_lowest, positive)
+from dogleg.sizing.kit import NMOS, PMOS, Corner, KitError, mismatch_constant, nominal_of
 from dogleg.sizing.tables import MeasurementError, along_length, at_current, characterised_table, control_start, preamble, printed
 
 TABLE_WIDTH_UM = 0.42
@@ -23,15 +24,16 @@ SATURATED_SHARE = 2 / 3
 
 @dataclass(frozen=True)
 class BiasDesign:
-    reference_current_a: float = 8e-6
+    """The bias's share of a specification (bias_design_from_spec), with the method's own settings."""
+    reference_current_a: float
+    supply_allotment_a: float
+    amplifier_allotment: float
+    offset_sigmas: float
     # branch currents in units of the unit current, one unit in each finger
     generator_units: int = 2
     replica_units: int = 4
     tail_units: int = 2
     output_units: int = 4
-    supply_allotment_a: float = 24e-6
-    amplifier_allotment: float = 0.002
-    offset_sigmas: float = 3.4
     # the amplifier's allotment is split between its offset and its finite gain
     offset_share: float = 0.5
     phase_margin_deg: float = 60.0
@@ -60,6 +62,7 @@ class BiasDesign:
 def bias_design_from_spec(spec) -> BiasDesign:
     return BiasDesign(
         reference_current_a=spec.converter.reference_current_ua * 1e-6,
+        supply_allotment_a=spec.supply.bias_allotment_ua * 1e-6,
         amplifier_allotment=spec.full_scale.amplifier_offset_pct / 100,
         offset_sigmas=spec.full_scale.mismatch_sigmas,
     )
@@ -73,7 +76,8 @@ _TABLES = {}
 
 
 def table_at(tables_dir: Path, kind: str, corner_name: str, length_um: float, current: float, width_um: float = 0.42):
-    # a finger of width_um at current, read from the W = 0.42 um table at the same current density
+    # a finger of width_um at current, read from the W = 0.42 um table at the same current density;
+    # corner_name is the characterised corner whose tables serve the design's corner
     key = (str(tables_dir), kind, corner_name)
     if key not in _TABLES:
         stem = kind.removeprefix("sky130_fd_pr__")
@@ -88,6 +92,17 @@ def table_at(tables_dir: Path, kind: str, corner_name: str, length_um: float, cu
         return at_current(table, length_um, current * TABLE_WIDTH_UM / width_um)
     except MeasurementError as error:
         raise BudgetError(f"{kind} {corner_name}: {error}") from None
+
+
+def corners(sizing: dict) -> tuple[Corner, ...]:
+    return design_corners(sizing)
+
+
+def nominal(sizing: dict) -> Corner:
+    try:
+        return nominal_of(sizing)
+    except KitError as error:
+        raise BudgetError(str(error)) from None
 
 
 def per_volt(point, field: str) -> float:
@@ -231,9 +246,8 @@ def line_voltages(sizing: dict, corner_name: str) -> tuple[float, float, float]:
     return avdd, avdd - entry(headroom, "source_vsg_v"), avdd - entry(headroom, "vcp_below_avdd_v")
 
 
-def op_deck(sizing: dict, corner_name: str, design: BiasDesign) -> str:
-    where = corner(corner_name)
-    avdd, vbp, vcp = line_voltages(sizing, corner_name)
+def op_deck(sizing: dict, where: Corner, design: BiasDesign) -> str:
+    avdd, vbp, vcp = line_voltages(sizing, where.name)
     lines = preamble(f"dac8 bias link and decap fingers at {where.name}", where)
     lines += [f"vdd avdd 0 {avdd}", f"vbp vbp 0 {vbp:.5f}", f"vcp vcp 0 {vcp:.5f}", f"vref iref 0 {vbp - 1e-3:.5f}"]
 
@@ -269,9 +283,10 @@ def switch_driver_netlist(sizing: dict) -> str:
     return environment.get_template("switch_driver.spice.j2").render(generator="from dogleg size", **logic.values(sizing))
 
 
-def switching_deck(sizing: dict, corner_name: str, design: BiasDesign, cells: str) -> str:
-    where = corner(corner_name)
-    avdd, vbp, vcp = line_voltages(sizing, corner_name)
+def switching_deck(sizing: dict, where: Corner, design: BiasDesign, cells: str) -> str:
+    avdd, vbp, vcp = line_voltages(sizing, where.name)
+    load_ohm = positive("load resistance", entry(sizing, "specification", "load", "resistance_ohm"))
+    load_pf = positive("load capacitance", entry(sizing, "specification", "load", "capacitance_pf"))
     rise, fall, stop = 10e-9, 10e-9 + 2 * design.line_time_s, 10e-9 + 4 * design.line_time_s
     edge = design.edge_s
     lines = preamble(f"dac8 one-cell switching charge on VBP and VCP at {where.name}", where)
@@ -284,7 +299,7 @@ def switching_deck(sizing: dict, corner_name: str, design: BiasDesign, cells: st
         "xblock avdd vbp drain dac8_block",
         "xsteer avdd vcp drain swp swn ioutp ioutn dac8_steer",
         "xdriver avdd 0 sel swp swn switch_driver",
-        "rlp ioutp 0 1k", "clp ioutp 0 2p", "rln ioutn 0 1k", "cln ioutn 0 2p",
+        f"rlp ioutp 0 {load_ohm:g}", f"clp ioutp 0 {load_pf:g}p", f"rln ioutn 0 {load_ohm:g}", f"cln ioutn 0 {load_pf:g}p",
     ]
     lines += control_start()
     lines.append(f"tran 0.02n {stop:.4g}")
@@ -309,19 +324,22 @@ def run_decks(sizing: dict, work_dir: Path, design: BiasDesign) -> dict:
     def one(where):
         folder = Path(work_dir) / f"bias_{where.name}"
         sys.stdout.write(f"ngspice: bias_{where.name}, link, decap fingers and one-cell switching charge in {folder}\n")
-        op_log = ngspice.run(op_deck(sizing, where.name, design), folder, "op")
-        switch_log = ngspice.run(switching_deck(sizing, where.name, design, cells), folder, "switching")
+        op_log = ngspice.run(op_deck(sizing, where, design), folder, "op")
+        switch_log = ngspice.run(switching_deck(sizing, where, design, cells), folder, "switching")
         values = ngspice.read_values(op_log, names_op, origin=str(folder / "op.log"))
         values.update(ngspice.read_values(switch_log, names_switch, origin=str(folder / "switching.log")))
         return values
 
-    with ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
-        return dict(zip([where.name for where in CORNERS], pool.map(one, CORNERS)))
+    where_all = corners(sizing)
+    with ThreadPoolExecutor(max_workers=len(where_all)) as pool:
+        return dict(zip([where.name for where in where_all], pool.map(one, where_all)))
 
 
 # sizing
 
-def unit_lambda(tables_dir: Path, sizing: dict, corner_name: str = "tt") -> float:
+def unit_lambda(tables_dir: Path, sizing: dict, where: Corner | None = None) -> float:
+    # at the nominal corner unless one is named
+    corner_name = (where or nominal(sizing)).table
     unit = entry(sizing, "unit")
     current = entry(sizing, "unit_current_ua") * 1e-6
     length = float(unit["l_um"])
@@ -336,14 +354,15 @@ def unit_lambda(tables_dir: Path, sizing: dict, corner_name: str = "tt") -> floa
 
 def size_drop(sizing: dict, tables_dir: Path, design: BiasDesign, unit_current: float) -> Equation:
     # fingers of the table's own width, so that no width scaling enters V_SG
-    windows = {where.name: tuple(entry(sizing, "headroom", where.name, "drain_window_v")) for where in CORNERS}
+    where_all = corners(sizing)
+    windows = {where.name: tuple(entry(sizing, "headroom", where.name, "drain_window_v")) for where in where_all}
     candidates = {}
     for fingers in design.drop_fingers:
         for length in design.lengths_um:
             vsg = {}
             try:
-                for where in CORNERS:
-                    vsg[where.name] = table_at(tables_dir, PMOS, where.name, length, unit_current / fingers).vsg
+                for where in where_all:
+                    vsg[where.name] = table_at(tables_dir, PMOS, where.table, length, unit_current / fingers).vsg
             except BudgetError:
                 continue
             candidates[(round(TABLE_WIDTH_UM * fingers, 2), length)] = vsg
@@ -353,13 +372,13 @@ def size_drop(sizing: dict, tables_dir: Path, design: BiasDesign, unit_current: 
     return equation
 
 
-def amplifier_points(tables_dir: Path, size_in, size_load, size_sink, current: float) -> dict:
+def amplifier_points(tables_dir: Path, where_all, size_in, size_load, size_sink, current: float) -> dict:
     points = {}
-    for where in CORNERS:
+    for where in where_all:
         points[where.name] = {
-            "input": table_at(tables_dir, NMOS, where.name, size_in[1], current, size_in[0]),
-            "load": table_at(tables_dir, PMOS, where.name, size_load[1], current, size_load[0]),
-            "sink": table_at(tables_dir, NMOS, where.name, size_sink[1], current, size_sink[0]),
+            "input": table_at(tables_dir, NMOS, where.table, size_in[1], current, size_in[0]),
+            "load": table_at(tables_dir, PMOS, where.table, size_load[1], current, size_load[0]),
+            "sink": table_at(tables_dir, NMOS, where.table, size_sink[1], current, size_sink[0]),
         }
     return points
 
@@ -377,7 +396,7 @@ def amplifier_candidates(sizing: dict, tables_dir: Path, design: BiasDesign, uni
     for kind, sizes in ((NMOS, nmos_sizes), (PMOS, pmos_sizes)):
         for size in sizes:
             try:
-                points[kind, size] = table_at(tables_dir, kind, "tt", size[1], unit_current, size[0])
+                points[kind, size] = table_at(tables_dir, kind, nominal(sizing).table, size[1], unit_current, size[0])
             except BudgetError:
                 continue
     sinks = design.generator_units + design.replica_units + design.tail_units + design.output_units
@@ -432,9 +451,11 @@ def size_amplifier(sizing: dict, tables_dir: Path, design: BiasDesign, unit_curr
     ))
 
     # the finite-gain share, the output device copies the load
-    swing = min(entry(sizing, "headroom", where.name, "avdd_v") for where in CORNERS) / 2
+    where_all = corners(sizing)
+    tables = {where.name: where.table for where in where_all}
+    swing = min(entry(sizing, "headroom", where.name, "avdd_v") for where in where_all) / 2
     required = gain_required(swing, design.amplifier_allotment, design.offset_share, lam)
-    points = amplifier_points(tables_dir, size_in, size_load, size_sink, unit_current)
+    points = amplifier_points(tables_dir, where_all, size_in, size_load, size_sink, unit_current)
     gains = {}
     for name, point in points.items():
         # the output copies the load at ratio times its current, the sink carries the same
@@ -474,7 +495,7 @@ def size_amplifier(sizing: dict, tables_dir: Path, design: BiasDesign, unit_curr
     for name, point in points.items():
         gm_in = point["input"].gm_id * unit_current
         gm_load = point["load"].gm_id * unit_current
-        cascode_point = table_at(tables_dir, PMOS, name, cascode_finger[1], unit_current, cascode_finger[0])
+        cascode_point = table_at(tables_dir, PMOS, tables[name], cascode_finger[1], unit_current, cascode_finger[0])
         gm_cascode = cascode_point.gm_id * unit_current * reference_units
         poles = [gm_load / (2 * math.pi * c_stage1), gm_cascode / (2 * math.pi * c_refdrain)]
         unity = unity_for_margin(design.phase_margin_deg, poles)
@@ -497,7 +518,7 @@ def size_amplifier(sizing: dict, tables_dir: Path, design: BiasDesign, unit_curr
 def size_link(runs: dict, sizing: dict, tables_dir: Path, design: BiasDesign, unit_current: float) -> Equation:
     reference_units = int(round(design.reference_current_a / unit_current))
     limits = {}
-    for where in CORNERS:
+    for where in corners(sizing):
         gm_unit = entry(sizing, "headroom", where.name, "source_gm_id_per_v") * unit_current
         limits[where.name] = design.link_fraction / (reference_units * gm_unit)
     chosen = None
@@ -523,7 +544,7 @@ def size_decaps(runs: dict, sizing: dict, tables_dir: Path, design: BiasDesign, 
     for line in ("vbp", "vcp"):
         needed = {}
         charges = {}
-        for where in CORNERS:
+        for where in corners(sizing):
             values = runs[where.name]
             charge = max(abs(values[f"q_{line}_rise"]), abs(values[f"q_{line}_fall"]))
             charges[where.name] = charge * units / entry(sizing, "cell_units")
@@ -531,7 +552,7 @@ def size_decaps(runs: dict, sizing: dict, tables_dir: Path, design: BiasDesign, 
                 lsb_per_v = units * entry(sizing, "headroom", where.name, "source_gm_id_per_v")
             else:
                 # the cascode follows its gate, so the unit's drain moves with VCP
-                lsb_per_v = units * unit_lambda(tables_dir, sizing, where.name)
+                lsb_per_v = units * unit_lambda(tables_dir, sizing, where)
             needed[where.name] = line_capacitance(charges[where.name], lsb_per_v, design.line_error_lsb)
         worst = pick_highest(needed)
         finger = min(values[f"decap_{line}_f"] for values in runs.values())
@@ -541,7 +562,8 @@ def size_decaps(runs: dict, sizing: dict, tables_dir: Path, design: BiasDesign, 
             {"full_scale_charge_fc": {key: value * 1e15 for key, value in charges.items()},
              "error_lsb": design.line_error_lsb, "after_ns": design.line_time_s * 1e9,
              "finger_um": list(design.decap_um), "finger_pf": finger * 1e12,
-             "source": "one 16-unit cell with its switch driver, charge in 20 ns after each edge, scaled to full scale"},
+             "source": f"one {entry(sizing, 'cell_units')}-unit cell with its switch driver, charge in "
+                       f"{design.line_time_s * 1e9:g} ns after each edge, scaled to full scale"},
             {"needed_pf": {key: value * 1e12 for key, value in needed.items()}, "worst_corner": worst,
              "fingers": fingers, "drawn_pf": fingers * finger * 1e12},
         ))
@@ -570,7 +592,7 @@ def bias_entry(design: BiasDesign, branch: Equation, drop: Equation, link: Equat
     }
 
 
-def size_bias(sizing: dict, work_dir: Path, tables_dir: Path, design: BiasDesign = BiasDesign()):
+def size_bias(sizing: dict, work_dir: Path, tables_dir: Path, design: BiasDesign):
     unit_current = entry(sizing, "unit_current_ua") * 1e-6
     equations = []
 

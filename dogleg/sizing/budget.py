@@ -1,5 +1,3 @@
-import argparse
-import json
 import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -8,12 +6,9 @@ from pathlib import Path
 
 from dogleg import ngspice
 from dogleg.layout.templates import mos_geometry
-from dogleg.sizing.headroom import FULL_SCALE_OUTPUT_V, MARGIN_PER_DEVICE_V
-from dogleg.sizing.kit import CORNERS, NMOS, PMOS, corner
+from dogleg.sizing.kit import NMOS, PMOS, Corner, KitError, corners_of
 from dogleg.sizing.tables import MeasurementError, at_current, characterised_table, control_start, preamble, printed
 
-DEFAULT_SIZING = Path("build/dac8/sizing.json")
-DEFAULT_WORK_DIR = Path("build/dac8/budget_runs")
 DEFAULT_TABLES = Path("data/characterisation")
 
 SWITCH_FIELDS = ("id", "cgg", "vth", "qd", "qs", "capbd", "cgdo")
@@ -44,37 +39,45 @@ class Equation:
 
 @dataclass(frozen=True)
 class Budget:
-    settle_limit_s: float = 40e-9
-    decoder_delay_s: float = 3e-9
-    bias_recovery_s: float = 0.0
-    load_ohm: float = 1e3
-    load_f: float = 2e-12
-    bits: int = 8
-    wiring_f: float = 0.3e-12
-    full_scale_limit: float = 0.03
-    full_scale_sigmas: float = 3.4
-    systematic: tuple = (("output_impedance", 0.0008), ("avdd_drop", 0.0025), ("amplifier_offset", 0.002))
-    reference_banks: tuple = (8, 16)
-    premirror_supply_a: float = 8e-6
-    amplifier_current_a: float = 2e-6
+    """The budgets of a specification (budget_from_spec), with the method's own settings."""
+    settle_limit_s: float
+    settle_accuracy_lsb: float
+    decoder_delay_s: float
+    bias_recovery_s: float
+    load_ohm: float
+    load_f: float
+    bits: int
+    wiring_f: float
+    full_scale_limit: float
+    full_scale_sigmas: float
+    systematic: tuple
+    # the specification's bank, and twice it behind a 2x pre-mirror fed by the reference current
+    reference_banks: tuple
+    premirror_supply_a: float
+    # the two-stage amplifier's branch current, one unit in each of its two tail fingers
+    amplifier_current_a: float
+    amplifier_margin_v: float
+    device_margin_v: float
+    full_scale_output_v: float
+    switch_charge_limit_lsb: float
     amplifier_sink_um: tuple = (4.0, 1.0)
     amplifier_output_um: tuple = (4.0, 1.0)
     amplifier_input_um: tuple = (4.0, 1.0)
-    amplifier_margin_v: float = MARGIN_PER_DEVICE_V
-    single_stage_review_v: float = 0.82
-    device_margin_v: float = MARGIN_PER_DEVICE_V
     sweep_fingers: int = 32
 
 
 def budget_from_spec(spec) -> Budget:
     full_scale = spec.full_scale
+    converter = spec.converter
     return Budget(
         settle_limit_s=spec.settling.limit_ns * 1e-9,
+        settle_accuracy_lsb=spec.settling.accuracy_lsb,
         decoder_delay_s=spec.settling.decoder_delay_ns * 1e-9,
         bias_recovery_s=spec.settling.bias_recovery_ns * 1e-9,
         load_ohm=spec.load.resistance_ohm,
         load_f=spec.load.capacitance_pf * 1e-12,
-        bits=spec.converter.bits,
+        bits=converter.bits,
+        wiring_f=spec.settling.wiring_allowance_pf * 1e-12,
         full_scale_limit=full_scale.limit_pct / 100,
         full_scale_sigmas=full_scale.mismatch_sigmas,
         systematic=(
@@ -82,8 +85,13 @@ def budget_from_spec(spec) -> Budget:
             ("avdd_drop", full_scale.avdd_drop_pct / 100),
             ("amplifier_offset", full_scale.amplifier_offset_pct / 100),
         ),
+        reference_banks=(converter.reference_units, 2 * converter.reference_units),
+        premirror_supply_a=converter.reference_current_ua * 1e-6,
+        amplifier_current_a=2 * converter.unit_current_ua * 1e-6,
         amplifier_margin_v=spec.headroom.margin_per_device_v,
         device_margin_v=spec.headroom.margin_per_device_v,
+        full_scale_output_v=spec.full_scale_output_v,
+        switch_charge_limit_lsb=spec.switch.charge_limit_lsb,
     )
 
 
@@ -111,6 +119,13 @@ def pick_lowest(values: dict) -> str:
     return min(values, key=lambda key: values[key])
 
 
+def design_corners(sizing: dict) -> tuple[Corner, ...]:
+    try:
+        return corners_of(sizing)
+    except KitError as error:
+        raise BudgetError(str(error)) from None
+
+
 def entry(sizing: dict, *keys):
     value = sizing
     for depth, key in enumerate(keys):
@@ -135,13 +150,14 @@ def channel_charge(cgg_f: float, vsg_v: float, vth_v: float) -> float:
     return cgg_f * overdrive
 
 
-def switch_charge_check(name: str, charges_c: dict, q_lsb_c: float, method: str = "cgg (V_SG - |V_th|)") -> Equation:
+def switch_charge_check(name: str, charges_c: dict, q_lsb_c: float, limit_lsb: float,
+                        method: str = "cgg (V_SG - |V_th|)") -> Equation:
     for key, value in charges_c.items():
         not_negative(f"channel charge at {key}", value)
     positive("LSB charge", q_lsb_c)
     worst = pick_highest(charges_c)
     half = charges_c[worst] / 2
-    bound = q_lsb_c / 2
+    bound = positive("charge limit", limit_lsb) * q_lsb_c
     return Equation(
         name,
         {"channel_charge_fc": {key: value * 1e15 for key, value in charges_c.items()}, "q_lsb_fc": q_lsb_c * 1e15, "method": method},
@@ -178,7 +194,7 @@ def switch_window(widths_um, half_charges_c, vsg_v, vsg_allowed_v: float, bound_
         {
             "widths_um": list(widths_um),
             "half_charge_fc": [value * 1e15 for value in half_charges_c],
-            "vsg_ss_hot_v": list(vsg_v),
+            "vsg_tightest_v": list(vsg_v),
             "vsg_allowed_v": vsg_allowed_v,
             "bound_fc": bound_c * 1e15,
             "chosen_w_um": chosen_um,
@@ -232,8 +248,8 @@ def switch_tags(cells, sweep_fingers: int) -> list[str]:
     return tags + [f"sweep{count}" for count in range(1, sweep_fingers + 1)]
 
 
-def switch_deck(corner_name: str, finger_um: float, length_um: float, fingers_per_unit: int, cells, unit_current: float, sweep_fingers: int) -> str:
-    where = corner(corner_name)
+def switch_deck(where: Corner, finger_um: float, length_um: float, fingers_per_unit: int, cells, unit_current: float,
+                sweep_fingers: int, output_v: float) -> str:
     lines = preamble(f"dac8 switch pairs and a width sweep at {where.name}", where)
     lines.append(f"vdd avdd 0 {where.avdd}")
 
@@ -243,7 +259,7 @@ def switch_deck(corner_name: str, finger_um: float, length_um: float, fingers_pe
         lines += [
             f"i{units} avdd c{units} {units * unit_current}",
             switch_instance(f"on{units}", f"p{units}", "0", f"c{units}", finger_um, length_um, fingers),
-            f"vp{units} p{units} 0 {FULL_SCALE_OUTPUT_V}",
+            f"vp{units} p{units} 0 {output_v:g}",
             switch_instance(f"off{units}", f"n{units}", "avdd", f"c{units}", finger_um, length_um, fingers),
             f"vn{units} n{units} 0 0",
         ]
@@ -254,7 +270,7 @@ def switch_deck(corner_name: str, finger_um: float, length_um: float, fingers_pe
         lines += [
             f"is{count} avdd s{count} {current}",
             switch_instance(f"sweep{count}", f"q{count}", "0", f"s{count}", finger_um, length_um, count),
-            f"vq{count} q{count} 0 {FULL_SCALE_OUTPUT_V}",
+            f"vq{count} q{count} 0 {output_v:g}",
         ]
 
     lines += control_start()
@@ -271,11 +287,13 @@ def switch_deck(corner_name: str, finger_um: float, length_um: float, fingers_pe
     return "\n".join(lines)
 
 
-def measure_switches(work_dir: Path, corner_name: str, finger_um: float, length_um: float, fingers_per_unit: int, cells, unit_current: float, sweep_fingers: int) -> dict:
+def measure_switches(work_dir: Path, where: Corner, finger_um: float, length_um: float, fingers_per_unit: int, cells,
+                     unit_current: float, sweep_fingers: int, output_v: float) -> dict:
+    corner_name = where.name
     name = f"switches_{corner_name}"
     folder = Path(work_dir) / name
     sys.stdout.write(f"ngspice: {name}, {len(cells)} switch pairs and {sweep_fingers} widths in {folder}\n")
-    deck = switch_deck(corner_name, finger_um, length_um, fingers_per_unit, cells, unit_current, sweep_fingers)
+    deck = switch_deck(where, finger_um, length_um, fingers_per_unit, cells, unit_current, sweep_fingers, output_v)
     log = ngspice.run(deck, folder, name)
     tags = switch_tags(cells, sweep_fingers)
     names = [f"{field}_{tag}" for tag in tags for field in SWITCH_FIELDS + ("vsg",)]
@@ -301,22 +319,33 @@ def switch_cells(sizing: dict) -> tuple[list[int], int]:
     return cells, fingers // cell_units
 
 
-def switch_equations(sizing: dict, work_dir: Path, budget: Budget = Budget()):
+def tightest_switch_corner(headroom: dict, margin_v: float) -> tuple[str, dict]:
+    # the corner that leaves the switch the least V_SG after the source, the cascode and the margins
+    allowed = {name: allowed_switch_vsg(entry(result, "avdd_v"), entry(result, "source_vdsat_v"),
+                                        entry(result, "cascode_vdsat_v"), margin_v)
+               for name, result in headroom.items()}
+    tightest = pick_lowest(allowed)
+    return tightest, {"corner": tightest, "vsg_allowed_v": allowed[tightest], "by_corner_v": allowed}
+
+
+def switch_equations(sizing: dict, work_dir: Path, budget: Budget):
     cells, fingers_per_unit = switch_cells(sizing)
     width_um = positive("switch width", entry(sizing, "switch", "w_um"))
     length_um = positive("switch length", entry(sizing, "switch", "l_um"))
     finger_um = round(width_um / int(entry(sizing, "switch", "fingers")), 4)
     unit_current = positive("unit current", entry(sizing, "unit_current_ua")) * 1e-6
-    ss_hot = entry(sizing, "headroom", "ss_hot")
-    vsg_allowed = allowed_switch_vsg(
-        entry(ss_hot, "avdd_v"), entry(ss_hot, "source_vdsat_v"), entry(ss_hot, "cascode_vdsat_v"), budget.device_margin_v
-    )
+    corners = design_corners(sizing)
+    tight_name, tight = tightest_switch_corner({where.name: entry(sizing, "headroom", where.name) for where in corners},
+                                               budget.device_margin_v)
+    tightest = entry(sizing, "headroom", tight_name)
+    vsg_allowed = tight["vsg_allowed_v"]
 
     def one(where):
-        return measure_switches(work_dir, where.name, finger_um, length_um, fingers_per_unit, cells, unit_current, budget.sweep_fingers)
+        return measure_switches(work_dir, where, finger_um, length_um, fingers_per_unit, cells, unit_current,
+                                budget.sweep_fingers, budget.full_scale_output_v)
 
-    with ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
-        points = dict(zip([where.name for where in CORNERS], pool.map(one, CORNERS)))
+    with ThreadPoolExecutor(max_workers=len(corners)) as pool:
+        points = dict(zip([where.name for where in corners], pool.map(one, corners)))
 
     equations = []
     q_lsb = lsb_charge(unit_current, budget.load_ohm, budget.load_f)
@@ -332,7 +361,7 @@ def switch_equations(sizing: dict, work_dir: Path, budget: Budget = Budget()):
     for units in cells:
         tag = f"on{units}"
         charges = {name: channel_charge(point[tag]["cgg"], point[tag]["vsg"], point[tag]["vth"]) for name, point in points.items()}
-        check = switch_charge_check(f"switch_charge_{units}u", charges, q_lsb)
+        check = switch_charge_check(f"switch_charge_{units}u", charges, q_lsb, budget.switch_charge_limit_lsb)
         check.inputs.update(
             {
                 "cell_current_a": units * unit_current,
@@ -354,17 +383,20 @@ def switch_equations(sizing: dict, work_dir: Path, budget: Budget = Budget()):
     for count in counts:
         charges = {name: channel_charge(*(point[f"sweep{count}"][field] for field in ("cgg", "vsg", "vth"))) for name, point in points.items()}
         halves.append(charges[pick_highest(charges)] / 2)
-    vsg_ss_hot = [points["ss_hot"][f"sweep{count}"]["vsg"] for count in counts]
-    window = switch_window(widths, halves, vsg_ss_hot, vsg_allowed, q_lsb / 2, finger_um * cells[0] * fingers_per_unit)
+    vsg_tightest = [points[tight_name][f"sweep{count}"]["vsg"] for count in counts]
+    window = switch_window(widths, halves, vsg_tightest, vsg_allowed, budget.switch_charge_limit_lsb * q_lsb,
+                           finger_um * cells[0] * fingers_per_unit)
     window.inputs.update(
         {
             "cell_current_a": cells[0] * unit_current,
             "l_um": length_um,
             "fingers_of_um": finger_um,
-            "headroom_ss_hot": {
-                "avdd_v": ss_hot["avdd_v"],
-                "source_vdsat_v": ss_hot["source_vdsat_v"],
-                "cascode_vdsat_v": ss_hot["cascode_vdsat_v"],
+            "headroom_corner": tight_name,
+            "vsg_allowed_by_corner_v": tight["by_corner_v"],
+            "headroom_tightest": {
+                "avdd_v": tightest["avdd_v"],
+                "source_vdsat_v": tightest["source_vdsat_v"],
+                "cascode_vdsat_v": tightest["cascode_vdsat_v"],
                 "margin_per_device_v": budget.device_margin_v,
             },
         }
@@ -375,23 +407,29 @@ def switch_equations(sizing: dict, work_dir: Path, budget: Budget = Budget()):
 
 # load pole
 
-def settle_log(bits: int) -> float:
+def settle_log(bits: int, accuracy_lsb: float) -> float:
+    # time constants for a full-scale step of 2^bits - 1 LSB to come within the accuracy
     if isinstance(bits, bool) or not isinstance(bits, int) or bits < 1:
         raise BudgetError(f"bits must be a whole number of at least 1, not {bits!r}")
-    return math.log(2 ** (bits + 1) - 2)
+    steps = (2**bits - 1) / positive("settling accuracy", accuracy_lsb)
+    if steps <= 1:
+        raise BudgetError(f"an accuracy of {accuracy_lsb:g} LSB is no tighter than the {2**bits - 1} LSB step")
+    return math.log(steps)
 
 
-def load_pole_limit(settle_s: float, decoder_s: float, bias_s: float, load_ohm: float, load_f: float, bits: int) -> Equation:
+def load_pole_limit(settle_s: float, decoder_s: float, bias_s: float, load_ohm: float, load_f: float, bits: int,
+                    accuracy_lsb: float) -> Equation:
     positive("settling limit", settle_s)
     not_negative("decoder delay", decoder_s)
     not_negative("bias recovery", bias_s)
     positive("load resistance", load_ohm)
     positive("load capacitance", load_f)
-    steps = settle_log(bits)
+    steps = settle_log(bits, accuracy_lsb)
     limit = (settle_s - decoder_s - bias_s) / (load_ohm * steps) - load_f
     return Equation(
         "load_pole_limit",
-        {"settle_s": settle_s, "decoder_s": decoder_s, "bias_recovery_s": bias_s, "load_ohm": load_ohm, "load_f": load_f, "bits": bits},
+        {"settle_s": settle_s, "decoder_s": decoder_s, "bias_recovery_s": bias_s, "load_ohm": load_ohm, "load_f": load_f,
+         "bits": bits, "accuracy_lsb": accuracy_lsb},
         {"time_constants": steps, "c_out_max_pf": limit * 1e12},
     )
 
@@ -417,7 +455,8 @@ def output_capacitance(cell_caps_f: dict, cell_counts: dict, wiring_f: float) ->
     )
 
 
-def settling(decoder_s: float, bias_s: float, load_ohm: float, load_f: float, output_f: float, bits: int, settle_s: float) -> Equation:
+def settling(decoder_s: float, bias_s: float, load_ohm: float, load_f: float, output_f: float, bits: int, settle_s: float,
+             accuracy_lsb: float) -> Equation:
     not_negative("decoder delay", decoder_s)
     not_negative("bias recovery", bias_s)
     positive("load resistance", load_ohm)
@@ -425,10 +464,11 @@ def settling(decoder_s: float, bias_s: float, load_ohm: float, load_f: float, ou
     not_negative("output capacitance", output_f)
     positive("settling limit", settle_s)
     tau = load_ohm * (load_f + output_f)
-    predicted = decoder_s + bias_s + tau * settle_log(bits)
+    predicted = decoder_s + bias_s + tau * settle_log(bits, accuracy_lsb)
     return Equation(
         "settling",
-        {"decoder_s": decoder_s, "bias_recovery_s": bias_s, "load_ohm": load_ohm, "load_f": load_f, "c_out_f": output_f, "bits": bits, "limit_s": settle_s},
+        {"decoder_s": decoder_s, "bias_recovery_s": bias_s, "load_ohm": load_ohm, "load_f": load_f, "c_out_f": output_f,
+         "bits": bits, "accuracy_lsb": accuracy_lsb, "limit_s": settle_s},
         {
             "tau_ns": tau * 1e9,
             "pole_mhz": 1 / (2 * math.pi * tau) / 1e6,
@@ -442,7 +482,7 @@ def drain_capacitance(point: dict) -> float:
     return point["capbd"] + point["cgdo"]
 
 
-def load_equations(sizing: dict, points: dict, budget: Budget = Budget()) -> list[Equation]:
+def load_equations(sizing: dict, points: dict, budget: Budget) -> list[Equation]:
     cells, _ = switch_cells(sizing)
     units = int(entry(sizing, "design", "units"))
     msb_cells, spare = divmod(units - (cells[0] - 1), cells[0])
@@ -461,23 +501,26 @@ def load_equations(sizing: dict, points: dict, budget: Budget = Budget()) -> lis
     capacitance.inputs["corner"] = worst
     capacitance.result["c_out_by_corner_pf"] = {name: equation.result["c_out_worst_pf"] for name, equation in per_corner.items()}
 
-    limit = load_pole_limit(budget.settle_limit_s, budget.decoder_delay_s, budget.bias_recovery_s, budget.load_ohm, budget.load_f, budget.bits)
+    limit = load_pole_limit(budget.settle_limit_s, budget.decoder_delay_s, budget.bias_recovery_s, budget.load_ohm,
+                            budget.load_f, budget.bits, budget.settle_accuracy_lsb)
     c_out = capacitance.result["c_out_worst_pf"] * 1e-12
-    settle = settling(budget.decoder_delay_s, budget.bias_recovery_s, budget.load_ohm, budget.load_f, c_out, budget.bits, budget.settle_limit_s)
+    settle = settling(budget.decoder_delay_s, budget.bias_recovery_s, budget.load_ohm, budget.load_f, c_out, budget.bits,
+                      budget.settle_limit_s, budget.settle_accuracy_lsb)
     settle.result["below_c_out_max"] = c_out <= limit.result["c_out_max_pf"] * 1e-12
     return [capacitance, limit, settle]
 
 
 # full scale
 
-def full_scale_sigma(sigma_u: float, reference_units: int, array_units: int = 255) -> float:
+def full_scale_sigma(sigma_u: float, reference_units: int, array_units: int) -> float:
     positive("sigma_u", sigma_u)
     if reference_units < 1 or array_units < 1:
         raise BudgetError(f"reference bank {reference_units} and array {array_units} must hold at least one unit")
     return sigma_u * math.sqrt(1 / reference_units + 1 / array_units)
 
 
-def full_scale_budget(sigma_u: float, limit: float, sigmas: float, systematic: dict, banks=(8, 16), array_units: int = 255, premirror_supply_a: float = 8e-6) -> Equation:
+def full_scale_budget(sigma_u: float, limit: float, sigmas: float, systematic: dict, banks, array_units: int,
+                      premirror_supply_a: float) -> Equation:
     positive("full-scale limit", limit)
     positive("sigmas", sigmas)
     for key, value in systematic.items():
@@ -568,7 +611,9 @@ def single_stage_bottom(input_v: float, input_vgs_v: float, input_vdsat_v: float
     return input_v - input_vgs_v + input_vdsat_v
 
 
-def table_point(tables_dir: Path, device: str, corner_name: str, size_um: tuple, current: float):
+def table_point(tables_dir: Path, device: str, table_name: str, size_um: tuple, current: float):
+    # table_name is the characterised corner whose tables serve the design's corner
+    corner_name = table_name
     stem = device.removeprefix("sky130_fd_pr__")
     width, length = size_um
     try:
@@ -580,15 +625,18 @@ def table_point(tables_dir: Path, device: str, corner_name: str, size_um: tuple,
         raise BudgetError(f"{stem} {corner_name}: {error}") from None
 
 
-def amplifier_equations(sizing: dict, tables_dir: Path, budget: Budget = Budget()) -> list[Equation]:
+def amplifier_equations(sizing: dict, tables_dir: Path, budget: Budget) -> list[Equation]:
     headroom = entry(sizing, "headroom")
     required = required_output(headroom)
+    tables = {where.name: where.table for where in design_corners(sizing)}
 
     ranges = {}
     devices = {}
     for name in headroom:
-        sink = table_point(tables_dir, NMOS, name, budget.amplifier_sink_um, budget.amplifier_current_a)
-        output = table_point(tables_dir, PMOS, name, budget.amplifier_output_um, budget.amplifier_current_a)
+        if name not in tables:
+            raise BudgetError(f"headroom corner {name} is not a corner of the sizing")
+        sink = table_point(tables_dir, NMOS, tables[name], budget.amplifier_sink_um, budget.amplifier_current_a)
+        output = table_point(tables_dir, PMOS, tables[name], budget.amplifier_output_um, budget.amplifier_current_a)
         ranges[name] = output_range(headroom[name]["avdd_v"], sink.vdsat, output.vdsat, budget.amplifier_margin_v)
         devices[name] = {"sink_vdsat_v": sink.vdsat, "output_vdsat_v": output.vdsat}
     fit = amplifier_fit(required.result["required_v"], ranges)
@@ -607,9 +655,8 @@ def amplifier_equations(sizing: dict, tables_dir: Path, budget: Budget = Budget(
     return [required, fit]
 
 
-def single_stage_deck(input_v: float, width_um: float, length_um: float, side_current: float) -> str:
-    where = corner("ss_hot")
-    lines = preamble("single-stage amplifier input device at ss_hot", where)
+def single_stage_deck(where: Corner, input_v: float, width_um: float, length_um: float, side_current: float) -> str:
+    lines = preamble(f"single-stage amplifier input device at {where.name}", where)
     lines += [
         f"vdd avdd 0 {where.avdd}",
         f"vin in 0 {input_v:.6f}",
@@ -626,17 +673,20 @@ def single_stage_deck(input_v: float, width_um: float, length_um: float, side_cu
     return "\n".join(lines)
 
 
-def single_stage_equation(sizing: dict, work_dir: Path, budget: Budget = Budget()) -> Equation:
-    ss_hot = entry(sizing, "headroom", "ss_hot")
-    array_drain = entry(ss_hot, "avdd_v") - entry(ss_hot, "source_vsd_v")
-    required = entry(ss_hot, "avdd_v") - entry(ss_hot, "vcp_below_avdd_v")
+def single_stage_equation(sizing: dict, work_dir: Path, budget: Budget) -> Equation:
+    # at the corner that needs the lowest cascode gate, where a single stage's output is least likely to reach
+    where_name = required_output(entry(sizing, "headroom")).result["lowest_corner"]
+    where = next(corner for corner in design_corners(sizing) if corner.name == where_name)
+    lowest = entry(sizing, "headroom", where_name)
+    array_drain = entry(lowest, "avdd_v") - entry(lowest, "source_vsd_v")
+    required = entry(lowest, "avdd_v") - entry(lowest, "vcp_below_avdd_v")
     width, length = budget.amplifier_input_um
     side_current = budget.amplifier_current_a / 2
 
-    name = "single_stage_ss_hot"
+    name = f"single_stage_{where_name}"
     folder = Path(work_dir) / name
     sys.stdout.write(f"ngspice: {name}, input device at {side_current * 1e6:g} uA in {folder}\n")
-    log = ngspice.run(single_stage_deck(array_drain, width, length, side_current), folder, name)
+    log = ngspice.run(single_stage_deck(where, array_drain, width, length, side_current), folder, name)
     values = ngspice.read_values(log, ["tail_v", "input_vgs_v", "input_vdsat_v", "input_vth_v"], origin=str(folder / f"{name}.log"))
 
     bottom = single_stage_bottom(array_drain, values["input_vgs_v"], values["input_vdsat_v"])
@@ -650,24 +700,22 @@ def single_stage_equation(sizing: dict, work_dir: Path, budget: Budget = Budget(
             "input_vgs_v": values["input_vgs_v"],
             "input_vth_v": values["input_vth_v"],
             "input_vdsat_v": values["input_vdsat_v"],
-            "source": "ngspice operating point at ss_hot, body at AVSS",
-            "design_review_v": budget.single_stage_review_v,
+            "source": f"ngspice operating point at {where_name}, body at AVSS",
+            "corner": where_name,
         },
-        {"bottom_v": bottom, "required_ss_hot_v": required, "reaches_ss_hot": bottom <= required},
+        {"bottom_v": bottom, "required_v": required, "reaches": bottom <= required},
     )
 
 
 def check_sizing(sizing: dict):
     for keys in REQUIRED_KEYS:
         entry(sizing, *keys)
-    for where in CORNERS:
-        for key in ("avdd_v", "vcp_below_avdd_v"):
+    for where in design_corners(sizing):
+        for key in ("avdd_v", "vcp_below_avdd_v", "source_vdsat_v", "cascode_vdsat_v", "source_vsd_v"):
             entry(sizing, "headroom", where.name, key)
-    for key in ("source_vdsat_v", "cascode_vdsat_v", "source_vsd_v"):
-        entry(sizing, "headroom", "ss_hot", key)
 
 
-def budget_equations(sizing: dict, work_dir: Path = DEFAULT_WORK_DIR, tables_dir: Path = DEFAULT_TABLES, budget: Budget = Budget()) -> list[Equation]:
+def budget_equations(sizing: dict, work_dir: Path, tables_dir: Path, budget: Budget) -> list[Equation]:
     check_sizing(sizing)
     with ThreadPoolExecutor(max_workers=1) as pool:
         single_stage = pool.submit(single_stage_equation, sizing, work_dir, budget)
@@ -684,26 +732,3 @@ def budget_equations(sizing: dict, work_dir: Path = DEFAULT_WORK_DIR, tables_dir
         )
         amplifier = amplifier_equations(sizing, tables_dir, budget)
         return switch + load + [full_scale] + amplifier + [single_stage.result()]
-
-
-def main(argv=None) -> int:
-    from dogleg.sizing.unit import Record
-
-    parser = argparse.ArgumentParser(prog="python -m dogleg.sizing.budget", description="budget equations of a dac8 sizing")
-    parser.add_argument("--sizing", type=Path, default=DEFAULT_SIZING)
-    parser.add_argument("--work-dir", type=Path, default=DEFAULT_WORK_DIR)
-    parser.add_argument("--tables", type=Path, default=DEFAULT_TABLES)
-    parser.add_argument("--out", type=Path)
-    arguments = parser.parse_args(argv)
-
-    sizing = json.loads(arguments.sizing.read_text())
-    record = Record()
-    for equation in budget_equations(sizing, arguments.work_dir, arguments.tables):
-        record.add(*equation)
-    if arguments.out:
-        arguments.out.write_text(json.dumps(record.equations, indent=2) + "\n")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

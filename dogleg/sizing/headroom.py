@@ -3,11 +3,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from dogleg import ngspice
-from dogleg.sizing.kit import PMOS, corner
+from dogleg.sizing.kit import PMOS, Corner
 from dogleg.sizing.tables import SERVO_STEPS, MeasurementError, control_start, device, gate_servo, preamble, printed
 
-MARGIN_PER_DEVICE_V = 0.1
-FULL_SCALE_OUTPUT_V = 0.255
 START_VSD_V = 1.0
 
 
@@ -54,8 +52,8 @@ def stack_outputs(avdd: float) -> dict:
     }
 
 
-def stack_deck(corner_name: str, source: Device, cascode: Device, switch: Device, cell_current: float, guesses) -> str:
-    where = corner(corner_name)
+def stack_deck(where: Corner, source: Device, cascode: Device, switch: Device, cell_current: float, guesses,
+               margin_v: float, output_v: float) -> str:
     avdd = where.avdd
     source_guess, cascode_guess = guesses
     lines = preamble(f"dac8 cell stack at {where.name}", where)
@@ -89,7 +87,7 @@ def stack_deck(corner_name: str, source: Device, cascode: Device, switch: Device
     lines += [
         f"isw avdd s4 {cell_current}",
         switch.instance("x4", "d4", "0", "s4"),
-        f"vd4 d4 0 dc {FULL_SCALE_OUTPUT_V}",
+        f"vd4 d4 0 dc {output_v:g}",
     ]
 
     def servo_steps():
@@ -112,8 +110,8 @@ def stack_deck(corner_name: str, source: Device, cascode: Device, switch: Device
     # centre the array drain in its window; an empty window keeps the source
     # saturated at its low edge, so the refusal quotes sane numbers
     lines += [
-        f"let low = abs({device(0, 'vdsat')}) + {MARGIN_PER_DEVICE_V}",
-        f"let high = {avdd} - v(s4) - abs({device(1, 'vdsat')}) - {2 * MARGIN_PER_DEVICE_V}",
+        f"let low = abs({device(0, 'vdsat')}) + {margin_v:g}",
+        f"let high = {avdd} - v(s4) - abs({device(1, 'vdsat')}) - {2 * margin_v:g}",
         "let middle = (low + high) / 2",
         "let centre = middle + (low - middle) * (low gt middle)",
         f"let array_drain = {avdd} - centre",
@@ -135,30 +133,34 @@ def stack_deck(corner_name: str, source: Device, cascode: Device, switch: Device
 
 def check_stack(
     work_dir: Path,
-    corner_name: str,
+    where: Corner,
     source: Device,
     cascode: Device,
     switch: Device,
     cell_units: int,
     unit_current: float,
-    guesses=(1.8, 1.6),
+    guesses,
+    margin_v: float,
+    output_v: float,
 ) -> dict:
-    where = corner(corner_name)
+    """The cell's stack at one corner: saturation voltages, drain window and output resistance.
+
+    margin_v is the specification's margin per device, output_v the output at full scale."""
     cell_current = cell_units * unit_current
     name = f"stack_{where.name}"
     folder = Path(work_dir) / name
     # one write, because the five corners run in threads
     sys.stdout.write(f"ngspice: {name}, {cell_units}-unit cell at {cell_current * 1e6:g} uA in {folder}\n")
-    log = ngspice.run(stack_deck(corner_name, source, cascode, switch, cell_current, guesses), folder, name)
+    log = ngspice.run(stack_deck(where, source, cascode, switch, cell_current, guesses, margin_v, output_v), folder, name)
     names = list(stack_outputs(where.avdd)) + ["stack_admittance"]
     values = ngspice.read_values(log, names, origin=str(folder / f"{name}.log"))
 
     # stack sum first, because a stack that does not fit cannot carry the cell current in series
-    stack = values["source_vdsat"] + values["cascode_vdsat"] + values["switch_vsg"] + 3 * MARGIN_PER_DEVICE_V
+    stack = values["source_vdsat"] + values["cascode_vdsat"] + values["switch_vsg"] + 3 * margin_v
     margin = where.avdd - stack
     numbers = (
         f"source vdsat {values['source_vdsat']:.3f} V + cascode vdsat {values['cascode_vdsat']:.3f} V "
-        f"+ switch vsg {values['switch_vsg']:.3f} V + 3 x {MARGIN_PER_DEVICE_V} V = {stack:.3f} V"
+        f"+ switch vsg {values['switch_vsg']:.3f} V + 3 x {margin_v:g} V = {stack:.3f} V"
     )
     if margin <= 0:
         raise HeadroomError(
@@ -172,8 +174,8 @@ def check_stack(
     if abs(abs(values["stack_current"]) / cell_current - 1) > 1e-2:
         raise MeasurementError(f"{where.name}: series stack carries {abs(values['stack_current']):.6g} A, see {folder}")
 
-    low = values["source_vdsat"] + MARGIN_PER_DEVICE_V
-    high = where.avdd - values["switch_vsg"] - values["cascode_vdsat"] - 2 * MARGIN_PER_DEVICE_V
+    low = values["source_vdsat"] + margin_v
+    high = where.avdd - values["switch_vsg"] - values["cascode_vdsat"] - 2 * margin_v
     source_vsd = values["source_vsd"]
     ro_source = 1 / values["stack_source_gds"]
     ro_cascode = 1 / values["stack_cascode_gds"]

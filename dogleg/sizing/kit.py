@@ -21,9 +21,17 @@ class Corner:
     process: str
     avdd: float
     temperature: float
+    # the characterised corner whose device tables serve this one
+    table: str = ""
+
+    def __post_init__(self):
+        if not self.table:
+            object.__setattr__(self, "table", self.name)
 
 
-CORNERS = (
+# the corners of the committed device tables under data/characterisation; a design's own
+# corners come from its specification and read the table of the same process and temperature
+CHARACTERISED_CORNERS = (
     Corner("tt", "tt", 3.3, 27.0),
     Corner("ss_hot", "ss", 2.97, 125.0),
     Corner("ff_cold", "ff", 3.63, -40.0),
@@ -32,11 +40,43 @@ CORNERS = (
 )
 
 
-def corner(name: str) -> Corner:
-    for candidate in CORNERS:
+def characterised_corner(name: str) -> Corner:
+    return find_corner(CHARACTERISED_CORNERS, name)
+
+
+def find_corner(corners, name: str) -> Corner:
+    for candidate in corners:
         if candidate.name == name:
             return candidate
-    raise KitError(f"unknown corner {name!r}, expected one of {[c.name for c in CORNERS]}")
+    raise KitError(f"unknown corner {name!r}, expected one of {[c.name for c in corners]}")
+
+
+def corners_of(sizing: dict) -> tuple[Corner, ...]:
+    """The design's corners as sizing.json carries them."""
+    entries = sizing.get("corners") if isinstance(sizing, dict) else None
+    if not isinstance(entries, list) or not entries:
+        raise KitError("sizing has no corners; run `dogleg size` on a specification")
+    corners = []
+    for index, entry in enumerate(entries):
+        try:
+            corners.append(Corner(str(entry["name"]), str(entry["process"]), float(entry["avdd_v"]),
+                                  float(entry["temperature_c"]), str(entry["table"])))
+        except (KeyError, TypeError, ValueError) as error:
+            raise KitError(f"sizing corner {index} is garbled ({error!r})") from None
+    return tuple(corners)
+
+
+def nominal_of(sizing: dict) -> Corner:
+    try:
+        name = sizing["nominal_corner"]
+    except (KeyError, TypeError):
+        raise KitError("sizing has no nominal_corner; run `dogleg size` on a specification") from None
+    return find_corner(corners_of(sizing), name)
+
+
+def corner_entry(where: Corner) -> dict:
+    return {"name": where.name, "process": where.process, "avdd_v": where.avdd,
+            "temperature_c": where.temperature, "table": where.table}
 
 
 def pdk_root() -> Path:

@@ -1,5 +1,3 @@
-import json
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -10,10 +8,7 @@ from dogleg.sizing.kit import GRID_UM, MIN_LENGTH_UM, NMOS
 from dogleg.sizing.tables import MeasurementError, along_length, at_current, characterised_table
 from dogleg.sizing.unit import FINE_STEPS, Dac8, first_accepted, length_grid
 
-DEFAULT_SIZING = Path("build/dac8/sizing.json")
-DEFAULT_WORK_DIR = Path("build/dac8/nmos_study")
 DEFAULT_TABLES = Path("data/characterisation")
-ARRAY_UNITS = 256
 
 
 class StudyError(ValueError):
@@ -114,7 +109,7 @@ def nmos_unit(design: Dac8, table: dict, mismatch: NmosMismatch, sigma: float, w
     }
 
 
-def study_line(nmos: dict, pmos: dict, units: int = ARRAY_UNITS) -> tuple:
+def study_line(nmos: dict, pmos: dict, units: int) -> tuple:
     for label, unit in (("NMOS", nmos), ("PMOS", pmos)):
         for key in ("w_um", "l_um", "vov_v"):
             if key not in unit:
@@ -141,28 +136,19 @@ def study_line(nmos: dict, pmos: dict, units: int = ARRAY_UNITS) -> tuple:
     )
 
 
-def nmos_study(sizing: dict, work_dir: Path = DEFAULT_WORK_DIR, tables_dir: Path = DEFAULT_TABLES, design: Dac8 = Dac8(), steps: int = FINE_STEPS) -> tuple:
+def nmos_study(sizing: dict, work_dir: Path, tables_dir: Path, design: Dac8, steps: int = FINE_STEPS) -> tuple:
     try:
         pmos = sizing["unit"]
         sigma = pmos["sigma_target_pct"] / 100
     except (KeyError, TypeError):
         raise StudyError("sizing has no unit/sigma_target_pct entry, run dogleg size first") from None
     tables_dir = Path(tables_dir)
-    table = characterised_table(tables_dir / "nfet_g5v0d10v5_tt.csv", design.unit_width_um)
+    table_name = f"nfet_g5v0d10v5_{design.nominal_corner.table}"
+    table = characterised_table(tables_dir / f"{table_name}.csv", design.unit_width_um)
     mismatch = NmosMismatch(mismatch_fit.read_fit(tables_dir / mismatch_fit.FIT_NAME))
     nmos = nmos_unit(design, table, mismatch, sigma, Path(work_dir), steps)
-    name, inputs, result = study_line(nmos, pmos)
-    inputs.update({"sigma_target_pct": sigma * 100, "current_ua": design.unit_current * 1e6, "table": "nfet_g5v0d10v5_tt", "fit": "NMOS pair constants"})
+    # the array's sites hold the spare unit as well
+    name, inputs, result = study_line(nmos, pmos, design.units + 1)
+    inputs.update({"sigma_target_pct": sigma * 100, "current_ua": design.unit_current * 1e6, "table": table_name,
+                   "fit": "NMOS pair constants"})
     return name, inputs, result
-
-
-def main(argv=None) -> int:
-    argv = list(sys.argv[1:] if argv is None else argv)
-    sizing_path = Path(argv[0]) if argv else DEFAULT_SIZING
-    name, inputs, result = nmos_study(json.loads(sizing_path.read_text()))
-    print(json.dumps({"name": name, "inputs": inputs, "result": result}, indent=2))
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -45,7 +45,7 @@ def worst_inl(order, fields: dict, cell_units: int) -> tuple[str, float]:
     return name, scores[name]
 
 
-def choose_order(cell_units: int = 16, seed: int = SEED, lsb_block: int | None = None) -> dict:
+def choose_order(cell_units: int, seed: int = SEED, lsb_block: int | None = None) -> dict:
     centres = block_centres()
     fields = gradients(centres)
     blocks = list(range(GRID * GRID))

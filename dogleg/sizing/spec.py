@@ -1,14 +1,19 @@
 import math
+import os
 import operator
 import re
 import tomllib
-from dataclasses import dataclass, field, fields
+from dataclasses import asdict, dataclass, field, fields, replace
 from pathlib import Path
 
-from dogleg.sizing.kit import MIN_LENGTH_UM, NMOS, PMOS, model_library
+from dogleg.sizing.kit import CHARACTERISED_CORNERS, MIN_LENGTH_UM, NMOS, PMOS, Corner, model_library
 
-DEFAULT_LIMITS = Path("signoff/dac8.limits.toml")
+# a design whose name has a limits file here is held to it
+LOCK_DIR = Path("signoff")
+# the one architecture dogleg builds today: 8 bits, 4 unary MSBs over 4 binary LSBs
 BITS = 8
+MSB_BITS = 4
+DESIGN_NAME = re.compile(r"[a-z][a-z0-9_]{0,31}")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 KITS = {"sky130": {"pmos": PMOS, "nmos": NMOS, "models": model_library}}
 BOUNDS = (
@@ -34,6 +39,17 @@ def ranged(**bounds):
 
 def choice(*values):
     return field(metadata={"choices": values})
+
+
+def optional():
+    return field(default=None, metadata={"optional": True})
+
+
+@dataclass(frozen=True)
+class DesignSpec:
+    name: str
+    # a limits file, relative to the specification's folder
+    limits: str | None = optional()
 
 
 @dataclass(frozen=True)
@@ -71,6 +87,8 @@ class Load:
 class Supply:
     avdd_v: float = ranged(at_least=1.0, at_most=5.5)
     current_limit_ua: float = ranged(above=0)
+    # the bias branches and the amplifier, above the reference current
+    bias_allotment_ua: float = ranged(above=0)
 
 
 @dataclass(frozen=True)
@@ -118,6 +136,8 @@ class Settling:
     accuracy_lsb: float = ranged(above=0)
     decoder_delay_ns: float = ranged(at_least=0)
     bias_recovery_ns: float = ranged(at_least=0)
+    # wiring on each output, above the cells' drains
+    wiring_allowance_pf: float = ranged(at_least=0)
 
 
 @dataclass(frozen=True)
@@ -137,6 +157,7 @@ class Headroom:
 
 
 SECTIONS = {
+    "design": DesignSpec,
     "kit": KitSpec,
     "converter": Converter,
     "load": Load,
@@ -156,6 +177,7 @@ SECTIONS = {
 @dataclass(frozen=True)
 class Spec:
     path: Path
+    design: DesignSpec
     kit: KitSpec
     converter: Converter
     load: Load
@@ -170,6 +192,8 @@ class Spec:
     area: Area
     switch: Switch
     headroom: Headroom
+    # the locked limits that the specification was held to, None where no lock applies
+    lock: Path | None = None
 
     @property
     def lsb_charge_c(self) -> float:
@@ -186,20 +210,89 @@ class Spec:
         return units**2 * self.load.resistance_ohm / (4 * self.output_impedance.allotment_lsb)
 
 
-def load_spec(path, limits_path=DEFAULT_LIMITS) -> Spec:
+    @property
+    def full_scale_output_v(self) -> float:
+        return self.converter.full_scale_ua * 1e-6 * self.load.resistance_ohm
+
+    @property
+    def nominal(self) -> CornerSpec:
+        return nominal_corner(self)
+
+
+def load_spec(path, lock_dir=LOCK_DIR) -> Spec:
+    """Read, check and, where a lock applies, hold a specification to its locked limits."""
     path = Path(path)
     spec = build_spec(path, read_toml(path))
     check_design(spec)
     check_kit(spec)
-    check_lock(spec, Path(limits_path))
-    return spec
+    check_corners(spec)
+    lock = lock_path(spec, Path(lock_dir))
+    if lock is not None:
+        check_lock(spec, lock)
+    return replace(spec, lock=lock)
+
+
+def lock_path(spec: Spec, lock_dir: Path) -> Path | None:
+    # the design's own lock applies whether or not the specification names it
+    name = spec.design.name
+    by_name = lock_dir / f"{name}.limits.toml"
+    if spec.design.limits is None:
+        return by_name if by_name.is_file() else None
+    named = Path(os.path.normpath(spec.path.parent / spec.design.limits))
+    if not named.is_file():
+        raise SpecError(spec.path, "design.limits", f"locked limits {named} not found, the specification cannot be checked")
+    if by_name.is_file() and named.resolve() != by_name.resolve():
+        raise SpecError(spec.path, "design.limits", f"{named} is not {by_name}, which locks design {name}")
+    return named
+
+
+def nominal_corner(spec: Spec) -> CornerSpec:
+    # the unit is sized at the typical process and the nominal supply
+    for corner in spec.corners:
+        if corner.process == "tt" and same(corner.avdd_v, spec.supply.avdd_v):
+            return corner
+    raise SpecError(spec.path, "corner", f"no tt corner at the nominal AVDD {spec.supply.avdd_v:g} V, "
+                                         "the unit is sized at the typical corner")
+
+
+def table_corner(corner: CornerSpec) -> Corner | None:
+    for known in CHARACTERISED_CORNERS:
+        if known.process == corner.process and same(known.temperature, corner.temperature_c):
+            return known
+    return None
+
+
+def check_corners(spec: Spec):
+    nominal_corner(spec)
+    for corner in spec.corners:
+        if table_corner(corner) is None:
+            known = ", ".join(f"{where.process} at {where.temperature:g} C" for where in CHARACTERISED_CORNERS)
+            raise SpecError(spec.path, f"corner.{corner.name}.temperature_c",
+                            f"{corner.process} at {corner.temperature_c:g} C has no characterised device table "
+                            f"(there are {known}); dogleg cannot size at this corner yet")
+
+
+def kit_corners(spec: Spec) -> tuple[Corner, ...]:
+    return tuple(Corner(corner.name, corner.process, corner.avdd_v, corner.temperature_c, table_corner(corner).name)
+                 for corner in spec.corners)
+
+
+def spec_entry(spec: Spec) -> dict:
+    """The specification as sizing.json carries it, for the netlists, layouts and checks that follow."""
+    entry = {name: asdict(getattr(spec, name)) for name in SECTIONS}
+    entry["corners"] = [asdict(corner) for corner in spec.corners]
+    entry["nominal_corner"] = spec.nominal.name
+    entry["full_scale_output_v"] = spec.full_scale_output_v
+    entry["file"] = str(spec.path)
+    entry["lock"] = str(spec.lock) if spec.lock is not None else None
+    return entry
 
 
 def design_from_spec(spec: Spec):
     from dogleg.sizing.unit import Dac8
 
-    # rout_unit_min_mohm keeps Dac8's rounded 325 MOhm, the allotment gives 325.1 MOhm
     return Dac8(
+        name=spec.design.name,
         units=spec.converter.units,
         cell_units=2**spec.converter.lsb_bits,
         unit_current=spec.converter.unit_current_ua * 1e-6,
@@ -207,6 +300,11 @@ def design_from_spec(spec: Spec):
         dnl_sigmas=spec.dnl.sigmas,
         inl_budget_lsb=spec.inl.budget_lsb,
         inl_miss_per_sample=spec.inl.miss_per_sample,
+        rout_unit_min_mohm=spec.rout_unit_min_ohm / 1e6,
+        corners=kit_corners(spec),
+        nominal=spec.nominal.name,
+        margin_per_device_v=spec.headroom.margin_per_device_v,
+        full_scale_output_v=spec.full_scale_output_v,
         switch_length_um=spec.switch.min_length_um,
     )
 
@@ -271,6 +369,8 @@ def read_table(path: Path, table, kind, key: str):
 
     values = {}
     for item in fields(kind):
+        if item.name not in table and item.metadata.get("optional"):
+            continue
         if item.name not in table:
             raise SpecError(path, f"{key}.{item.name}", "key missing")
         values[item.name] = read_value(path, f"{key}.{item.name}", table[item.name], item)
@@ -279,16 +379,17 @@ def read_table(path: Path, table, kind, key: str):
 
 def read_value(path: Path, key: str, value, item):
     # TOML booleans are Python ints, so they are turned away before the number checks
-    if item.type is float:
+    kind = str if item.metadata.get("optional") else item.type
+    if kind is float:
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise SpecError(path, key, f"must be a number, got {describe(value)}")
         value = float(value)
         if not math.isfinite(value):
             raise SpecError(path, key, f"must be finite, got {value}")
-    elif item.type is int:
+    elif kind is int:
         if isinstance(value, bool) or not isinstance(value, int):
             raise SpecError(path, key, f"must be an integer, got {describe(value)}")
-    elif item.type is str:
+    elif kind is str:
         if not isinstance(value, str):
             raise SpecError(path, key, f"must be a string, got {describe(value)}")
     else:
@@ -321,15 +422,23 @@ def check_design(spec: Spec):
     path = spec.path
     converter = spec.converter
 
-    # converter
+    # design
+    if not DESIGN_NAME.fullmatch(spec.design.name):
+        raise SpecError(path, "design.name", f"{spec.design.name!r} must be a lower-case name of letters, digits and "
+                                             "underscores, up to 32 long, that starts with a letter")
+
+    # converter: the keys of an architecture that dogleg cannot build yet
     if converter.bits != BITS:
-        raise SpecError(path, "converter.bits", f"{converter.bits} is out of range, dac8 has {BITS} bits")
+        raise SpecError(path, "converter.bits", f"{converter.bits} bits cannot be built yet, dogleg builds {BITS} bits")
     if converter.msb_bits + converter.lsb_bits != converter.bits:
         raise SpecError(
             path,
             "converter.bits",
             f"{converter.bits} is not msb_bits + lsb_bits = {converter.msb_bits} + {converter.lsb_bits}",
         )
+    if converter.msb_bits != MSB_BITS:
+        raise SpecError(path, "converter.msb_bits", f"{converter.msb_bits} unary MSBs cannot be built yet, dogleg "
+                                                     f"builds {MSB_BITS} unary MSBs over {BITS - MSB_BITS} binary LSBs")
     if converter.cell_units != 2**converter.lsb_bits:
         raise SpecError(
             path,
@@ -351,6 +460,17 @@ def check_design(spec: Spec):
             "converter.reference_current_ua",
             f"{converter.reference_current_ua:g} is not {converter.reference_units} units of "
             f"{converter.unit_current_ua:g} uA = {reference:g} uA",
+        )
+
+    # supply: the output at the top of its window, the reference and the bias
+    drawn = converter.full_scale_ua * (1 + spec.full_scale.limit_pct / 100) + converter.reference_current_ua \
+        + spec.supply.bias_allotment_ua
+    if drawn > spec.supply.current_limit_ua:
+        raise SpecError(
+            path,
+            "supply.bias_allotment_ua",
+            f"{spec.supply.bias_allotment_ua:g} uA with the reference and the output at +{spec.full_scale.limit_pct:g} % "
+            f"makes {drawn:g} uA, above the {spec.supply.current_limit_ua:g} uA limit",
         )
 
     # budgets
@@ -497,6 +617,11 @@ def check_lock(spec: Spec, limits_path: Path):
         row = locked_row(lock, limits_path, name, "uA")
         locked_low = locked_number(row, limits_path, "min")
         locked_high = locked_number(row, limits_path, "max")
+        # the window's centre is the full scale, so a different unit current is named as such
+        centre = (locked_low + locked_high) / 2
+        if not same(nominal, centre):
+            raise disagree("converter.full_scale_ua", f"{nominal:g} uA", f"spec {name} min and max",
+                           f"{locked_low:g} to {locked_high:g} uA, centred on {centre:g} uA")
         if not (same(low, locked_low) and same(high, locked_high)):
             raise disagree(
                 "full_scale.limit_pct",

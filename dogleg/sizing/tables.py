@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from dogleg import ngspice
-from dogleg.sizing.kit import PMOS, Corner, corner, model_library
+from dogleg.sizing.kit import PMOS, Corner, model_library
 
 OPERATING_FIELDS = ("id", "gm", "gds", "gmbs", "vth", "vdsat")
 SERVO_STEPS = 10
@@ -146,26 +146,29 @@ def candidates_deck(lengths_um, width_um: float, current: float, guesses_vsg, wh
             lines += printed(f"{field}_{i}", device(i, field))
         lines += printed(f"vsg_{i}", f"{avdd} - v(g{i})")
         lines += printed(f"vsd_{i}", f"{avdd} - v(d{i})")
+        lines += printed(f"terminal_{i}", f"i(vd{i})")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def at_current_exact(work_dir: Path, name: str, lengths_um, width_um: float, current: float, guesses_vsg, corner_name="tt"):
-    where = corner(corner_name)
+def at_current_exact(work_dir: Path, name: str, lengths_um, width_um: float, current: float, guesses_vsg, where: Corner):
     folder = Path(work_dir) / name
     print(f"ngspice: {name}, {len(lengths_um)} lengths at {current * 1e6:g} uA in {folder}")
     log = ngspice.run(candidates_deck(lengths_um, width_um, current, guesses_vsg, where), folder, name)
 
-    fields = OPERATING_FIELDS + ("vsg", "vsd")
+    fields = OPERATING_FIELDS + ("vsg", "vsd", "terminal")
     names = [f"{field}_{i}" for i in range(len(lengths_um)) for field in fields]
     values = ngspice.read_values(log, names, origin=str(folder / f"{name}.log"))
 
     points = []
     for i, length in enumerate(lengths_um):
+        # the servo holds the drain terminal's current; at high overdrive the impact-ionisation current to the
+        # body (isub) parts it from the channel's id by about 1e-4
         drain_current = abs(values[f"id_{i}"])
-        if abs(drain_current / current - 1) > 1e-4:
+        terminal = abs(values[f"terminal_{i}"])
+        if abs(terminal / current - 1) > 1e-4:
             raise MeasurementError(
-                f"gate servo at L = {length} um ended at {drain_current:.6g} A for {current:.6g} A, see {folder}"
+                f"gate servo at L = {length} um ended at {terminal:.6g} A for {current:.6g} A, see {folder}"
             )
         vov = values[f"vsg_{i}"] - abs(values[f"vth_{i}"])
         vsd_rule = max(vov + 0.3, 1.0)

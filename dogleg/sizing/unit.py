@@ -1,20 +1,17 @@
-import argparse
 import json
-import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
 from dogleg.sizing import matching
-from dogleg.sizing.headroom import MARGIN_PER_DEVICE_V, Device, HeadroomError, check_stack
-from dogleg.sizing.kit import CORNERS, GRID_UM, MIN_LENGTH_UM, MIN_WIDTH_UM, PMOS, global_model_file, mismatch_constant
+from dogleg.sizing.headroom import Device, HeadroomError, check_stack
+from dogleg.sizing.kit import GRID_UM, MIN_LENGTH_UM, MIN_WIDTH_UM, PMOS, Corner, corner_entry, find_corner, global_model_file, mismatch_constant
 from dogleg.characterise import fit as mismatch_fit
 from dogleg.sizing.tables import MeasurementError, along_length, at_current, at_current_exact, characterised_table
 
-DEFAULT_OUT = Path("build/dac8/sizing.json")
-DEFAULT_WORK_DIR = Path("build/dac8/sizing_runs")
 DEFAULT_TABLES = Path("data/characterisation")
 FINE_STEPS = 5
+WINDOW_MOVES = 6
 
 
 class SizingError(RuntimeError):
@@ -23,23 +20,35 @@ class SizingError(RuntimeError):
 
 @dataclass(frozen=True)
 class Dac8:
-    units: int = 255
-    cell_units: int = 16
-    unit_current: float = 1e-6
-    dnl_budget_lsb: float = 0.44
-    dnl_sigmas: float = 4.4
-    inl_budget_lsb: float = 0.9
-    inl_miss_per_sample: float = 0.005
+    """What the sizer takes from a specification (spec.design_from_spec), with the method's own settings."""
+    name: str
+    units: int
+    cell_units: int
+    unit_current: float
+    dnl_budget_lsb: float
+    dnl_sigmas: float
+    inl_budget_lsb: float
+    inl_miss_per_sample: float
+    rout_unit_min_mohm: float
+    corners: tuple
+    nominal: str
+    margin_per_device_v: float
+    full_scale_output_v: float
+    switch_length_um: float
     unit_width_um: float = MIN_WIDTH_UM
+    # a unit too narrow for its current runs out of headroom, so the search widens it in steps of the narrowest
+    max_unit_width_um: float = 10 * MIN_WIDTH_UM
     max_length_um: float = 20.0
-    rout_unit_min_mohm: float = 325.0
     cascode_rout_factor: float = 2.0
     # past about 1 um the cascode's gm ro grows slowly while its vdsat keeps rising
     cascode_max_length_um: float = 2.0
     # the pfet model steps in current near its bin edges at L = 0.5 um, so the
     # switch and the cascode start at 0.6 um
     short_length_um: float = 0.6
-    switch_length_um: float = 0.6
+
+    @property
+    def nominal_corner(self) -> Corner:
+        return find_corner(self.corners, self.nominal)
 
 
 class Record:
@@ -101,7 +110,11 @@ def model_accepted(gm_id: float, a_vt: float, sigma: float, width_um: float, len
 
 def both_accepted(mismatch: Mismatch, vov: float, sigma: float, width_um: float, length_um: float) -> bool:
     # the fit's sigma came out 4 % under a 200-sample Monte Carlo of the unit and the square law's
-    # 1 % under it, so a length must meet the target by both
+    # 1 % under it, so a length must meet the target by both; outside its overdrives the fit vouches for nothing
+    try:
+        mismatch.a_vt(vov)
+    except mismatch_fit.FitError:
+        return False
     return unit_accepted(mismatch, vov, sigma, width_um, length_um) and \
         model_accepted(2 / vov, mismatch.a_vt_model, sigma, width_um, length_um)
 
@@ -115,11 +128,13 @@ def first_accepted(design: Dac8, points, accepted) -> float | None:
 
 
 def size_unit(design: Dac8, record: Record, work_dir: Path, sigma: float, mismatch: Mismatch, table: dict):
-    # lengths whose overdrive sweep stops short of the unit current drop out
+    # the table holds the narrowest device, read at the unit's current density; lengths whose
+    # overdrive sweep stops short of it drop out
+    density_current = design.unit_current * MIN_WIDTH_UM / design.unit_width_um
     points = []
     for length in sorted(table):
         try:
-            points.append(at_current(table, length, design.unit_current))
+            points.append(at_current(table, length, density_current))
         except MeasurementError as error:
             print(f"  note: {error}")
     if len(points) < 2:
@@ -153,18 +168,32 @@ def size_unit(design: Dac8, record: Record, work_dir: Path, sigma: float, mismat
         },
     )
 
-    # exact operating points around the table result
-    candidates = length_grid(max(MIN_LENGTH_UM, coarse - FINE_STEPS * GRID_UM), coarse + FINE_STEPS * GRID_UM)
-    guesses = [along(length, "vsg") for length in candidates]
-    exact = at_current_exact(work_dir, "unit_candidates_tt", candidates, design.unit_width_um, design.unit_current, guesses)
-    verdicts = [both_accepted(mismatch, point.vov, sigma, design.unit_width_um, point.length_um) for point in exact]
-    if True not in verdicts:
-        raise SizingError(f"no candidate from {candidates[0]} to {candidates[-1]} um is accepted, the table search is off")
-    first = verdicts.index(True)
+    # exact operating points around the table result; the table holds the narrowest device alone, so a
+    # wider unit's window may have to move along the grid to find the first accepted length
+    nominal = design.nominal_corner
+    moves = 0 if design.unit_width_um == MIN_WIDTH_UM else WINDOW_MOVES
+    centre = coarse
+    for move in range(moves + 1):
+        candidates = length_grid(max(MIN_LENGTH_UM, centre - FINE_STEPS * GRID_UM), centre + FINE_STEPS * GRID_UM)
+        guesses = [along(length, "vsg") for length in candidates]
+        name = f"unit_candidates_{nominal.name}" + (f"_{move}" if move else "")
+        exact = at_current_exact(work_dir, name, candidates, design.unit_width_um, design.unit_current, guesses, nominal)
+        verdicts = [both_accepted(mismatch, point.vov, sigma, design.unit_width_um, point.length_um) for point in exact]
+        step = (2 * FINE_STEPS + 1) * GRID_UM
+        if True not in verdicts:
+            if move < moves:
+                centre = round(centre + step, 2)
+                continue
+            raise SizingError(f"no candidate from {candidates[0]} to {candidates[-1]} um is accepted, the table search is off")
+        first = verdicts.index(True)
+        if first == 0 and exact[0].length_um > MIN_LENGTH_UM:
+            if move < moves:
+                centre = round(centre - step, 2)
+                continue
+            raise SizingError(f"every candidate from {candidates[0]} um is accepted, the table search is off")
+        break
     chosen = exact[first]
     clamped = chosen.length_um == MIN_LENGTH_UM
-    if first == 0 and not clamped:
-        raise SizingError(f"every candidate from {candidates[0]} um is accepted, the table search is off")
     if clamped:
         print(f"  note: the unit fits in the kit's smallest device and is clamped to {design.unit_width_um}/{MIN_LENGTH_UM} um")
 
@@ -224,7 +253,7 @@ def size_unit(design: Dac8, record: Record, work_dir: Path, sigma: float, mismat
         "vsg_v": chosen.vsg,
         "vsd_v": chosen.vsd,
         "gm_id_per_v": chosen.gm_id,
-        "gm_id_source": "ngspice operating point of the unit at its current, tt, 27 C",
+        "gm_id_source": f"ngspice operating point of the unit at its current, {design.nominal}",
         "sigma_u_pct": sigma_u * 100,
         "sigma_source": "mismatch fit of the characterisation, one device",
         "sigma_u_kit_constant_pct": sigma_model * 100,
@@ -254,7 +283,8 @@ def size_cascode(design: Dac8, record: Record, points, unit_point):
     record.add(
         "cascode_length",
         {
-            "estimate": "gm ro of the cascode times ro of the unit source, per unit at 1 uA, tt",
+            "estimate": f"gm ro of the cascode times ro of the unit source, per unit at {design.unit_current * 1e6:g} uA, "
+                        f"{design.nominal} table",
             "ro_source_mohm": ro_source / 1e6,
             "required_mohm": required,
             "rout_factor": design.cascode_rout_factor,
@@ -268,7 +298,8 @@ def size_cascode(design: Dac8, record: Record, points, unit_point):
         "l_um": chosen.length_um,
         "fingers": design.cell_units,
         "rout_unit_mohm": estimates[chosen.length_um],
-        "rout_unit_source": "gm ro of the cascode times ro of the unit source, tt table at 1 uA",
+        "rout_unit_source": f"gm ro of the cascode times ro of the unit source, {design.nominal} table at "
+                            f"{design.unit_current * 1e6:g} uA",
     }
     return cascode, chosen
 
@@ -286,21 +317,13 @@ def size_switch(design: Dac8, record: Record):
 def check_corners(design: Dac8, record: Record, work_dir: Path, source, cascode, switch, guesses):
     def one(corner):
         try:
-            return check_stack(
-                work_dir,
-                corner.name,
-                source,
-                cascode,
-                switch,
-                design.cell_units,
-                design.unit_current,
-                guesses,
-            )
+            return check_stack(work_dir, corner, source, cascode, switch, design.cell_units, design.unit_current,
+                               guesses, design.margin_per_device_v, design.full_scale_output_v)
         except HeadroomError as error:
             return error
 
-    with ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
-        outcomes = dict(zip([corner.name for corner in CORNERS], pool.map(one, CORNERS)))
+    with ThreadPoolExecutor(max_workers=len(design.corners)) as pool:
+        outcomes = dict(zip([corner.name for corner in design.corners], pool.map(one, design.corners)))
 
     failures = [str(outcome) for outcome in outcomes.values() if isinstance(outcome, HeadroomError)]
     if failures:
@@ -322,7 +345,7 @@ def check_corners(design: Dac8, record: Record, work_dir: Path, source, cascode,
                 "source_vdsat_v": result["source_vdsat_v"],
                 "cascode_vdsat_v": result["cascode_vdsat_v"],
                 "switch_vsg_v": result["switch_vsg_v"],
-                "margin_per_device_v": MARGIN_PER_DEVICE_V,
+                "margin_per_device_v": design.margin_per_device_v,
                 "saturation_voltage": "BSIM4 vdsat at the operating point",
             },
             {
@@ -335,14 +358,40 @@ def check_corners(design: Dac8, record: Record, work_dir: Path, source, cascode,
     return outcomes
 
 
+def unit_widths(design: Dac8) -> list[float]:
+    count = int(round(design.max_unit_width_um / design.unit_width_um))
+    return [on_grid(design.unit_width_um * step) for step in range(1, count + 1)]
+
+
+def size_stack(design: Dac8, record: Record, work_dir: Path, sigma: float, mismatch: Mismatch, table: dict):
+    print(f"unit source at W = {design.unit_width_um:g} um")
+    unit, unit_point, points = size_unit(design, record, work_dir, sigma, mismatch, table)
+
+    print("cascode and switch")
+    cascode, cascode_point = size_cascode(design, record, points, unit_point)
+    switch = size_switch(design, record)
+    for label, block in (("unit", unit), ("cascode", cascode), ("switch", switch)):
+        check_fingers(label, block)
+
+    print("headroom")
+    source_device = Device(on_grid(unit["w_um"] * design.cell_units), unit["l_um"], design.cell_units)
+    cascode_device = Device(cascode["w_um"], cascode["l_um"], cascode["fingers"])
+    switch_device = Device(switch["w_um"], switch["l_um"], switch["fingers"])
+    # the cascode source sits one array drain below avdd, so its gate starts 0.3 V further down for body effect
+    guesses = (unit_point.vsg, cascode_point.vsg + 0.3)
+    headroom = check_corners(design, record, work_dir, source_device, cascode_device, switch_device, guesses)
+    return unit, unit_point, cascode, switch, headroom
+
+
 def run(
-    out_path: Path = DEFAULT_OUT,
-    work_dir: Path = DEFAULT_WORK_DIR,
-    design: Dac8 = Dac8(),
+    out_path: Path,
+    work_dir: Path,
+    design: Dac8,
+    budget,
+    bias_design,
     generator: str = "dogleg size",
     tables_dir: Path = DEFAULT_TABLES,
-    budget=None,
-    bias_design=None,
+    specification: dict | None = None,
 ) -> dict:
     record = Record()
     work_dir = Path(work_dir)
@@ -381,9 +430,9 @@ def run(
 
     # characterisation
     tables_dir = Path(tables_dir)
-    table_path = tables_dir / "pfet_g5v0d10v5_tt.csv"
+    table_path = tables_dir / f"pfet_g5v0d10v5_{design.nominal_corner.table}.csv"
     fit_path = tables_dir / mismatch_fit.FIT_NAME
-    table = characterised_table(table_path, design.unit_width_um)
+    table = characterised_table(table_path, MIN_WIDTH_UM)
     mismatch = Mismatch(mismatch_fit.read_fit(fit_path), a_vt)
     record.add(
         "mismatch_fit",
@@ -394,33 +443,35 @@ def run(
         },
     )
 
-    # unit source
-    print("unit source")
-    unit, unit_point, points = size_unit(design, record, work_dir, sigma, mismatch, table)
-
-    # cascode and switch
-    print("cascode and switch")
-    cascode, cascode_point = size_cascode(design, record, points, unit_point)
-    switch = size_switch(design, record)
-    for label, block in (("unit", unit), ("cascode", cascode), ("switch", switch)):
-        check_fingers(label, block)
-
-    # stack at every corner
-    print("headroom")
-    source_device = Device(on_grid(unit["w_um"] * design.cell_units), unit["l_um"], design.cell_units)
-    cascode_device = Device(cascode["w_um"], cascode["l_um"], cascode["fingers"])
-    switch_device = Device(switch["w_um"], switch["l_um"], switch["fingers"])
-    # the cascode source sits one array drain below avdd, so its gate starts 0.3 V further down for body effect
-    guesses = (unit_point.vsg, cascode_point.vsg + 0.3)
-    headroom = check_corners(design, record, work_dir, source_device, cascode_device, switch_device, guesses)
+    # unit, cascode and switch, widened until the stack fits at every corner
+    refused = {}
+    for width in unit_widths(design):
+        trial = replace(design, unit_width_um=width)
+        attempt = Record()
+        try:
+            unit, unit_point, cascode, switch, headroom = size_stack(trial, attempt, work_dir / f"unit_w{width:g}",
+                                                                     sigma, mismatch, table)
+        except (SizingError, HeadroomError) as error:
+            refused[f"{width:g}"] = str(error)
+            print(f"  unit at W = {width:g} um refused: {error}")
+            continue
+        design = trial
+        record.equations += attempt.equations
+        break
+    else:
+        raise HeadroomError("no unit width from {:g} to {:g} um gives a stack that fits: {}".format(
+            design.unit_width_um, design.max_unit_width_um,
+            "; ".join(f"W = {width} um: {reason}" for width, reason in refused.items())))
+    record.add("unit_width", {"refused": refused, "step_um": MIN_WIDTH_UM},
+               {"w_um": design.unit_width_um, "widths_tried": len(refused) + 1})
     cascode["rout_unit_corners_mohm"] = {name: result["rout_unit_mohm"] for name, result in headroom.items()}
-    array_vov = headroom["tt"]["source_vov_v"]
+    array_vov = headroom[design.nominal]["source_vov_v"]
     array_sigma = matching.unit_sigma_fit(
         mismatch.a_beta, mismatch.a_vt(array_vov), array_vov, unit["w_um"] * 1e-6, unit["l_um"] * 1e-6
     )
     record.add(
         "unit_sigma_at_array_drain",
-        {"vov_v": array_vov, "source_vsd_v": headroom["tt"]["source_vsd_v"], "corner": "tt"},
+        {"vov_v": array_vov, "source_vsd_v": headroom[design.nominal]["source_vsd_v"], "corner": design.nominal},
         {"sigma_u_pct": array_sigma * 100},
     )
     unit["sigma_u_at_array_drain_pct"] = array_sigma * 100
@@ -428,6 +479,10 @@ def run(
 
     sizing = {
         "generator": generator,
+        "name": design.name,
+        "specification": specification,
+        "corners": [corner_entry(corner) for corner in design.corners],
+        "nominal_corner": design.nominal,
         "unit": unit,
         "cascode": cascode,
         "switch": switch,
@@ -452,7 +507,7 @@ def run(
 
     print("budgets")
     verdicts = {}
-    for equation in budgets.budget_equations(sizing, work_dir / "budget", tables_dir, budget or budgets.Budget()):
+    for equation in budgets.budget_equations(sizing, work_dir / "budget", tables_dir, budget):
         record.add(*equation)
         if "passes" in equation.result:
             verdicts[equation.name] = equation.result["passes"]
@@ -461,15 +516,16 @@ def run(
     from dogleg.sizing import bias
 
     print("bias")
-    design_bias = bias_design or bias.BiasDesign()
-    sizing["reference_current_ua"] = design_bias.reference_current_a * 1e6
-    equations, sizing["bias"] = bias.size_bias(sizing, work_dir / "bias", tables_dir, design_bias)
+    sizing["reference_current_ua"] = bias_design.reference_current_a * 1e6
+    equations, sizing["bias"] = bias.size_bias(sizing, work_dir / "bias", tables_dir, bias_design)
     for equation in equations:
         record.add(*equation)
         if "passes" in equation.result:
             verdicts[equation.name] = equation.result["passes"]
     print("nmos alternative")
-    record.add(*nmos_study.nmos_study(sizing, work_dir / "nmos_study", tables_dir, design))
+    # the alternative is sized at the narrowest width, where its table lies
+    record.add(*nmos_study.nmos_study(sizing, work_dir / "nmos_study", tables_dir,
+                                      replace(design, unit_width_um=MIN_WIDTH_UM)))
 
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)
@@ -479,18 +535,3 @@ def run(
         print(f"  budgets not met: {', '.join(failing)}")
     print(f"wrote {out_path}")
     return sizing
-
-
-def main(argv=None, program: str = "dogleg size") -> int:
-    argv = list(sys.argv[1:] if argv is None else argv)
-    parser = argparse.ArgumentParser(prog=program, description="first-cut sizing of the dac8 unit source and steering cell")
-    parser.add_argument("--out", type=Path, default=DEFAULT_OUT)
-    parser.add_argument("--work-dir", type=Path, default=DEFAULT_WORK_DIR)
-    parser.add_argument("--tables", type=Path, default=DEFAULT_TABLES)
-    arguments = parser.parse_args(argv)
-    run(arguments.out, arguments.work_dir, generator=" ".join([program] + argv), tables_dir=arguments.tables)
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(program="python -m dogleg.sizing.unit"))

@@ -1,3 +1,6 @@
+[design]
+name = "dac8"
+
 [kit]
 name = "sky130"
 pmos = "sky130_fd_pr__pfet_g5v0d10v5"
@@ -23,6 +26,7 @@ capacitence_pf = 2.0
 [supply]
 avdd_v = 3.3
 current_limit_ua = 320.0
+bias_allotment_ua = 24.0
 
 [[corner]]
 name = "tt"
@@ -80,6 +84,7 @@ limit_ns = 40.0
 accuracy_lsb = 0.5
 decoder_delay_ns = 3.0
 bias_recovery_ns = 0.0
+wiring_allowance_pf = 0.3
 
 [area]
 limit_um2 = 30000.0

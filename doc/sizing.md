@@ -1,6 +1,6 @@
 # dac8 sizing
 
-`dogleg size designs/dac8.toml` reads the converter specification, the committed device tables and the mismatch fit (characterisation.md), and writes build/dac8/sizing.json with every equation's inputs and result. It prints one line for each equation. The specification is checked against the locked limits in signoff/dac8.limits.toml before anything is sized, and a key that is missing, unknown, out of range or different from the lock stops the run with the key named. The figures below were printed by `make dac8` on 2026-12-20.
+`dogleg size designs/dac8.toml` reads the converter specification, the committed device tables and the mismatch fit (characterisation.md), and writes build/dac8/sizing.json with every equation's inputs and result. It prints one line for each equation. Because dac8 has a locked limits file, signoff/dac8.limits.toml, the specification is checked against it before anything is sized, and a key that is missing, unknown, out of range or different from the lock stops the run with the key named. Every figure that the sizer uses comes from the specification, and sizing.json carries the specification with it, so the netlists, the layouts and the checks that follow read the same values. The figures below were printed by `make dac8` on 2026-12-20.
 
 ## Unit source, cascode and switch
 
@@ -53,6 +53,27 @@ The regulated bias is sized in `dogleg size` after the budgets, in dogleg/sizing
 A drain difference dV between the reference bank and the array moves full scale by dV times the unit's gds/ID (0.023 per volt at tt from the tables for the 5.35 um unit). Half of the amplifier's 0.2 % share goes to its offset at 3.4 sigma and half to its finite gain over a swing of half the lowest supply. The offset adds the input pair (pair constant sqrt(2) times the kit's 8.2 mV um), the loads referred by gm_load/gm_in, and the relative error between the output device and its sink over gm_in/2. Among the candidates within that bound the sizer takes the least area that also meets the gain and the output range. The candidates keep the input pair and the sinks at 4 um or longer and the loads at 2 um or longer, because shorter devices made most points of the whole converter's code sweep fall back to gmin stepping (dc convergence of the bias and the static benches). The compensation and decap fingers come from each finger's cgg in an ngspice operating point at each corner.
 
 The generator mirrors VBP straight into the NBIAS diode. The earlier generator took its cascode gate from VCP, which is set by a sink on NBIAS, so the bias held a second state with no current and needed a start-up path. With VBP alone behind NBIAS a collapsed reference pulls IREF and VBP low and turns the generator on, so the start-up path is left out (the bias_startup entry). benches/dac8_bias_restart.sp starts the bias from that state and benches/dac8_bias.sp from a supply ramp at every corner (dac8 on the schematic, Bias bench).
+
+## Other specifications
+
+The sizer takes the design's corners, their names included, from the specification. The unit is sized at the tt corner at the nominal AVDD, and each corner reads the characterised device table of the same process and temperature. Where an equation needs one corner, it finds it from the figures: the switch width window is judged at the corner that leaves the switch the least V_SG after the source, the cascode and the margins, and the single-stage amplifier study at the corner that needs the lowest cascode gate. For dac8 both are ss_hot. The settling equation counts time constants as ln((2^bits - 1) / accuracy), and the switch charge bound is the specification's charge limit times the LSB charge on the load.
+
+The unit search starts at the narrowest device and widens the unit in steps of 0.42 um, up to 4.2 um, until the cell's stack fits at every corner. The cascode and the switch keep one finger of the unit's width per unit. The tables hold the 0.42 um device, so a wider unit is read at the same current density, and the window of exact candidates moves along the length grid until it holds the first accepted length. A length whose overdrive lies outside the mismatch fit's range (0.2 to 1.2 V) is not accepted, because the fit says nothing there. The exact candidates servo the drain terminal's current. At high overdrive the impact-ionisation current to the body parts the terminal current from the channel's id by about 1e-4, which the earlier check on id refused.
+
+Two specifications other than dac8's are kept as test cases and built by the tests. The figures below were written by `dogleg build` on each of them in the pytest run of 2026-12-20 (tests/test_spec_designs.py).
+
+| | dac_half | dac_double |
+|---|---|---|
+| specification | 0.5 uA into 1.5 kOhm and 2.5 pF, corners typical, slow_hot and fast_cold | 2 uA into 600 Ohm and 3 pF, dac8's five corners |
+| unit | 0.42/7.55 um at Vov 0.751 V, sigma_u 1.736 % | 0.84/3.69 um at Vov 0.761 V, sigma_u 1.730 %, after 0.42 um was refused at ss_hot (stack 0.344 V over AVDD) |
+| cascode and switch | 6.72/0.6 um each, 16 fingers | 13.44/0.6 um each, 16 fingers |
+| least headroom margin | 0.340 V (slow_hot) | 0.163 V (ss_hot) |
+| predicted settling | 29.60 ns | 15.66 ns |
+| switch charge, 16-unit cell, half | 0.274 LSB | 0.505 LSB, against 0.5, so the switch charge and the width window are not met |
+| bias | 8 reference units, 6 uA of branches, 9 compensation fingers | 8 reference units, 24 uA of branches, 32 compensation fingers |
+| dac8_block and dac8_steer | 32.23 x 3.98 um and 29.07 x 3.03 um | 16.79 x 5.66 um and 29.07 x 3.87 um |
+
+Both sigma targets are 1.796 %, as dac8's, because the DNL and INL budgets are the same. The unmet switch budget of dac_double is printed by the sizer and recorded in its sizing.json. The figures of the unit, cascode and switch of both designs are held by the tests against a hand calculation from the same equations (the mismatch fit, the square law with the kit's constant, and the output-resistance bound).
 
 ## Studies
 
