@@ -81,7 +81,7 @@ def render_copy(copy: Path):
     assert completed.returncode == 0, f"dogleg netlist failed on the copy:\n{completed.stdout[-3000:]}{completed.stderr[-3000:]}"
 
 
-def test_thermometer_swap_fails_dnl_on_the_static_bench(tmp_path):
+def test_thermometer_swap_fails_dnl_on_the_static_bench(tmp_path, dac8_corners):
     copy = project_copy(tmp_path)
     apply(FAULTS / "thermometer_swap.patch", copy)
     render_copy(copy)
@@ -91,7 +91,7 @@ def test_thermometer_swap_fails_dnl_on_the_static_bench(tmp_path):
     (copy / "benches").mkdir()
     shutil.copy(ROOT / "benches" / "dac8_static.sp", copy / "benches")
     run = tmp_path / "static"
-    ngspice.run(weights_check.deck("static", "tt", None, copy), run, "static")
+    ngspice.run(weights_check.deck("static", dac8_corners["tt"], "tt", None, copy), run, "static")
     figures = linearity.static_figures(linearity.read_currents(run / "currents.txt"))
     assert figures["dnl_max_lsb"] > 0.5, f"the swapped row lines gave max |DNL| {figures['dnl_max_lsb']:.3f} LSB"
 

@@ -200,3 +200,18 @@ def test_bench_fails_without_its_table(tmp_path):
     completed = run_bench(tmp_path, "weights")
     assert completed.returncode == 1
     assert "no current table" in completed.stderr
+
+
+def test_weights_check_deck_at_the_nominal_corner():
+    from dogleg.measure import weights_check
+    from dogleg.sizing.kit import Corner
+
+    deck = weights_check.deck("static", Corner("typical", "tt", 3.0, 40.0), "tt_mm", 11, Path(__file__).parents[1])
+    assert " tt_mm\n" in deck and ".param vdd=3\n" in deck and ".temp 40\n" in deck and ".option seed=11\n" in deck
+
+
+def test_weights_check_without_a_sizing_fails(tmp_path, monkeypatch):
+    from dogleg.measure import weights_check
+
+    monkeypatch.setattr(weights_check, "SIZING", tmp_path / "absent.json")
+    assert weights_check.main() == 1

@@ -6,12 +6,14 @@ import numpy as np
 
 from dogleg import ngspice
 from dogleg.measure import linearity
-from dogleg.sizing.kit import model_library
+from dogleg.netlist import render
+from dogleg.sizing.kit import Corner, KitError, model_library, nominal_of
 
+SIZING = Path("build/dac8/sizing.json")
 NETLISTS = ("netlist/dac8_block.spice", "netlist/dac8_steer.spice", "netlist/bias_regulated.spice", "netlist/dac8.spice")
 BENCHES = {"static": "benches/dac8_static.sp", "weights": "benches/dac8_weights.sp"}
-# the nominal run and two fixed mismatch samples
-RUNS = (("nominal", "tt", None), ("sample1", "tt_mm", 11), ("sample2", "tt_mm", 12))
+# the nominal run and two fixed mismatch samples, at the nominal corner
+RUNS = (("nominal", "", None), ("sample1", "_mm", 11), ("sample2", "_mm", 12))
 TOLERANCE_LSB = 0.02
 
 
@@ -19,10 +21,10 @@ class WeightsCheckError(RuntimeError):
     pass
 
 
-def deck(bench: str, library: str, seed, root: Path) -> str:
+def deck(bench: str, where: Corner, library: str, seed, root: Path) -> str:
     body = (root / BENCHES[bench]).read_text().splitlines()
     lines = [f"* {bench} bench for the weights check, {library}", f".lib {model_library()} {library}",
-             ".param vdd=3.3", ".temp 27"]
+             f".param vdd={where.avdd:g}", f".temp {where.temperature:g}"]
     if seed is not None:
         lines.append(f".option seed={seed}")
     lines += [f".include {root / path}" for path in NETLISTS]
@@ -49,13 +51,13 @@ def compare(full, superposed) -> dict:
     return figures
 
 
-def run(work_dir: Path, root: Path = Path("."), jobs: int = 6, tolerance: float = TOLERANCE_LSB) -> dict:
+def run(work_dir: Path, where: Corner, root: Path = Path("."), jobs: int = 6, tolerance: float = TOLERANCE_LSB) -> dict:
     work_dir, root = Path(work_dir), Path(root).resolve()
 
     def one(task):
-        (name, library, seed), bench = task
+        (name, suffix, seed), bench = task
         folder = work_dir / f"{name}_{bench}"
-        ngspice.run(deck(bench, library, seed, root), folder, bench)
+        ngspice.run(deck(bench, where, where.process + suffix, seed, root), folder, bench)
         print(f"weights check: {name} {bench} done", flush=True)
         return (name, bench), curves(folder, bench)
 
@@ -75,7 +77,11 @@ def run(work_dir: Path, root: Path = Path("."), jobs: int = 6, tolerance: float 
 
 def main() -> int:
     try:
-        run(Path("build/weights_check"))
+        try:
+            where = nominal_of(render.load_sizing(SIZING))
+        except (KitError, render.SizingError) as error:
+            raise WeightsCheckError(f"{SIZING}: {error}") from None
+        run(Path("build/weights_check"), where)
     except (WeightsCheckError, ngspice.NgspiceError, linearity.LinearityError) as error:
         print(f"weights check: {error}", file=sys.stderr)
         return 1
