@@ -34,8 +34,9 @@ signoff: dac8
 # wall time of a step of make check, which restarts the clock; STARTED is read when make
 # parses this file, so the first lap covers the dac8 prerequisite
 STARTED := $(shell date +%s)
-# with the processor time (user and system) of this recipe's steps so far, as the shell's times gives it
-lap = echo "step $(1): $$(( $$(date +%s) - start )) s, processor time so far $$(times | tail -n 1)"; start=$$(date +%s)
+# with the processor time (user and system) of this recipe's steps so far; times runs in the recipe's
+# own shell, because a subshell counts only its own children
+lap = times > $(BUILD)/times.txt; echo "step $(1): $$(( $$(date +%s) - start )) s, processor time so far $$(tail -n 1 $(BUILD)/times.txt)"; start=$$(date +%s)
 
 # the cell and bias benches are printed only, so they run through signoff sim;
 # the settling and convergence checks read what signoff run leaves in build/signoff/dac8

@@ -128,7 +128,7 @@ These cases were raised before the array, logic, bias or top cell was drawn. Eac
      - At ss_hot the stack allows no switch narrower than 9 fingers, and leakage puts the least gate swing near 0.5 V. Half the channel charge plus the overlap charge is then 1.33 fC against a bound of 1.0 fC. A one-cell transient shows that the kick comes almost entirely through the overlap (2.15 LSB at full swing, 0.45 LSB at 0.5 V), and that only about 0.2 fC of channel charge reaches the output.
      - high
      - The sizer models the kick from the overlap capacitance, the gate swing and the share of channel charge that reaches the output, checks the model once against a one-cell transient, and bounds the switch by the settling row with the kick counted. A reduced swing is considered only for the sfdr stretch row.
-     - Not built yet. Issue 12 adds the model at every corner, with the kick in LSB and the glitch area for one cell and for a full-scale step, and replaces the charge budget by a bound from the settling row with the kick included. A test holds the model against a one-cell transient at ss_hot and against the step bench's kick at tt (parts 1 to 3). Until then the kick is the pending row dogleg:check:switch_feedthrough.
+     - dogleg/sizing/budget.py models the kick at every corner as cgdo times the gate swing down to the turn-on point, on the output node, and the glitch area as cgdo times the whole swing plus the channel's drain share qd, over the LSB current, for one cell and for a full-scale step (the switch_kick equation). The switch width window is bounded by the settling row with the whole injected charge counted, and by the headroom check, and the charge budget is gone from designs/dac8.toml. `python -m dogleg.measure.kick` holds the model against a one-cell transient at every corner and against the step bench at tt, within 4 % on the schematic, and tests/test_kick.py holds it within 20 % at ss_hot and tt. A reduced gate swing was not considered, because the sfdr bench on the extracted netlist does not exist yet.
    * - T3
      - An extraction of capacitance alone cannot see the AVDD mesh or the tie of the reference bank.
      - A met1 rail 0.14 um wide and 42 um long, fed from one end, drops 4.8 mV and leaves its units 1.06 % low. A 20 um li1 tie carrying 8 uA drops 12 mV and moves full scale by 2.6 %, which takes the worst sample from +2.64 % to about +5.3 %. With parasitics = "c" the benches see neither.

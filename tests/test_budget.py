@@ -63,20 +63,23 @@ def test_full_scale_fails_even_with_sixteen():
 
 
 def test_load_pole_limit_hand_values():
-    with_decoder = budget.load_pole_limit(40e-9, 3e-9, 0.0, 1e3, 2e-12, 8, 0.5).result
+    with_decoder = budget.load_pole_limit(40e-9, 3e-9, 0.0, 1e3, 2e-12, 8, 0.5, 0.0).result
     assert with_decoder["time_constants"] == pytest.approx(LN_510, rel=1e-12)
     assert with_decoder["c_out_max_pf"] == pytest.approx(37e-9 / (1e3 * LN_510) * 1e12 - 2, rel=1e-9)
     # the exact values are 3.935 and 4.416 pF, which the design review rounds to 3.94 and 4.41
     assert with_decoder["c_out_max_pf"] == pytest.approx(3.94, abs=0.01)
-    without = budget.load_pole_limit(40e-9, 0.0, 0.0, 1e3, 2e-12, 8, 0.5).result
+    without = budget.load_pole_limit(40e-9, 0.0, 0.0, 1e3, 2e-12, 8, 0.5, 0.0).result
     assert without["c_out_max_pf"] == pytest.approx(40e-9 / (1e3 * LN_510) * 1e12 - 2, rel=1e-9)
     assert without["c_out_max_pf"] == pytest.approx(4.41, abs=0.01)
+    # a 35 LSB kick against the step adds ln(580 / 510) time constants
+    kicked = budget.load_pole_limit(40e-9, 3e-9, 0.0, 1e3, 2e-12, 8, 0.5, 35.0).result
+    assert kicked["time_constants"] == pytest.approx(math.log(580), rel=1e-12)
 
 
 def test_settling_just_past_forty_nanoseconds_fails():
     boundary = 37e-9 / (1e3 * LN_510) - 2e-12
-    past = budget.settling(3e-9, 0.0, 1e3, 2e-12, boundary * 1.001, 8, 40e-9, 0.5).result
-    inside = budget.settling(3e-9, 0.0, 1e3, 2e-12, boundary * 0.999, 8, 40e-9, 0.5).result
+    past = budget.settling(3e-9, 0.0, 1e3, 2e-12, boundary * 1.001, 8, 40e-9, 0.5, 0.0, 1e-6, 0.0).result
+    inside = budget.settling(3e-9, 0.0, 1e3, 2e-12, boundary * 0.999, 8, 40e-9, 0.5, 0.0, 1e-6, 0.0).result
     assert past["predicted_ns"] > 40 and not past["passes"]
     assert inside["predicted_ns"] < 40 and inside["passes"]
     assert inside["pole_mhz"] == pytest.approx(1 / (2 * math.pi * 1e3 * (2e-12 + boundary * 0.999)) / 1e6, rel=1e-9)
@@ -91,33 +94,84 @@ def test_output_capacitance_takes_the_larger_state():
     assert on_larger.result["c_out_worst_pf"] == pytest.approx(0.3 + (15 * 3 + 0.3) * 1e-3, rel=1e-12)
 
 
-def test_lsb_charge_and_half_charge_bound():
-    q_lsb = budget.lsb_charge(1e-6, 1e3, 2e-12)
-    assert q_lsb == pytest.approx(2e-15, rel=1e-12)
-    inside = budget.switch_charge_check("switch_charge_16u", {"tt": 1.5e-15, "ss_hot": 1.999e-15}, q_lsb, 0.5).result
-    past = budget.switch_charge_check("switch_charge_16u", {"ss_hot": 2.001e-15, "tt": 1.5e-15}, q_lsb, 0.5).result
-    assert inside["worst_corner"] == "ss_hot" and inside["half_charge_fc"] == pytest.approx(0.9995)
-    assert inside["passes"]
-    assert past["worst_corner"] == "ss_hot" and past["half_charge_fc"] == pytest.approx(1.0005)
-    assert not past["passes"]
+def test_settling_with_the_kick_and_without_the_wiring():
+    # 82.05 fC on 2.345 pF is 35 LSB against the step: 3 ns + 2.345 ns ln(580); on 2.045 pF without
+    # the 0.3 pF allowance it is 40.12 LSB
+    charge = 35 * 2.345e-12 * 1e-3
+    result = budget.settling(3e-9, 0.0, 1e3, 2e-12, 0.345e-12, 8, 40e-9, 0.5, charge, 1e-6, 0.3e-12).result
+    assert result["injected_lsb"] == pytest.approx(35.0, rel=1e-9)
+    assert result["predicted_ns"] == pytest.approx(3 + 2.345 * math.log(580), rel=1e-9)
+    without = 35 * 2.345 / 2.045
+    assert result["injected_without_wiring_lsb"] == pytest.approx(without, rel=1e-9)
+    assert result["predicted_without_wiring_ns"] == pytest.approx(3 + 2.045 * math.log((255 + without) / 0.5), rel=1e-9)
+    with pytest.raises(BudgetError, match="wiring allowance"):
+        budget.settling(3e-9, 0.0, 1e3, 2e-12, 0.2e-12, 8, 40e-9, 0.5, charge, 1e-6, 0.3e-12)
+    with pytest.raises(BudgetError, match="kick"):
+        budget.settle_log(8, 0.5, -1.0)
 
 
-def test_channel_charge_hand_value_and_below_threshold():
-    assert budget.channel_charge(5.94e-15, 1.503, -1.278) == pytest.approx(5.94e-15 * 0.225, rel=1e-9)
-    with pytest.raises(BudgetError, match="below"):
-        budget.channel_charge(5.94e-15, 1.2, 1.278)
+def test_lsb_charge_hand_value():
+    assert budget.lsb_charge(1e-6, 1e3, 2e-12) == pytest.approx(2e-15, rel=1e-12)
+
+
+def test_kick_hand_values():
+    # 1.45 fF through 3.3 V less 0.225 V of overdrive is 4.459 fC, on 2.003 pF 2.226 mV, 2.226 LSB of 1 mV
+    charge = budget.kick_charge(1.45e-15, 3.3, 0.225)
+    assert charge == pytest.approx(1.45e-15 * 3.075, rel=1e-12)
+    assert budget.kick_lsb(charge, 2.003e-12, 1e-6, 1e3) == pytest.approx(2.2261, rel=1e-4)
+    # the whole swing and 0.566 fC of drain share is 5.351 fC, and its area Q / I_LSB whatever the capacitance
+    injected = budget.injected_charge(1.45e-15, 3.3, -0.566e-15)
+    assert injected == pytest.approx(5.351e-15, rel=1e-9)
+    assert budget.glitch_area_lsb_ns(injected, 1e-6) == pytest.approx(5.351, rel=1e-9)
+    with pytest.raises(BudgetError, match="gate swing"):
+        budget.kick_charge(1.45e-15, 0.0, 0.0)
+    with pytest.raises(BudgetError, match="overdrive"):
+        budget.kick_charge(1.45e-15, 3.3, 3.3)
+    with pytest.raises(BudgetError, match="cgdo"):
+        budget.injected_charge(-1e-15, 3.3, 0.0)
+    with pytest.raises(BudgetError, match="output node"):
+        budget.kick_lsb(charge, 0.0, 1e-6, 1e3)
+
+
+def point(cgdo, qd, vsg=1.503, vth=-1.278, capbd=1.2e-15):
+    return {"cgdo": cgdo, "qd": qd, "qs": 1.5 * qd, "capbd": capbd, "vsg": vsg, "vth": vth}
+
+
+def test_kick_equation_sums_the_cells_and_takes_the_worst_corner_in_both_orders():
+    counts = {16: 15, 8: 1, 4: 1, 2: 1, 1: 1}
+    cells = {units: point(1.45e-15 * units / 16, -0.566e-15 * units / 16) for units in counts}
+    strong = {f"on{units}": value for units, value in cells.items()}
+    weak = {f"on{units}": dict(value, cgdo=value["cgdo"] * 0.9) for units, value in cells.items()}
+    nodes = {"strong": 2.003e-12, "weak": 2.003e-12}
+    swings = {"strong": 3.3, "weak": 3.3}
+    for order in (("strong", "weak"), ("weak", "strong")):
+        points = {name: strong if name == "strong" else weak for name in order}
+        result = budget.kick_equation(points, swings, nodes, counts, 1e-6, 1e3).result
+        assert result["worst_corner"] == "strong"
+        assert result["cell_kick_lsb"]["strong"] == pytest.approx(2.2261, rel=1e-4)
+        # 15 cells of 16 units and one each of 8, 4, 2 and 1 is 255/16 of a cell
+        assert result["full_scale_kick_lsb"]["strong"] == pytest.approx(2.2261 * 255 / 16, rel=1e-4)
+        assert result["full_scale_glitch_lsb_ns"]["strong"] == pytest.approx(5.351 * 255 / 16, rel=1e-4)
+        assert result["full_scale_injected_lsb"]["strong"] == pytest.approx(5.351 / 2.003 * 255 / 16, rel=1e-4)
 
 
 def test_switch_window_open_closed_and_chosen():
     widths = [1.0, 2.0, 3.0, 4.0]
-    halves = [0.5e-15, 0.8e-15, 0.99e-15, 1.1e-15]
+    settle = [20e-9, 30e-9, 39.9e-9, 40.1e-9]
     vsg = [1.9, 1.5, 1.4, 1.3]
-    result = budget.switch_window(widths, halves, vsg, 1.5, 1e-15, 2.5).result
-    assert (result["narrowest_by_headroom_um"], result["widest_by_charge_um"]) == (2.0, 3.0)
-    assert result["window_open"] and result["chosen_inside"]
-    assert not budget.switch_window(widths, halves, vsg, 1.5, 1e-15, 4.0).result["passes"]
-    closed = budget.switch_window(widths, halves, vsg, 1.35, 1e-15, 2.0).result
+    result = budget.switch_window(widths, settle, vsg, 1.5, 40e-9, 2.5).result
+    assert (result["narrowest_by_headroom_um"], result["widest_by_settling_um"]) == (2.0, 3.0)
+    assert result["window_open"] and result["chosen_inside"] and not result["settling_bound_past_the_sweep"]
+    assert not budget.switch_window(widths, settle, vsg, 1.5, 40e-9, 4.0).result["passes"]
+    closed = budget.switch_window(widths, settle, vsg, 1.35, 40e-9, 2.0).result
     assert closed["narrowest_by_headroom_um"] == 4.0 and not closed["window_open"] and not closed["passes"]
+    beyond = budget.switch_window(widths, [20e-9, 21e-9, 22e-9, 24e-9], vsg, 1.5, 40e-9, 2.0).result
+    assert beyond["widest_by_settling_um"] == 4.0 and beyond["settling_bound_past_the_sweep"]
+    # 2 ns a micron from 24 ns at 4 um reaches 40 ns at 12 um
+    assert beyond["widest_by_settling_extrapolated_um"] == pytest.approx(12.0)
+    assert result["widest_by_settling_extrapolated_um"] is None
+    with pytest.raises(BudgetError, match="equally long"):
+        budget.switch_window(widths, settle[:3], vsg, 1.5, 40e-9, 2.0)
 
 
 def test_allowed_switch_vsg_from_the_headroom():
@@ -164,11 +218,11 @@ def test_single_stage_bottom_hand_value():
 
 def test_bad_inputs_raise():
     with pytest.raises(BudgetError, match="load capacitance"):
-        budget.load_pole_limit(40e-9, 3e-9, 0.0, 1e3, -2e-12, 8, 0.5)
+        budget.load_pole_limit(40e-9, 3e-9, 0.0, 1e3, -2e-12, 8, 0.5, 0.0)
     with pytest.raises(BudgetError, match="load resistance"):
-        budget.settling(3e-9, 0.0, 0.0, 2e-12, 0.3e-12, 8, 40e-9, 0.5)
+        budget.settling(3e-9, 0.0, 0.0, 2e-12, 0.3e-12, 8, 40e-9, 0.5, 0.0, 1e-6, 0.0)
     with pytest.raises(BudgetError, match="output capacitance"):
-        budget.settling(3e-9, 0.0, 1e3, 2e-12, -0.3e-12, 8, 40e-9, 0.5)
+        budget.settling(3e-9, 0.0, 1e3, 2e-12, -0.3e-12, 8, 40e-9, 0.5, 0.0, 1e-6, 0.0)
     with pytest.raises(BudgetError, match="load resistance"):
         budget.lsb_charge(1e-6, 0.0, 2e-12)
     with pytest.raises(BudgetError, match="sigma_u"):
@@ -212,11 +266,13 @@ def test_switch_and_single_stage_decks_at_tt_and_ss_hot(tmp_path, dac8_budget, d
 
     msb = points["on16"]
     assert msb["vsg"] == pytest.approx(SIZING["headroom"]["tt"]["switch_vsg_v"], abs=2e-3)
-    charge = budget.channel_charge(msb["cgg"], msb["vsg"], msb["vth"])
-    assert 0.5e-15 < charge < 4e-15
-    assert abs(msb["qd"] + msb["qs"]) == pytest.approx(charge, rel=0.2)
+    # saturated, the drain holds about 40 % of the channel charge in the kit's charge partition
+    channel = abs(msb["qd"] + msb["qs"])
+    assert 0.5e-15 < channel < 4e-15
+    assert abs(msb["qd"]) / channel == pytest.approx(0.4, abs=0.05)
+    assert 1e-15 < msb["cgdo"] < 2e-15
     lsb = points["on1"]
-    assert budget.channel_charge(lsb["cgg"], lsb["vsg"], lsb["vth"]) < charge / 8
+    assert abs(lsb["qd"] + lsb["qs"]) < channel / 8
     assert points["off16"]["vsg"] < 0
     assert 0 < budget.drain_capacitance(points["off16"]) < 10e-15
     assert points["sweep2"]["vsg"] < points["sweep1"]["vsg"]
@@ -236,15 +292,8 @@ def test_settle_log_from_the_accuracy():
     assert budget.settle_log(8, 0.25) == pytest.approx(math.log(1020), rel=1e-12)
 
 
-def test_switch_charge_limit_from_the_specification():
-    # 0.3 LSB of 2 fC is 0.6 fC against half of 1.3 fC of channel charge
-    q_lsb = 2e-15
-    assert budget.switch_charge_check("c", {"tt": 1.19e-15}, q_lsb, 0.3).result["passes"]
-    assert not budget.switch_charge_check("c", {"tt": 1.21e-15}, q_lsb, 0.3).result["passes"]
-
-
 def test_budget_from_the_specification_hand_values(dac8_budget):
-    assert (dac8_budget.settle_accuracy_lsb, dac8_budget.switch_charge_limit_lsb) == (0.5, 0.5)
+    assert dac8_budget.settle_accuracy_lsb == 0.5
     assert (dac8_budget.load_ohm, dac8_budget.load_f, dac8_budget.wiring_f) == (1e3, 2e-12, pytest.approx(0.3e-12))
     assert (dac8_budget.settle_limit_s, dac8_budget.decoder_delay_s) == (pytest.approx(40e-9), pytest.approx(3e-9))
     assert dac8_budget.reference_banks == (8, 16)

@@ -181,8 +181,13 @@ def test_prediction_refuses_bad_numbers(predicted, measured):
 
 
 def test_predicted_settling_from_sizing():
-    sizing = {"equations": [{"name": "tail", "inputs": {}, "result": {}}, {"name": "settling", "inputs": {}, "result": {"predicted_ns": 17.6}}]}
+    result = {"predicted_ns": 17.6, "predicted_without_wiring_ns": 16.1}
+    sizing = {"equations": [{"name": "tail", "inputs": {}, "result": {}}, {"name": "settling", "inputs": {}, "result": result}]}
     assert settling.predicted_settling_ns(sizing) == 17.6
+    assert settling.predicted_settling_ns(sizing, "extracted") == 17.6
+    assert settling.predicted_settling_ns(sizing, "schematic") == 16.1
+    with pytest.raises(settling.SettlingError, match="layout"):
+        settling.predicted_settling_ns(sizing, "layout")
 
 
 @pytest.mark.parametrize(

@@ -13,9 +13,11 @@ CORNERS = [{"name": name, "process": process, "avdd_v": avdd, "temperature_c": t
                                                     ("ff_cold", "ff", 3.63, -40.0))]
 
 
-def sizing(predicted_ns, nominal="tt"):
-    return {"corners": CORNERS, "nominal_corner": nominal,
-            "equations": [{"name": "settling", "inputs": {}, "result": {"predicted_ns": predicted_ns}}]}
+def sizing(predicted_ns, nominal="tt", without_wiring_ns=None):
+    # the schematic is held against the prediction without the wiring allowance
+    result = {"predicted_ns": predicted_ns + 5.0 if without_wiring_ns is None else predicted_ns,
+              "predicted_without_wiring_ns": predicted_ns if without_wiring_ns is None else without_wiring_ns}
+    return {"corners": CORNERS, "nominal_corner": nominal, "equations": [{"name": "settling", "inputs": {}, "result": result}]}
 
 
 def test_the_nominal_corner_decides_and_every_corner_is_shown():
@@ -35,8 +37,17 @@ def test_just_inside_and_past_30_percent_both_ways(ratio, verdict):
 
 
 def test_the_extracted_figure_wins_over_the_schematic():
-    entry = settling_check.check(sizing(20.0), CASES / "values_extracted.csv")["corners"]["tt"]
+    entry = settling_check.check(sizing(20.0, without_wiring_ns=1.0), CASES / "values_extracted.csv")["corners"]["tt"]
     assert (entry["netlist"], entry["measured_ns"], entry["verdict"]) == ("extracted", 20.0, "pass")
+    assert entry["predicted_ns"] == 20.0
+
+
+def test_each_netlist_is_held_against_its_own_prediction():
+    # 18.5 ns with the allowance against the schematic's 13.77 ns would fail, 15.0 ns without it passes
+    report = settling_check.check(sizing(18.5, without_wiring_ns=15.0), CASES / "values.csv")
+    assert report["corners"]["tt"]["predicted_ns"] == 15.0 and report["verdict"] == "pass"
+    report = settling_check.check(sizing(15.0, without_wiring_ns=18.5), CASES / "values.csv")
+    assert report["corners"]["tt"]["predicted_ns"] == 18.5 and report["verdict"] == "fail"
 
 
 @pytest.mark.parametrize("case, message", [
@@ -94,5 +105,5 @@ def test_main_names_the_judged_corner(tmp_path, capsys):
     path.write_text(json.dumps(sizing(17.62, "ff_cold")))
     assert settling_check.main(["--sizing", str(path), "--values", str(CASES / "values.csv")]) == 1
     output = capsys.readouterr().out
-    assert "ff_cold  schematic  measured 12.00 ns" in output and "fail (judged)" in output
+    assert "ff_cold  schematic  predicted 17.62 ns, measured 12.00 ns" in output and "fail (judged)" in output
     assert "settling check: fail at ff_cold" in output

@@ -55,7 +55,6 @@ def test_design_spec_figures():
     assert spec.converter.reference_current_ua == 8.0
     assert (spec.load.resistance_ohm, spec.load.capacitance_pf) == (1000.0, 2.0)
     assert spec.lsb_charge_c == pytest.approx(2e-15)
-    assert spec.switch_charge_limit_c == pytest.approx(1e-15)
     assert spec.rout_unit_min_ohm / 1e6 == pytest.approx(255**2 * 1000 / (4 * 0.05) / 1e6, rel=1e-12)
     assert (spec.supply.bias_allotment_ua, spec.settling.wiring_allowance_pf) == (24.0, 0.3)
 

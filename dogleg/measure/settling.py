@@ -161,7 +161,14 @@ def compare_prediction(predicted_ns: float, measured_ns: float, tolerance: float
     return {"ratio": ratio, "verdict": "pass" if abs(ratio - 1) <= tolerance else "fail"}
 
 
-def predicted_settling_ns(sizing: dict) -> float:
+# the step bench on a schematic has no wiring, so it is held against the prediction without the allowance
+PREDICTIONS = {"schematic": "predicted_without_wiring_ns", "extracted": "predicted_ns"}
+
+
+def predicted_settling_ns(sizing: dict, netlist: str = "extracted") -> float:
+    if netlist not in PREDICTIONS:
+        raise SettlingError(f"no prediction for a {netlist!r} netlist, only for {', '.join(PREDICTIONS)}")
+    key = PREDICTIONS[netlist]
     equations = sizing.get("equations") if isinstance(sizing, dict) else None
     if not isinstance(equations, list):
         raise SettlingError("sizing has no list of equations")
@@ -169,20 +176,22 @@ def predicted_settling_ns(sizing: dict) -> float:
     if len(found) != 1:
         raise SettlingError(f"sizing has {len(found)} settling equations, not one")
     result = found[0].get("result")
-    value = result.get("predicted_ns") if isinstance(result, dict) else None
+    value = result.get(key) if isinstance(result, dict) else None
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise SettlingError(f"the settling equation's result/predicted_ns is not a positive number: {value!r}")
+        raise SettlingError(f"the settling equation's result/{key} is not a positive number: {value!r}")
     return float(value)
 
 
-def kick_lsb(time, waves: dict, edges, hold_window: float = HOLD_WINDOW_S) -> dict:
+def kick_lsb(time, waves: dict, edges, hold_window: float = HOLD_WINDOW_S, steps: int = CODES - 1) -> dict:
     # the overshoot against the direction of each step, such as gate charge coupled
-    # onto the output, in LSB of that output
+    # onto the output, in LSB of that output; the step is steps LSB high
+    if isinstance(steps, bool) or not isinstance(steps, int) or steps < 1:
+        raise SettlingError(f"a step is a whole number of LSB, not {steps!r}")
     time, traces, holds, finals = step_finals(time, waves, edges, hold_window)
     figures = {}
     for name, trace in traces.items():
         first, high, last = finals[name]
-        lsb = abs(high - first) / (CODES - 1)
+        lsb = abs(high - first) / steps
         if not lsb > 1e-6 * max(abs(first), abs(high)):
             raise SettlingError(f"{name} does not move between code 0 and 255")
         kicks = []

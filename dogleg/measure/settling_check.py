@@ -69,14 +69,15 @@ def nominal_corner(sizing: dict) -> str:
 def check(sizing: dict, values_path, corner: str | None = None, tolerance: float = settling.TOLERANCE) -> dict:
     # only the nominal corner is judged unless another is named
     corner = corner or nominal_corner(sizing)
-    predicted = settling.predicted_settling_ns(sizing)
     measured = read_settling(values_path)
     if corner not in measured:
         raise SettlingCheckError(f"no {ROW} figure at {corner}, only at {', '.join(sorted(measured))}")
-    report = {"predicted_ns": predicted, "corner": corner, "corners": {}}
+    predictions = {netlist: settling.predicted_settling_ns(sizing, netlist) for netlist in settling.PREDICTIONS}
+    report = {"predicted_ns": predictions, "corner": corner, "corners": {}}
     for name, figures in measured.items():
         netlist, value = chosen(figures)
-        report["corners"][name] = {"netlist": netlist, "measured_ns": value,
+        predicted = predictions[netlist]
+        report["corners"][name] = {"netlist": netlist, "predicted_ns": predicted, "measured_ns": value,
                                    **settling.compare_prediction(predicted, value, tolerance)}
     report["verdict"] = report["corners"][corner]["verdict"]
     return report
@@ -95,10 +96,11 @@ def main(argv=None) -> int:
     except (SettlingCheckError, settling.SettlingError, json.JSONDecodeError) as error:
         print(f"settling check: {error}", file=sys.stderr)
         return 1
-    print(f"settling check: predicted {report['predicted_ns']:.2f} ns")
+    print("settling check: predicted {:.2f} ns for a schematic, {:.2f} ns with the wiring allowance".format(
+        report["predicted_ns"]["schematic"], report["predicted_ns"]["extracted"]))
     for name, entry in report["corners"].items():
         judged = "judged" if name == report["corner"] else "shown"
-        print(f"  {name:8s} {entry['netlist']:10s} measured {entry['measured_ns']:.2f} ns, "
+        print(f"  {name:8s} {entry['netlist']:10s} predicted {entry['predicted_ns']:.2f} ns, measured {entry['measured_ns']:.2f} ns, "
               f"ratio {entry['ratio']:.3f}, {entry['verdict']} ({judged})")
     print(f"settling check: {report['verdict']} at {report['corner']}, within {settling.TOLERANCE:.0%}")
     return 0 if report["verdict"] == "pass" else 1

@@ -59,7 +59,6 @@ class Budget:
     amplifier_margin_v: float
     device_margin_v: float
     full_scale_output_v: float
-    switch_charge_limit_lsb: float
     amplifier_sink_um: tuple = (4.0, 1.0)
     amplifier_output_um: tuple = (4.0, 1.0)
     amplifier_input_um: tuple = (4.0, 1.0)
@@ -91,7 +90,6 @@ def budget_from_spec(spec) -> Budget:
         amplifier_margin_v=spec.headroom.margin_per_device_v,
         device_margin_v=spec.headroom.margin_per_device_v,
         full_scale_output_v=spec.full_scale_output_v,
-        switch_charge_limit_lsb=spec.switch.charge_limit_lsb,
     )
 
 
@@ -135,40 +133,39 @@ def entry(sizing: dict, *keys):
     return value
 
 
-# switch charge
+# switch kick
 
 def lsb_charge(lsb_a: float, load_ohm: float, load_f: float) -> float:
     return positive("LSB current", lsb_a) * positive("load resistance", load_ohm) * positive("load capacitance", load_f)
 
 
-def channel_charge(cgg_f: float, vsg_v: float, vth_v: float) -> float:
-    # cgg is the intrinsic gate capacitance, the overlaps come out separately as cgso and cgdo
-    not_negative("cgg", cgg_f)
-    overdrive = vsg_v - abs(vth_v)
-    if overdrive <= 0:
-        raise BudgetError(f"V_SG {vsg_v:.3f} V is below |V_th| {abs(vth_v):.3f} V, cgg (V_SG - V_th) does not apply")
-    return cgg_f * overdrive
+def kick_charge(cgdo_f: float, swing_v: float, overdrive_v: float) -> float:
+    # until the falling gate reaches the turn-on point, its swing couples through the gate-drain overlap alone;
+    # the last overdrive of the swing and the channel's drain share arrive with the cell current
+    not_negative("cgdo", cgdo_f)
+    if not 0 <= overdrive_v < positive("gate swing", swing_v):
+        raise BudgetError(f"an overdrive of {overdrive_v!r} V does not lie within the {swing_v:g} V gate swing")
+    return cgdo_f * (swing_v - overdrive_v)
 
 
-def switch_charge_check(name: str, charges_c: dict, q_lsb_c: float, limit_lsb: float,
-                        method: str = "cgg (V_SG - |V_th|)") -> Equation:
-    for key, value in charges_c.items():
-        not_negative(f"channel charge at {key}", value)
-    positive("LSB charge", q_lsb_c)
-    worst = pick_highest(charges_c)
-    half = charges_c[worst] / 2
-    bound = positive("charge limit", limit_lsb) * q_lsb_c
-    return Equation(
-        name,
-        {"channel_charge_fc": {key: value * 1e15 for key, value in charges_c.items()}, "q_lsb_fc": q_lsb_c * 1e15, "method": method},
-        {
-            "worst_corner": worst,
-            "half_charge_fc": half * 1e15,
-            "bound_fc": bound * 1e15,
-            "glitch_lsb": half / q_lsb_c,
-            "passes": half < bound,
-        },
-    )
+def injected_charge(cgdo_f: float, swing_v: float, drain_charge_c: float) -> float:
+    # everything that the on-going switch puts on the output, the overlap over the whole swing and the channel's drain share
+    return not_negative("cgdo", cgdo_f) * positive("gate swing", swing_v) + abs(drain_charge_c)
+
+
+def kick_lsb(charge_c: float, node_f: float, lsb_a: float, load_ohm: float) -> float:
+    # the charge lands on the output node faster than the load pole, so the kick is Q / C
+    return not_negative("kick charge", charge_c) / positive("output node capacitance", node_f) \
+        / (positive("LSB current", lsb_a) * positive("load resistance", load_ohm))
+
+
+def glitch_area_lsb_ns(charge_c: float, lsb_a: float) -> float:
+    # a charge Q into the load leaves Q R volt-seconds as it decays, which is Q / I_LSB in LSB seconds
+    return not_negative("kick charge", charge_c) / positive("LSB current", lsb_a) * 1e9
+
+
+def overdrive(point: dict) -> float:
+    return point["vsg"] - abs(point["vth"])
 
 
 def allowed_switch_vsg(avdd_v: float, source_vdsat_v: float, cascode_vdsat_v: float, margin_v: float) -> float:
@@ -178,29 +175,39 @@ def allowed_switch_vsg(avdd_v: float, source_vdsat_v: float, cascode_vdsat_v: fl
     return allowed
 
 
-def switch_window(widths_um, half_charges_c, vsg_v, vsg_allowed_v: float, bound_c: float, chosen_um: float) -> Equation:
-    if not (len(widths_um) == len(half_charges_c) == len(vsg_v)) or not widths_um:
-        raise BudgetError("widths, half charges and V_SG must be equally long and not empty")
-    positive("charge bound", bound_c)
+def switch_window(widths_um, settle_s, vsg_v, vsg_allowed_v: float, limit_s: float, chosen_um: float) -> Equation:
+    if not (len(widths_um) == len(settle_s) == len(vsg_v)) or not widths_um:
+        raise BudgetError("widths, settling times and V_SG must be equally long and not empty")
+    positive("settling limit", limit_s)
     positive("chosen width", chosen_um)
-    by_charge = [width for width, half in zip(widths_um, half_charges_c) if half < bound_c]
+    for value in settle_s:
+        positive("settling time", value)
+    by_settling = [width for width, time in zip(widths_um, settle_s) if time <= limit_s]
     by_headroom = [width for width, vsg in zip(widths_um, vsg_v) if vsg <= vsg_allowed_v]
-    widest = max(by_charge) if by_charge else None
+    widest = max(by_settling) if by_settling else None
     narrowest = min(by_headroom) if by_headroom else None
     open_window = widest is not None and narrowest is not None and narrowest <= widest
     inside = open_window and narrowest - 1e-9 <= chosen_um <= widest + 1e-9
+    past = widest is not None and widest >= max(widths_um)
+    # past the sweep, the last two widths give the slope to the limit
+    extrapolated = None
+    if past and len(widths_um) > 1 and settle_s[-1] > settle_s[-2]:
+        slope = (settle_s[-1] - settle_s[-2]) / (widths_um[-1] - widths_um[-2])
+        extrapolated = widths_um[-1] + (limit_s - settle_s[-1]) / slope
     return Equation(
         "switch_window",
         {
             "widths_um": list(widths_um),
-            "half_charge_fc": [value * 1e15 for value in half_charges_c],
+            "settle_ns": [value * 1e9 for value in settle_s],
             "vsg_tightest_v": list(vsg_v),
             "vsg_allowed_v": vsg_allowed_v,
-            "bound_fc": bound_c * 1e15,
+            "limit_ns": limit_s * 1e9,
             "chosen_w_um": chosen_um,
         },
         {
-            "widest_by_charge_um": widest,
+            "widest_by_settling_um": widest,
+            "settling_bound_past_the_sweep": past,
+            "widest_by_settling_extrapolated_um": extrapolated,
             "narrowest_by_headroom_um": narrowest,
             "window_open": open_window,
             "chosen_inside": inside,
@@ -335,10 +342,6 @@ def switch_equations(sizing: dict, work_dir: Path, budget: Budget):
     finger_um = round(width_um / int(entry(sizing, "switch", "fingers")), 4)
     unit_current = positive("unit current", entry(sizing, "unit_current_ua")) * 1e-6
     corners = design_corners(sizing)
-    tight_name, tight = tightest_switch_corner({where.name: entry(sizing, "headroom", where.name) for where in corners},
-                                               budget.device_margin_v)
-    tightest = entry(sizing, "headroom", tight_name)
-    vsg_allowed = tight["vsg_allowed_v"]
 
     def one(where):
         return measure_switches(work_dir, where, finger_um, length_um, fingers_per_unit, cells, unit_current,
@@ -357,79 +360,34 @@ def switch_equations(sizing: dict, work_dir: Path, budget: Budget):
         )
     )
 
-    # on-switch charge per cell
-    for units in cells:
-        tag = f"on{units}"
-        charges = {name: channel_charge(point[tag]["cgg"], point[tag]["vsg"], point[tag]["vth"]) for name, point in points.items()}
-        check = switch_charge_check(f"switch_charge_{units}u", charges, q_lsb, budget.switch_charge_limit_lsb)
-        check.inputs.update(
-            {
-                "cell_current_a": units * unit_current,
-                "w_um": finger_um * units * fingers_per_unit,
-                "l_um": length_um,
-                "charge_outputs_fc": {name: abs(point[tag]["qd"] + point[tag]["qs"]) * 1e15 for name, point in points.items()},
-                "cgg_ff": {name: point[tag]["cgg"] * 1e15 for name, point in points.items()},
-                "vsg_v": {name: point[tag]["vsg"] for name, point in points.items()},
-                "vth_v": {name: abs(point[tag]["vth"]) for name, point in points.items()},
-                "cgdo_ff": {name: point[tag]["cgdo"] * 1e15 for name, point in points.items()},
-            }
-        )
-        equations.append(check)
-
-    # width window
-    counts = range(1, budget.sweep_fingers + 1)
-    widths = [round(count * finger_um, 4) for count in counts]
-    halves = []
-    for count in counts:
-        charges = {name: channel_charge(*(point[f"sweep{count}"][field] for field in ("cgg", "vsg", "vth"))) for name, point in points.items()}
-        halves.append(charges[pick_highest(charges)] / 2)
-    vsg_tightest = [points[tight_name][f"sweep{count}"]["vsg"] for count in counts]
-    window = switch_window(widths, halves, vsg_tightest, vsg_allowed, budget.switch_charge_limit_lsb * q_lsb,
-                           finger_um * cells[0] * fingers_per_unit)
-    window.inputs.update(
-        {
-            "cell_current_a": cells[0] * unit_current,
-            "l_um": length_um,
-            "fingers_of_um": finger_um,
-            "headroom_corner": tight_name,
-            "vsg_allowed_by_corner_v": tight["by_corner_v"],
-            "headroom_tightest": {
-                "avdd_v": tightest["avdd_v"],
-                "source_vdsat_v": tightest["source_vdsat_v"],
-                "cascode_vdsat_v": tightest["cascode_vdsat_v"],
-                "margin_per_device_v": budget.device_margin_v,
-            },
-        }
-    )
-    equations.append(window)
     return equations, points
 
 
 # load pole
 
-def settle_log(bits: int, accuracy_lsb: float) -> float:
-    # time constants for a full-scale step of 2^bits - 1 LSB to come within the accuracy
+def settle_log(bits: int, accuracy_lsb: float, kick_lsb: float = 0.0) -> float:
+    # time constants for a full-scale step of 2^bits - 1 LSB, with the kick against it, to come within the accuracy
     if isinstance(bits, bool) or not isinstance(bits, int) or bits < 1:
         raise BudgetError(f"bits must be a whole number of at least 1, not {bits!r}")
-    steps = (2**bits - 1) / positive("settling accuracy", accuracy_lsb)
+    steps = (2**bits - 1 + not_negative("kick", kick_lsb)) / positive("settling accuracy", accuracy_lsb)
     if steps <= 1:
         raise BudgetError(f"an accuracy of {accuracy_lsb:g} LSB is no tighter than the {2**bits - 1} LSB step")
     return math.log(steps)
 
 
 def load_pole_limit(settle_s: float, decoder_s: float, bias_s: float, load_ohm: float, load_f: float, bits: int,
-                    accuracy_lsb: float) -> Equation:
+                    accuracy_lsb: float, kick_lsb: float) -> Equation:
     positive("settling limit", settle_s)
     not_negative("decoder delay", decoder_s)
     not_negative("bias recovery", bias_s)
     positive("load resistance", load_ohm)
     positive("load capacitance", load_f)
-    steps = settle_log(bits, accuracy_lsb)
+    steps = settle_log(bits, accuracy_lsb, kick_lsb)
     limit = (settle_s - decoder_s - bias_s) / (load_ohm * steps) - load_f
     return Equation(
         "load_pole_limit",
         {"settle_s": settle_s, "decoder_s": decoder_s, "bias_recovery_s": bias_s, "load_ohm": load_ohm, "load_f": load_f,
-         "bits": bits, "accuracy_lsb": accuracy_lsb},
+         "bits": bits, "accuracy_lsb": accuracy_lsb, "kick_lsb": kick_lsb},
         {"time_constants": steps, "c_out_max_pf": limit * 1e12},
     )
 
@@ -455,24 +413,42 @@ def output_capacitance(cell_caps_f: dict, cell_counts: dict, wiring_f: float) ->
     )
 
 
+def settling_time(decoder_s: float, bias_s: float, load_ohm: float, node_f: float, bits: int, accuracy_lsb: float,
+                  kick_lsb: float) -> float:
+    return decoder_s + bias_s + load_ohm * node_f * settle_log(bits, accuracy_lsb, kick_lsb)
+
+
 def settling(decoder_s: float, bias_s: float, load_ohm: float, load_f: float, output_f: float, bits: int, settle_s: float,
-             accuracy_lsb: float) -> Equation:
+             accuracy_lsb: float, injected_c: float, lsb_a: float, wiring_f: float) -> Equation:
     not_negative("decoder delay", decoder_s)
     not_negative("bias recovery", bias_s)
     positive("load resistance", load_ohm)
     positive("load capacitance", load_f)
     not_negative("output capacitance", output_f)
     positive("settling limit", settle_s)
+    if not 0 <= wiring_f <= output_f:
+        raise BudgetError(f"the wiring allowance {wiring_f!r} F is not part of the output capacitance {output_f!r} F")
     tau = load_ohm * (load_f + output_f)
-    predicted = decoder_s + bias_s + tau * settle_log(bits, accuracy_lsb)
+
+    def predict(node_f):
+        kick = kick_lsb(injected_c, node_f, lsb_a, load_ohm)
+        return settling_time(decoder_s, bias_s, load_ohm, node_f, bits, accuracy_lsb, kick), kick
+
+    predicted, kick = predict(load_f + output_f)
+    # a schematic has no wiring, so its step bench is held against the prediction without the allowance
+    schematic, schematic_kick = predict(load_f + output_f - wiring_f)
     return Equation(
         "settling",
         {"decoder_s": decoder_s, "bias_recovery_s": bias_s, "load_ohm": load_ohm, "load_f": load_f, "c_out_f": output_f,
-         "bits": bits, "accuracy_lsb": accuracy_lsb, "limit_s": settle_s},
+         "wiring_f": wiring_f, "bits": bits, "accuracy_lsb": accuracy_lsb, "injected_fc": injected_c * 1e15,
+         "limit_s": settle_s},
         {
             "tau_ns": tau * 1e9,
             "pole_mhz": 1 / (2 * math.pi * tau) / 1e6,
+            "injected_lsb": kick,
             "predicted_ns": predicted * 1e9,
+            "injected_without_wiring_lsb": schematic_kick,
+            "predicted_without_wiring_ns": schematic * 1e9,
             "passes": predicted <= settle_s,
         },
     )
@@ -482,13 +458,82 @@ def drain_capacitance(point: dict) -> float:
     return point["capbd"] + point["cgdo"]
 
 
-def load_equations(sizing: dict, points: dict, budget: Budget) -> list[Equation]:
+def cell_counts(sizing: dict) -> dict:
     cells, _ = switch_cells(sizing)
     units = int(entry(sizing, "design", "units"))
     msb_cells, spare = divmod(units - (cells[0] - 1), cells[0])
     if spare or msb_cells < 1:
         raise BudgetError(f"{units} units do not split into {cells[0]}-unit cells and binary LSB cells")
-    counts = {size: (msb_cells if size == cells[0] else 1) for size in cells}
+    return {size: (msb_cells if size == cells[0] else 1) for size in cells}
+
+
+def kick_equation(points: dict, swings_v: dict, nodes_f: dict, counts: dict, lsb_a: float, load_ohm: float) -> Equation:
+    # every on-going switch's gate falls at once on a full-scale step
+    cell = max(counts)
+    figures = {key: {} for key in ("cell_kick_lsb", "cell_glitch_lsb_ns", "full_scale_kick_lsb", "full_scale_glitch_lsb_ns",
+                                   "full_scale_injected_lsb", "full_scale_injected_fc")}
+    peaks, injected = {}, {}
+    for name, point in points.items():
+        peaks[name] = {units: kick_charge(point[f"on{units}"]["cgdo"], swings_v[name], overdrive(point[f"on{units}"]))
+                       for units in counts}
+        injected[name] = {units: injected_charge(point[f"on{units}"]["cgdo"], swings_v[name], point[f"on{units}"]["qd"])
+                          for units in counts}
+        full_peak = sum(count * peaks[name][units] for units, count in counts.items())
+        full_injected = sum(count * injected[name][units] for units, count in counts.items())
+        figures["cell_kick_lsb"][name] = kick_lsb(peaks[name][cell], nodes_f[name], lsb_a, load_ohm)
+        figures["cell_glitch_lsb_ns"][name] = glitch_area_lsb_ns(injected[name][cell], lsb_a)
+        figures["full_scale_kick_lsb"][name] = kick_lsb(full_peak, nodes_f[name], lsb_a, load_ohm)
+        figures["full_scale_glitch_lsb_ns"][name] = glitch_area_lsb_ns(full_injected, lsb_a)
+        figures["full_scale_injected_lsb"][name] = kick_lsb(full_injected, nodes_f[name], lsb_a, load_ohm)
+        figures["full_scale_injected_fc"][name] = full_injected * 1e15
+    worst = pick_highest(figures["full_scale_injected_lsb"])
+    on = f"on{cell}"
+    return Equation(
+        "switch_kick",
+        {
+            "model": "cgdo times the gate swing down to the turn-on point for the kick; cgdo times the whole swing "
+                     "plus the drain's share qd of the channel charge for the glitch area",
+            "gate_swing_v": dict(swings_v),
+            "overdrive_v": {name: overdrive(point[on]) for name, point in points.items()},
+            "cgdo_ff": {name: point[on]["cgdo"] * 1e15 for name, point in points.items()},
+            "drain_charge_fc": {name: abs(point[on]["qd"]) * 1e15 for name, point in points.items()},
+            "channel_charge_fc": {name: abs(point[on]["qd"] + point[on]["qs"]) * 1e15 for name, point in points.items()},
+            "node_pf": {name: value * 1e12 for name, value in nodes_f.items()},
+            "cell_units": cell,
+            "cells": {str(units): count for units, count in counts.items()},
+        },
+        {
+            "cell_kick_charge_fc": {name: peaks[name][cell] * 1e15 for name in points},
+            "cell_injected_fc": {name: injected[name][cell] * 1e15 for name in points},
+            **figures,
+            "worst_corner": worst,
+            "full_scale_injected_worst_lsb": figures["full_scale_injected_lsb"][worst],
+        },
+    )
+
+
+def sweep_settling(points: dict, swings_v: dict, counts: dict, budget: Budget, lsb_a: float, sweep: range) -> list[float]:
+    # the whole array scaled from the MSB cell's switch at each sweep width, worst corner at each width
+    cell = max(counts)
+    scale = sum(units * count for units, count in counts.items()) / cell
+    times = []
+    for count in sweep:
+        worst = 0.0
+        for name, point in points.items():
+            device = point[f"sweep{count}"]
+            node = budget.load_f + budget.wiring_f + scale * drain_capacitance(device)
+            charge = scale * injected_charge(device["cgdo"], swings_v[name], device["qd"])
+            worst = max(worst, settling_time(budget.decoder_delay_s, budget.bias_recovery_s, budget.load_ohm, node,
+                                             budget.bits, budget.settle_accuracy_lsb,
+                                             kick_lsb(charge, node, lsb_a, budget.load_ohm)))
+        times.append(worst)
+    return times
+
+
+def load_equations(sizing: dict, points: dict, budget: Budget) -> list[Equation]:
+    counts = cell_counts(sizing)
+    cells = sorted(counts, reverse=True)
+    lsb_a = positive("unit current", entry(sizing, "unit_current_ua")) * 1e-6
 
     # worst state and corner
     per_corner = {}
@@ -501,13 +546,57 @@ def load_equations(sizing: dict, points: dict, budget: Budget) -> list[Equation]
     capacitance.inputs["corner"] = worst
     capacitance.result["c_out_by_corner_pf"] = {name: equation.result["c_out_worst_pf"] for name, equation in per_corner.items()}
 
+    # the driver swings each switch gate from rail to rail
+    swings = {name: entry(sizing, "headroom", name, "avdd_v") for name in points}
+    nodes = {name: budget.load_f + equation.result["c_out_worst_pf"] * 1e-12 for name, equation in per_corner.items()}
+    kick = kick_equation(points, swings, nodes, counts, lsb_a, budget.load_ohm)
+    # the step's exponential starts from the full scale plus all the charge injected against it
+    worst_kick = kick.result["worst_corner"]
+    kick_worst = kick.result["full_scale_injected_lsb"][worst_kick]
+    injected = kick.result["full_scale_injected_fc"][worst_kick] * 1e-15
+
     limit = load_pole_limit(budget.settle_limit_s, budget.decoder_delay_s, budget.bias_recovery_s, budget.load_ohm,
-                            budget.load_f, budget.bits, budget.settle_accuracy_lsb)
+                            budget.load_f, budget.bits, budget.settle_accuracy_lsb, kick_worst)
     c_out = capacitance.result["c_out_worst_pf"] * 1e-12
     settle = settling(budget.decoder_delay_s, budget.bias_recovery_s, budget.load_ohm, budget.load_f, c_out, budget.bits,
-                      budget.settle_limit_s, budget.settle_accuracy_lsb)
+                      budget.settle_limit_s, budget.settle_accuracy_lsb, injected, lsb_a, budget.wiring_f)
     settle.result["below_c_out_max"] = c_out <= limit.result["c_out_max_pf"] * 1e-12
-    return [capacitance, limit, settle]
+    return [capacitance, kick, limit, settle]
+
+
+def window_equation(sizing: dict, points: dict, budget: Budget) -> Equation:
+    counts = cell_counts(sizing)
+    cell = max(counts)
+    _, fingers_per_unit = switch_cells(sizing)
+    finger_um = round(positive("switch width", entry(sizing, "switch", "w_um")) / int(entry(sizing, "switch", "fingers")), 4)
+    lsb_a = positive("unit current", entry(sizing, "unit_current_ua")) * 1e-6
+    tight_name, tight = tightest_switch_corner({name: entry(sizing, "headroom", name) for name in points},
+                                               budget.device_margin_v)
+    tightest = entry(sizing, "headroom", tight_name)
+    swings = {name: entry(sizing, "headroom", name, "avdd_v") for name in points}
+
+    sweep = range(1, budget.sweep_fingers + 1)
+    widths = [round(count * finger_um, 4) for count in sweep]
+    times = sweep_settling(points, swings, counts, budget, lsb_a, sweep)
+    vsg_tightest = [points[tight_name][f"sweep{count}"]["vsg"] for count in sweep]
+    window = switch_window(widths, times, vsg_tightest, tight["vsg_allowed_v"], budget.settle_limit_s,
+                           finger_um * cell * fingers_per_unit)
+    window.inputs.update(
+        {
+            "cell_current_a": cell * lsb_a,
+            "fingers_of_um": finger_um,
+            "settling": "every cell's switch scaled from the MSB cell's at each width, kick included, worst corner",
+            "headroom_corner": tight_name,
+            "vsg_allowed_by_corner_v": tight["by_corner_v"],
+            "headroom_tightest": {
+                "avdd_v": tightest["avdd_v"],
+                "source_vdsat_v": tightest["source_vdsat_v"],
+                "cascode_vdsat_v": tightest["cascode_vdsat_v"],
+                "margin_per_device_v": budget.device_margin_v,
+            },
+        }
+    )
+    return window
 
 
 # full scale
@@ -720,7 +809,7 @@ def budget_equations(sizing: dict, work_dir: Path, tables_dir: Path, budget: Bud
     with ThreadPoolExecutor(max_workers=1) as pool:
         single_stage = pool.submit(single_stage_equation, sizing, work_dir, budget)
         switch, points = switch_equations(sizing, work_dir, budget)
-        load = load_equations(sizing, points, budget)
+        load = load_equations(sizing, points, budget) + [window_equation(sizing, points, budget)]
         full_scale = full_scale_budget(
             entry(sizing, "unit", "sigma_u_pct") / 100,
             budget.full_scale_limit,

@@ -147,7 +147,6 @@ class Area:
 
 @dataclass(frozen=True)
 class Switch:
-    charge_limit_lsb: float = ranged(above=0)
     min_length_um: float = ranged(above=0)
 
 
@@ -198,10 +197,6 @@ class Spec:
     @property
     def lsb_charge_c(self) -> float:
         return self.converter.unit_current_ua * 1e-6 * self.load.resistance_ohm * self.load.capacitance_pf * 1e-12
-
-    @property
-    def switch_charge_limit_c(self) -> float:
-        return self.switch.charge_limit_lsb * self.lsb_charge_c
 
     @property
     def rout_unit_min_ohm(self) -> float:

@@ -89,9 +89,7 @@ wiring_allowance_pf = 0.3
 [area]
 limit_um2 = 30000.0
 
-# charge limit in units of one LSB's charge on the load, I_LSB R_L C_L
 [switch]
-charge_limit_lsb = 0.5
 min_length_um = 0.6
 
 [headroom]

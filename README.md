@@ -23,6 +23,7 @@ So far dogleg characterises both devices (ID, gm/ID and gds tables at every corn
 | `dogleg netlist` | build/dac8/netlist/*.spice, from sizing.json; netlist/dac8.spice is the whole converter |
 | `dogleg layout` | build/dac8/*.gds and layout.json with each cell's size |
 | `python -m dogleg.stimulus` | benches/dac8_sfdr.sp, the sine codes of the sfdr bench |
+| `python -m dogleg.measure.kick` | prints the sizer's switch kick beside a one-cell transient at every corner and the step bench at tt |
 
 ## Writing a specification
 
@@ -38,7 +39,7 @@ A specification is a TOML file, and designs/dac8.toml is the one that dogleg sig
 | corner | one `[[corner]]` table for each: `name`, `process` (tt, ss, ff, sf, fs), `avdd_v`, `temperature_c` |
 | mismatch, dnl, inl, full_scale, output_impedance | Monte Carlo samples, the DNL and INL budgets with their sigmas and yield, the full-scale window and its allotments |
 | settling | `limit_ns`, `accuracy_lsb`, `decoder_delay_ns`, `bias_recovery_ns`, `wiring_allowance_pf` (output wiring above the cells' drains) |
-| area, switch, headroom | the area limit, the switch's charge bound and shortest length, the margin kept on every device of the stack |
+| area, switch, headroom | the area limit, the switch's shortest length, the margin kept on every device of the stack |
 
 dogleg builds one architecture today: 8 bits, 4 unary MSBs over 4 binary LSBs. Another bit count or segmentation stops the run with an error that names the key, and nothing is written. One corner must be tt at the nominal AVDD, because the unit is sized there, and every corner must match the process and temperature of a characterised device table (tt, sf and fs at 27 C, ss at 125 C, ff at -40 C) until more tables are characterised. The unit starts at the narrowest device, 0.42 um, and is widened in steps of 0.42 um until the cell's stack fits at every corner, so a larger unit current gets a wider unit.
 

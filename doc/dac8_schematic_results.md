@@ -68,11 +68,11 @@ benches/dac8_step.sp moves every data input together from code 0 to 255 at 20 ns
 | fs | 13.79 | 13.79 / 13.69 | 13.76 / 13.79 | 33.2 |
 | limit | 40 | | | |
 
-Every row settles in about 6.4 load time constants after a switch-driver delay near 0.5 ns. Within 1 ns of each edge the outputs move by about 33 LSB against the step. This is the gate swing of all the switches coupled through their gate-drain overlap, about 2 LSB for each 16-unit cell. The switch section of the sizer bounds only the channel charge of a switch to 0.5 LSB, so the feedthrough stays a pending row. It decays with the load pole and does not reach the settling figure.
+Every row settles in about 6.4 load time constants after a switch-driver delay near 0.5 ns. Within 1 ns of each edge the outputs move by about 33 LSB against the step. This is the falling gate of every on-going switch coupled through its gate-drain overlap, about 2 LSB for each 16-unit cell. The sizer models it (sizing.md, Budgets), and the model gives 34.78 LSB at tt against the 33.67 LSB here. It decays with the load pole and lengthens the settling by about 0.13 time constants.
 
 ## Settling prediction
 
-`python -m dogleg.measure.settling_check`, which `make check` runs after `signoff run`, reads the settling row from build/signoff/dac8/spec/values.csv and compares it with predicted_ns from the sizer's settling equation in build/dac8/sizing.json. The sizer predicts 17.62 ns (tau 2.345 ns times ln 510, plus the 3 ns allotted to the decoder). Against the tt step figure of 13.77 ns the ratio is 1.28, inside the 30 % allowed. The other corners give 1.24 to 1.30 and are printed but not judged. Most of the difference is the decoder allotment, since the decoder and driver take about 0.5 ns, and the sizer's C_out estimate of 0.345 pF includes a wiring allowance that the schematic does not have.
+`python -m dogleg.measure.settling_check`, which `make check` runs after `signoff run`, reads the settling row from build/signoff/dac8/spec/values.csv and compares it with the sizer's settling equation in build/dac8/sizing.json. The equation starts the load pole's exponential from the full scale plus the charge that the switches inject against the step, 40.3 LSB at ff_cold on the sizer's node, and adds the 3 ns allotted to the decoder. With the 0.3 pF wiring allowance it predicts 17.97 ns (tau 2.345 ns). A schematic has no wiring, so its figures are held against the prediction without the allowance, 16.09 ns (tau 2.045 ns, 46.2 LSB injected), and an extracted figure against the full one. Against the tt step figure of 13.77 ns the ratio is 1.17, inside the 30 % allowed, and the other corners are printed but not judged. Against the prediction with the wiring allowance the ratio would be 1.30, at the edge of the 30 %. Most of the remaining difference is the decoder allotment, since the decoder and driver take about 0.5 ns.
 
 ## Start-up bench
 

@@ -18,19 +18,29 @@ The unit search accepts a length when the fit's A_term for one device, (A_beta^2
 
 | equation | result | limit |
 |---|---|---|
-| switch channel charge, 16 uA cell, worst corner ss_hot | 1.722 fC, half of it 0.861 fC (0.43 LSB) | half below 1 fC |
-| switch charge, LSB cells of 8, 4, 2 and 1 uA | half 0.431, 0.215, 0.108 and 0.054 fC | half below 1 fC |
-| switch width window at L = 0.6 um | 5.46 um (headroom at ss_hot) to 11.34 um (charge) | 6.72 um inside |
 | output capacitance, 19 switch drains and 0.3 pF of wiring | 0.345 pF | |
-| C_out,max for 40 ns, 3 ns decoder, 0 ns bias recovery | 3.935 pF | |
+| switch kick, 16-unit cell, on 2.345 pF | 1.59 LSB (ss_hot) to 2.23 LSB (ff_cold), glitch area 4.87 to 5.93 LSB ns | |
+| switch kick, full-scale step, every on-going switch | 25.4 LSB (ss_hot) to 35.5 LSB (ff_cold), glitch area 77.6 to 94.6 LSB ns | |
+| charge injected against a full-scale step | 40.3 LSB at ff_cold | |
+| C_out,max for 40 ns, 3 ns decoder, 0 ns bias recovery, with that charge | 3.798 pF | |
 | load pole | 67.9 MHz, tau 2.35 ns | |
-| predicted settling to 0.5 LSB | 17.6 ns | 40 ns |
+| predicted settling to 0.5 LSB, step and injected charge | 17.97 ns, 16.09 ns without the wiring allowance | 40 ns |
+| switch width window at L = 0.6 um | 5.46 um (headroom at ss_hot) to past 13.44 um, the sweep's end (settling 18.5 ns there, 40 ns near 340 um by the slope of its last two widths) | 6.72 um inside |
 | sigma_FS with 8 reference units | 0.627 %, 3.4 sigma 2.13 % | 2.47 % left for mismatch |
 | bias amplifier output needed | 0.633 V (ss_hot) to 1.033 V (ff_cold) | |
 | two-stage amplifier output range at ss_hot, 4/1 um devices at 2 uA | fits with 0.418 V to spare | |
 | single-stage NMOS-input amplifier, lowest output at ss_hot | 0.999 V | cannot reach 0.633 V |
 
-The channel charge is the intrinsic gate capacitance cgg times (V_SG - |Vth|) at the switch's operating point, which is the saturated channel charge, about two thirds of W L Cox (V_SG - |Vth|). The charge outputs of the same operating point (|qd + qs| = 1.827 fC at ss_hot) agree with it. Zhang's expression for the channel charge (High-speed high-resolution low-power self-calibrated digital-to-analog converters, section 3.3.1) uses the full W L Cox (V_GS - Vt), which is 2.49 fC here. By that reading half the charge is 1.25 fC, the bound fails, and the width window closes. The sizer keeps the saturated charge, because the on-switch is saturated. The full-scale budget closes with 8 reference units only while sigma_u stays below about 2.02 %.
+The switch is bounded by the settling row and by the headroom check, and no longer by a charge budget. When a cell turns on, the driver pulls the on-going switch's gate from AVDD to AVSS in about 0.1 ns. Until the gate falls to the turn-on point, V_ov above AVSS, the swing couples onto the output through the gate-drain overlap alone, and that charge on the output node (the load and C_out) is the kick, cgdo (AVDD - V_ov) / C. Below the turn-on point the channel forms and the cell current flows, so the rest of the overlap charge and the channel's drain share qd (about 40 % of the channel charge in the kit's charge partition of a saturated device) arrive with the step. The glitch area is all of that charge over the LSB current, (cgdo AVDD + |qd|) / I_LSB, whatever the node's capacitance. The off-going gate rises about six times slower through the driver's weak pull-up while that output's current is already falling, so it leaves no separate kick. Every charge arrives within a fraction of the load pole, so the step's exponential starts from the full scale plus the whole injected charge, and the settling time is tau ln((255 + Q / (C I_LSB R_L)) / 0.5) plus the decoder and bias allotments. The width window takes that time at each sweep width, with every cell's switch scaled from the MSB cell's, against the 40 ns row. It also keeps the headroom check's narrowest width. The earlier bound held half a cell's channel charge to 0.5 LSB. The step bench's kick was about five times the sizer's figure for it, and no MSB switch can meet that bound at ss_hot (review finding T2). The kick itself decays with the load pole and costs the settling row about 0.13 time constants.
+
+`python -m dogleg.measure.kick` holds the model against ngspice on the committed netlists. It runs a one-cell transient with the real switch driver into the specification's loads at every corner, and the step bench at tt, and compares the kick with the model on the schematic's own node (the load and the switch drains, no wiring). tests/test_kick.py runs it at ss_hot and tt and needs each within 20 %. The run of 2026-12-20 printed:
+
+| transient | tt | ss_hot | ff_cold | sf | fs |
+|---|---|---|---|---|---|
+| one cell, model / transient (LSB) | 2.226 / 2.231 | 1.864 / 1.943 | 2.606 / 2.575 | 2.225 / 2.182 | 2.227 / 2.284 |
+| full-scale step bench, model / transient (LSB) | 34.78 / 33.67 | | | | |
+
+The full-scale budget closes with 8 reference units only while sigma_u stays below about 2.02 %.
 
 The two-stage range in the table uses 4/1 um devices at 2 uA, the design review's check of the topology. The sized bias below checks its own devices.
 
@@ -68,12 +78,12 @@ Two specifications other than dac8's are kept as test cases and built by the tes
 | unit | 0.42/7.55 um at Vov 0.751 V, sigma_u 1.736 % | 0.84/3.69 um at Vov 0.761 V, sigma_u 1.730 %, after 0.42 um was refused at ss_hot (stack 0.344 V over AVDD) |
 | cascode and switch | 6.72/0.6 um each, 16 fingers | 13.44/0.6 um each, 16 fingers |
 | least headroom margin | 0.340 V (slow_hot) | 0.163 V (ss_hot) |
-| predicted settling | 29.60 ns | 15.66 ns |
-| switch charge, 16-unit cell, half | 0.274 LSB | 0.505 LSB, against 0.5, so the switch charge and the width window are not met |
+| predicted settling, injected charge included | 30.27 ns | 16.00 ns |
+| switch kick, 16-unit cell and full-scale step | 1.81 to 2.49 LSB and 28.9 to 39.7 LSB | 1.83 to 2.57 LSB and 29.1 to 40.9 LSB |
 | bias | 8 reference units, 6 uA of branches, 9 compensation fingers | 8 reference units, 24 uA of branches, 32 compensation fingers |
 | dac8_block and dac8_steer | 32.23 x 3.98 um and 29.07 x 3.03 um | 16.79 x 5.66 um and 29.07 x 3.87 um |
 
-Both sigma targets are 1.796 %, as dac8's, because the DNL and INL budgets are the same. The unmet switch budget of dac_double is printed by the sizer and recorded in its sizing.json. The figures of the unit, cascode and switch of both designs are held by the tests against a hand calculation from the same equations (the mismatch fit, the square law with the kit's constant, and the output-resistance bound).
+Both sigma targets are 1.796 %, as dac8's, because the DNL and INL budgets are the same. Every budget that the sizer checks is met for both. The figures of the unit, cascode and switch of both designs are held by the tests against a hand calculation from the same equations (the mismatch fit, the square law with the kit's constant, and the output-resistance bound).
 
 ## Studies
 
