@@ -62,7 +62,11 @@ def _build(args):
 
 
 def _write_layout(cells, sizing, out: Path):
-    result = cells.write_all(sizing, out)
+    from dogleg.layout import array
+
+    # the array checks the block order before any file is written
+    placed = array.write(sizing, out)
+    result = cells.write_all(sizing, out) | placed
     for cell, entry in result.items():
         print(f"wrote {entry['gds']}  {entry['width_um']:.2f} x {entry['height_um']:.2f} um"
               f"  {entry['area_um2']:.1f} um2")

@@ -7,7 +7,7 @@ from dogleg.sizing import order
 def test_sequential_order_under_a_linear_gradient_hand_value():
     # blocks 1..15 in raster order under a gradient along x: the walk bows by a known amount
     centres = order.block_centres()
-    field = centres[:, 0] * 0.01 / 2
+    field = centres[:, 0] * 0.01 / 4
     blocks = list(range(1, 16))
     errors = np.array([field[block] for block in blocks]) * 16
     walk = np.concatenate([[0.0], np.cumsum(errors)])
@@ -35,3 +35,29 @@ def test_chosen_order_is_fixed_and_beats_raster_order():
 def test_block_off_the_grid_refused():
     with pytest.raises(order.OrderError, match="not on the 4 x 4 grid"):
         order.choose_order(16, lsb_block=16)
+
+
+def test_flat_array_gradients_per_um_in_both_directions():
+    # blocks 23.4 um wide and 4 um high: a gradient along x spans 1 %, one along y 16 / 93.6 of it
+    centres = order.block_centres(4, (23.4, 4.0))
+    fields = order.gradients(centres, 4 * 23.4)
+    along, across = fields["linear_0"], fields["linear_90"]
+    assert along.max() - along.min() == pytest.approx(0.01 * 3 / 4, rel=1e-12)
+    assert across.max() - across.min() == pytest.approx(0.01 * 3 * 4.0 / 93.6, rel=1e-12)
+
+
+def test_flat_order_differs_from_the_square_one_and_is_fixed():
+    square = order.choose_order(16)
+    flat = order.choose_order(16, pitch=(23.4, 4.0))
+    assert flat["pitch_um"] == [23.4, 4.0]
+    assert flat["msb_blocks"] == order.choose_order(16, pitch=(23.4, 4.0))["msb_blocks"]
+    # four columns share each x, so a gradient along the array leaves less to cancel than on a square grid
+    assert flat["worst_gradient"] == "linear_0"
+    assert flat["worst_inl_lsb"] < flat["sequential_worst_inl_lsb"] / 2
+    assert flat["msb_blocks"] != square["msb_blocks"]
+
+
+@pytest.mark.parametrize("pitch", [(0.0, 4.0), (23.4, -1.0)])
+def test_bad_pitch_refused(pitch):
+    with pytest.raises(order.OrderError, match="pitch"):
+        order.block_centres(4, pitch)

@@ -18,4 +18,5 @@ def values(sizing):
         "msb_blocks": [{"row": row, "column": column, "select": select} for select, (row, column) in enumerate(blocks)],
         "lsb_cells": LSB_CELLS,
         "lsb_block": [{"size": size, "bit": bit} for bit, size in zip((3, 2, 1, 0), LSB_CELLS)],
+        "lsb_place": {"row": order["lsb_block"][0], "column": order["lsb_block"][1]},
     }

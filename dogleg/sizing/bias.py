@@ -58,6 +58,9 @@ class BiasDesign:
     compensation_um: tuple = (2.0, 2.0)
     edge_s: float = 0.5e-9
 
+    def reference_units(self, unit_current: float) -> int:
+        return int(round(self.reference_current_a / unit_current))
+
 
 def bias_design_from_spec(spec) -> BiasDesign:
     return BiasDesign(

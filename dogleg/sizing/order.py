@@ -14,19 +14,24 @@ class OrderError(ValueError):
     pass
 
 
-def block_centres(grid: int = GRID) -> np.ndarray:
-    # block centres in units of the array's half width, from -1 to 1
-    steps = (np.arange(grid) + 0.5) / grid * 2 - 1
-    return np.array([(x, y) for y in steps for x in steps])
+def block_centres(grid: int = GRID, pitch=(1.0, 1.0)) -> np.ndarray:
+    # block centres about the array's centre, on the drawn pitch (x, y)
+    pitch_x, pitch_y = (float(value) for value in pitch)
+    if not (pitch_x > 0 and pitch_y > 0):
+        raise OrderError(f"the block pitch must be positive, not {pitch!r}")
+    steps = np.arange(grid) + 0.5 - grid / 2
+    return np.array([(x * pitch_x, y * pitch_y) for y in steps for x in steps])
 
 
-def gradients(centres: np.ndarray) -> dict[str, np.ndarray]:
+def gradients(centres: np.ndarray, extent: float) -> dict[str, np.ndarray]:
+    # one gradient per um in every direction, GRADIENT over the array's longer side, so that a
+    # gradient along a flat array moves its blocks more than one across it
     x, y = centres[:, 0], centres[:, 1]
     fields = {}
     for degrees in (0, 45, 90, 135):
         angle = math.radians(degrees)
-        fields[f"linear_{degrees}"] = (x * math.cos(angle) + y * math.sin(angle)) * GRADIENT / 2
-    radius = x**2 + y**2
+        fields[f"linear_{degrees}"] = (x * math.cos(angle) + y * math.sin(angle)) * GRADIENT / extent
+    radius = (x**2 + y**2) / (extent / 2) ** 2
     fields["quadratic"] = (radius - radius.mean()) * GRADIENT / 2
     return fields
 
@@ -45,9 +50,9 @@ def worst_inl(order, fields: dict, cell_units: int) -> tuple[str, float]:
     return name, scores[name]
 
 
-def choose_order(cell_units: int, seed: int = SEED, lsb_block: int | None = None) -> dict:
-    centres = block_centres()
-    fields = gradients(centres)
+def choose_order(cell_units: int, seed: int = SEED, lsb_block: int | None = None, pitch=(1.0, 1.0)) -> dict:
+    centres = block_centres(GRID, pitch)
+    fields = gradients(centres, GRID * max(pitch))
     blocks = list(range(GRID * GRID))
     if lsb_block is None:
         # the LSB block sits at a corner, so the MSB blocks keep the symmetric middle
@@ -79,6 +84,7 @@ def choose_order(cell_units: int, seed: int = SEED, lsb_block: int | None = None
         "grid": GRID,
         "seed": seed,
         "gradient_edge_to_edge": GRADIENT,
+        "pitch_um": [float(value) for value in pitch],
         "lsb_block": [lsb_block // GRID, lsb_block % GRID],
         "msb_blocks": [[int(block) // GRID, int(block) % GRID] for block in best_order],
         "worst_gradient": worst[0],

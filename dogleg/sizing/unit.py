@@ -492,15 +492,27 @@ def run(
         "headroom": headroom,
         "equations": record.equations,
     }
-    # order of the msb blocks
+    # order of the msb blocks on the drawn block pitch
+    from dogleg.layout import array
     from dogleg.sizing import order
 
-    sizing["msb_order"] = order.choose_order(design.cell_units)
+    pitch = array.block_pitch_um(sizing)
+    sizing["msb_order"] = order.choose_order(design.cell_units, pitch=pitch)
     record.add(
         "msb_order",
-        {"seed": sizing["msb_order"]["seed"], "gradient_edge_to_edge": order.GRADIENT},
+        {"seed": sizing["msb_order"]["seed"], "gradient_edge_to_edge": order.GRADIENT, "block_pitch_um": list(pitch)},
         {key: sizing["msb_order"][key] for key in ("worst_gradient", "worst_inl_lsb", "sequential_worst_inl_lsb")},
     )
+
+    # where the reference bank sits against the array's gradients
+    from dogleg.sizing import reference
+
+    place = reference.study(pitch, bias_design.reference_units(design.unit_current), design.cell_units, reference.GAP_UM)
+    sizing["reference_place"] = place
+    record.add("reference_place", {"pitch_um": list(pitch), "gap_um": reference.GAP_UM,
+                                   "gradient_edge_to_edge": order.GRADIENT},
+               {"chosen": place["chosen"], "chosen_worst_pct": place["chosen_worst_pct"],
+                "worst_pct": {name: entry["worst_pct"] for name, entry in place["places"].items()}})
 
     # budgets and the nmos study read the sizes above
     from dogleg.sizing import budget as budgets, nmos_study

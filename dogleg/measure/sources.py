@@ -1,0 +1,63 @@
+import math
+from pathlib import Path
+
+import numpy as np
+
+from dogleg.measure import linearity
+from dogleg.ngspice import NgspiceError, read_values
+
+MSB_CELLS = 15
+LSB_BITS = (3, 2, 1, 0)
+CELL_UNITS = 16
+
+
+class SourcesError(ValueError):
+    pass
+
+
+def names() -> list[str]:
+    return [f"cell{index}" for index in range(MSB_CELLS)] + [f"lsb{bit}" for bit in LSB_BITS]
+
+
+def units(name: str) -> int:
+    return CELL_UNITS if name.startswith("cell") else 2 ** int(name.removeprefix("lsb"))
+
+
+def read_sources(path) -> dict[str, float]:
+    # the bench's `print cell0 .. lsb0 > sources.txt`, in amperes
+    path = Path(path)
+    if not path.is_file():
+        raise SourcesError(f"{path}: no source currents; the bench did not write them")
+    try:
+        values = read_values(path.read_text(errors="replace"), names(), str(path))
+    except NgspiceError as error:
+        raise SourcesError(str(error)) from None
+    for name, value in values.items():
+        if not (math.isfinite(value) and value > 0):
+            raise SourcesError(f"{path}: {name} = {value!r} is not a positive current")
+    return values
+
+
+def figures(currents: dict[str, float]) -> dict[str, float]:
+    missing = [name for name in names() if name not in currents]
+    if missing:
+        raise SourcesError(f"no current for {', '.join(missing)}")
+    total_units = MSB_CELLS * CELL_UNITS + sum(2**bit for bit in LSB_BITS)
+    unit = sum(currents[name] for name in names()) / total_units
+    errors = {name: currents[name] / unit - units(name) for name in names()}
+    worst = max(errors, key=lambda name: abs(errors[name]))
+
+    # the transfer curve with the MSB cells taken in select order
+    msb = np.concatenate([[0.0], np.cumsum([currents[f"cell{index}"] for index in range(MSB_CELLS)])])
+    curve = np.array([msb[code >> 4] + sum(currents[f"lsb{bit}"] for bit in LSB_BITS if code >> bit & 1)
+                      for code in range(2 ** (len(LSB_BITS) + 4))])
+    dnl, inl = linearity.endpoint_errors(curve)
+    return {
+        "unit_current_ua": unit * 1e6,
+        "per_unit_spread_pct": (max(currents[name] / units(name) for name in names())
+                                - min(currents[name] / units(name) for name in names())) / unit * 100,
+        "cell_error_max_lsb": abs(errors[worst]),
+        "cell_error_worst": names().index(worst),
+        "inl_max_lsb": linearity.largest(inl),
+        "dnl_max_lsb": linearity.largest(dnl),
+    }

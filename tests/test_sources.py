@@ -1,0 +1,54 @@
+import pytest
+
+from dogleg.measure import sources
+
+
+def currents(**changes):
+    values = {name: sources.units(name) * 1e-6 for name in sources.names()}
+    values.update(changes)
+    return values
+
+
+def test_equal_units_give_no_error():
+    figures = sources.figures(currents())
+    assert figures["unit_current_ua"] == pytest.approx(1.0)
+    assert figures["cell_error_max_lsb"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["inl_max_lsb"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_one_cell_one_percent_high_hand_values():
+    # 16.16 uA in the first select: the unit is 255.16 / 255 uA, the cell 0.14996 LSB high, and the
+    # walk 0.14996 LSB over the endpoint line at code 16
+    figures = sources.figures(currents(cell0=16.16e-6))
+    unit = 255.16 / 255
+    assert figures["unit_current_ua"] == pytest.approx(unit)
+    assert figures["cell_error_max_lsb"] == pytest.approx(16.16 / unit - 16, rel=1e-9)
+    assert figures["cell_error_worst"] == 0
+    assert figures["inl_max_lsb"] == pytest.approx(16.16 / unit - 16, rel=1e-9)
+
+
+def test_worst_cell_in_both_orders():
+    # the larger error wins wherever it sits
+    first = sources.figures(currents(cell3=16.3e-6, lsb3=8.1e-6))
+    second = sources.figures(currents(cell3=16.1e-6, lsb3=8.3e-6))
+    assert first["cell_error_worst"] == 3
+    assert second["cell_error_worst"] == sources.names().index("lsb3")
+
+
+def test_missing_current_fails():
+    values = currents()
+    del values["lsb0"]
+    with pytest.raises(sources.SourcesError, match="lsb0"):
+        sources.figures(values)
+
+
+def test_missing_or_garbled_file_fails(tmp_path):
+    with pytest.raises(sources.SourcesError, match="did not write"):
+        sources.read_sources(tmp_path / "sources.txt")
+    path = tmp_path / "sources.txt"
+    path.write_text("".join(f"{name} = 1e-06\n" for name in sources.names()[:-1]))
+    with pytest.raises(sources.SourcesError, match="lsb0"):
+        sources.read_sources(path)
+    path.write_text("".join(f"{name} = {'-1e-06' if name == 'cell2' else '1e-06'}\n" for name in sources.names()))
+    with pytest.raises(sources.SourcesError, match="cell2"):
+        sources.read_sources(path)
