@@ -153,10 +153,42 @@ def test_dummies_and_rings_surround_the_blocks(drawn):
     assert np.all(ptap_box[0] < ntap_box[0]) and np.all(ntap_box[1] < ptap_box[1])
     assert under(ntap_box, nwell) and not any(under(box, nwell) for box in ptap)
 
-    labels = {label.text: label.origin for label in cell.labels if label.texttype == 5}
-    for net, box in (("AVDD", ntap_box), ("AVSS", ptap_box)):
-        x, y = labels[net]
-        assert box[0][1] <= y <= box[0][1] + cells.TAP_WIDTH / 1000 and box[0][0] < x < box[1][0]
+    labels = {label.text: label for label in cell.labels if label.texttype == 5}
+    x, y = labels["AVSS"].origin
+    assert ptap_box[0][1] <= y <= ptap_box[0][1] + cells.TAP_WIDTH / 1000 and ptap_box[0][0] < x < ptap_box[1][0]
+
+
+def test_avdd_mesh_feeds_every_block_on_met3(drawn):
+    _, report = drawn
+    entry = report["dac8_sources"]
+    cell = _top(entry["gds"])
+    pitch = np.array(entry["pitch_um"])
+    blocks = [np.array(reference.origin) for reference in cell.references if reference.cell.name in BLOCKS]
+    low, high = np.min(blocks, axis=0), np.max(blocks, axis=0) + pitch
+
+    # the port is on the mesh, in the middle of the blocks
+    (label,) = [label for label in cell.labels if label.text == "AVDD" and label.texttype == 5]
+    assert label.layer == 70 and _polygon_at(cell, 70, label.origin) is not None
+    assert np.all(low + pitch < label.origin) and np.all(label.origin < high - pitch)
+
+    # every block's tap strap is under met3 and tied to it at many places
+    tap = (cells.MARGIN + cells.TAP_WIDTH / 2) / 1000
+    via2 = [np.mean(polygon.points, axis=0) for polygon in cell.polygons if (polygon.layer, polygon.datatype) == (69, 44)]
+    for origin in blocks:
+        y = origin[1] + tap
+        assert _polygon_at(cell, 70, (origin[0] + pitch[0] / 2, y)) is not None
+        stacks = [point for point in via2 if origin[0] <= point[0] <= origin[0] + pitch[0] and abs(point[1] - y) < 0.01]
+        assert len(stacks) >= 8, f"the block at {origin.tolist()} has {len(stacks)} via stacks"
+
+    # no stack's met2 comes near a drain or VBP track
+    tracks = [box for box in _boxes(cell, (69, 20)) if box[1][1] - box[0][1] > 2]
+    pads = [box for box in _boxes(cell, (69, 20)) if box[1][1] - box[0][1] <= 0.4 and
+            any(np.all(box[0] < point) and np.all(point < box[1]) for point in via2)]
+    assert pads
+    for pad in pads:
+        for track in tracks:
+            apart = np.maximum(track[0] - pad[1], pad[0] - track[1])
+            assert np.max(apart) >= array.MET2_SPACE / 1000 - 1e-6
 
 
 def test_lsb_block_keeps_the_block_plan_below_its_top_row(drawn):

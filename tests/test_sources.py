@@ -52,3 +52,11 @@ def test_missing_or_garbled_file_fails(tmp_path):
     path.write_text("".join(f"{name} = {'-1e-06' if name == 'cell2' else '1e-06'}\n" for name in sources.names()))
     with pytest.raises(sources.SourcesError, match="cell2"):
         sources.read_sources(path)
+
+
+def test_msb_spread_leaves_the_lsb_groups_out():
+    # lsb0 0.15 % high moves the whole spread, not the MSB cells'; cell3 0.01 % high moves both
+    figures = sources.figures(currents(lsb0=1.0015e-6, cell3=16.0016e-6))
+    unit = (255 + 0.0015 + 0.0016) / 255
+    assert figures["msb_spread_pct"] == pytest.approx(0.0001 / unit * 100, rel=1e-6)
+    assert figures["per_unit_spread_pct"] == pytest.approx(0.0015 / unit * 100, rel=1e-6)

@@ -26,6 +26,11 @@ RING_END_GAP = 1000
 TRACK_PITCH = 1000
 PIN_LENGTH = 500
 
+# AVDD mesh on met3
+MESH_WIDTH = 2000
+RING_MESH_WIDTH = 1500
+STACK_PITCH = 2 * cells.TAP_STRAP_PITCH
+
 
 class OrderError(SizingError):
     pass
@@ -286,8 +291,10 @@ def _licon():
                            unit_size=np.array([0, 0]), pins={})
 
 
-def _ring(cell, inner, net):
-    """A tap ring around inner, contacted and strapped on li1 and met1 all round, labelled net at the bottom.
+def _ring(cell, inner, net, label=True):
+    """A tap ring around inner, contacted and strapped on li1 and met1 all round, labelled net at the bottom if label.
+
+    Returns the ring's outer box and the box of its strap's centre line.
 
     It is drawn from rectangles and rows of cuts, since a tap template a side takes seconds at this length.
     """
@@ -330,9 +337,10 @@ def _ring(cell, inner, net):
         _row_of(cell, templates.mcon.generate(), along[0], y, len(along), pitch)
     for x in (low, high):
         _row_of(cell, templates.mcon.generate(params={"vertical": True}), x, up[0], len(up), pitch, True)
-    middle = rules.snap((low + high) // 2)
-    _pin(cell, "met1", net, (middle - 1000, bottom - strap, middle + 1000, bottom + strap))
-    return (ix0 - width, iy0 - width, ix1 + width, iy1 + width), (low - strap, high + strap)
+    if label:
+        middle = rules.snap((low + high) // 2)
+        _pin(cell, "met1", net, (middle - 1000, bottom - strap, middle + 1000, bottom + strap))
+    return (ix0 - width, iy0 - width, ix1 + width, iy1 + width), (low, bottom, high, top)
 
 
 def _tracks(count, low, high):
@@ -344,8 +352,34 @@ def _tracks(count, low, high):
     return [rules.snap(start + index * pitch) for index in range(count)]
 
 
+def _stack_pads(x, y, vertical):
+    """The met2 box that a via1 and via2 stacked at (x, y) need."""
+    via1 = (rules.VIA // 2 + rules.MET2_ENCLOSE_VIA, rules.VIA // 2 + rules.MET2_ENCLOSE_VIA_ONE)
+    via2 = (rules.VIA2 // 2 + rules.MET2_ENCLOSE_VIA2_ONE, rules.VIA2 // 2 + rules.MET2_ENCLOSE_VIA2)
+    half_x, half_y = max(via1[0], via2[0]), max(via1[1], via2[1])
+    if not vertical:
+        half_x, half_y = half_y, half_x
+    return x - half_x, y - half_y, x + half_x, y + half_y
+
+
+def _stack_fits(x, y, vertical, met2):
+    x0, y0, x1, y1 = _stack_pads(x, y, vertical)
+    return all(x1 + MET2_SPACE <= box[0] or box[2] + MET2_SPACE <= x0 or
+               y1 + MET2_SPACE <= box[1] or box[3] + MET2_SPACE <= y0 for box in met2)
+
+
+def _stack(cell, x, y, vertical):
+    """met1 to met3 at (x, y), the met1 pad long along a horizontal strap when vertical."""
+    _cut(cell, templates.via1, x, y, vertical=vertical)
+    _cut(cell, templates.via2, x, y, vertical=not vertical)
+    _rect(cell, "met2", _stack_pads(x, y, vertical))
+
+
 def sources(order, parts):
-    """dac8_sources: the blocks on their grid places in a ring of dummies, an ntap ring and a ptap ring."""
+    """dac8_sources: the blocks on their grid places in a ring of dummies, an ntap ring and a ptap ring.
+
+    Returns the design, each block's centre in um and the AVDD metal that drop.py reads, in nm.
+    """
     block, lsb = parts["dac8_block"], parts["dac8_lsb_block"]
     dummy_column, dummy_row = parts["dac8_dummy_column"], parts["dac8_dummy_row"]
     _, _, pitch_x, pitch_y = _bbox(block)
@@ -371,20 +405,25 @@ def sources(order, parts):
 
     # rings and wells
     ntap_inner = (core[0] - RING_SIDE_GAP, core[1] - RING_END_GAP, core[2] + RING_SIDE_GAP, core[3] + RING_END_GAP)
-    ntap_outer, ring_strap = _ring(cell, ntap_inner, "AVDD")
+    ntap_outer, frame = _ring(cell, ntap_inner, "AVDD", label=False)
     ptap_inner = tuple(value + sign * NTAP_PTAP_SPACE for value, sign in zip(ntap_outer, (-1, -1, 1, 1)))
     ptap_outer, _ = _ring(cell, ptap_inner, "AVSS")
     outer = tuple(value + sign * rules.HVI_ENCLOSE_DIFF for value, sign in zip(ptap_outer, (-1, -1, 1, 1)))
     _rect(cell, "nwell", tuple(value + sign * MARGIN for value, sign in zip(ntap_outer, (-1, -1, 1, 1))))
     _rect(cell, "hvi", outer)
     strap = rules.MCON // 2 + rules.MET1_ENCLOSE_MCON
+    avdd = {"straps": [], "stacks": []}
 
     # AVDD, each ntap row out to the ring on met1
     tracks = {row * pitch_y + _pin_centre(design, "AVDD", 1) for row in range(GRID)
               for design in (block, lsb, dummy_column)}
     tracks |= {-row_height + _pin_centre(dummy_row, "AVDD", 1), span_y + _pin_centre(dummy_row, "AVDD", 1)}
     for y in sorted(tracks):
-        _rect(cell, "met1", (ring_strap[0], y - strap, ring_strap[1], y + strap))
+        _rect(cell, "met1", (frame[0], y - strap, frame[2], y + strap))
+        avdd["straps"].append(("met1", (frame[0], y - strap, frame[2], y + strap)))
+    for x0, y0, x1, y1 in ((frame[0], frame[1], frame[2], frame[1]), (frame[0], frame[3], frame[2], frame[3]),
+                           (frame[0], frame[1], frame[0], frame[3]), (frame[2], frame[1], frame[2], frame[3])):
+        avdd["straps"].append(("met1", (x0 - strap, y0 - strap, x1 + strap, y1 + strap)))
 
     # VBP, a bar over each grid row from trunk to trunk
     trunks = (core[0] - TRUNK_GAP, core[2] + TRUNK_GAP)
@@ -404,8 +443,10 @@ def sources(order, parts):
         joins.append(rules.snap((low + high) // 2))
         for x in trunks:
             _cut(cell, templates.via1, x, joins[-1], vertical=True)
+    met2 = []
     for x in trunks:
-        _rect(cell, "met2", (x - MET2_WIDTH // 2, joins[0] - via_pad, x + MET2_WIDTH // 2, joins[-1] + via_pad))
+        met2.append((x - MET2_WIDTH // 2, joins[0] - via_pad, x + MET2_WIDTH // 2, joins[-1] + via_pad))
+        _rect(cell, "met2", met2[-1])
     _pin(cell, "met2", "VBP", (trunks[0] - MET2_WIDTH // 2, joins[0], trunks[0] + MET2_WIDTH // 2, joins[-1]))
 
     # drains, each on a met2 track of its own down to the bottom edge
@@ -422,8 +463,39 @@ def sources(order, parts):
         for x, (_, net, y) in zip(_tracks(len(wanted), *span), sorted(wanted)):
             x += column * pitch_x
             _cut(cell, templates.via1, x, y, vertical=True)
-            _rect(cell, "met2", (x - MET2_WIDTH // 2, outer[1], x + MET2_WIDTH // 2, y + pad))
+            met2.append((x - MET2_WIDTH // 2, outer[1], x + MET2_WIDTH // 2, y + pad))
+            _rect(cell, "met2", met2[-1])
             _pin(cell, "met2", net, (x - MET2_WIDTH // 2, outer[1], x + MET2_WIDTH // 2, outer[1] + PIN_LENGTH))
+
+    # AVDD mesh, met3 over every block row's tap strap, every block column edge and the ring
+    rows = sorted(row * pitch_y + _pin_centre(block, "AVDD", 1) for row in range(GRID))
+    meshes = [(frame[0], y - MESH_WIDTH // 2, frame[2], y + MESH_WIDTH // 2) for y in rows]
+    meshes += [(column * pitch_x - MESH_WIDTH // 2, frame[1], column * pitch_x + MESH_WIDTH // 2, frame[3])
+               for column in range(GRID + 1)]
+    half = RING_MESH_WIDTH // 2
+    meshes += [(frame[0] - half, frame[1] - half, frame[2] + half, frame[1] + half),
+               (frame[0] - half, frame[3] - half, frame[2] + half, frame[3] + half),
+               (frame[0] - half, frame[1] - half, frame[0] + half, frame[3] + half),
+               (frame[2] - half, frame[1] - half, frame[2] + half, frame[3] + half)]
+    for box in meshes:
+        _rect(cell, "met3", box)
+        avdd["straps"].append(("met3", box))
+
+    # via stacks down to met1 wherever met2 leaves room
+    along = grids.uniform(frame[0] + STACK_PITCH // 2, frame[2] - STACK_PITCH // 2, STACK_PITCH)
+    up = grids.uniform(frame[1] + STACK_PITCH // 2, frame[3] - STACK_PITCH // 2, STACK_PITCH)
+    points = [(x, y, True) for y in rows + [frame[1], frame[3]] for x in along]
+    points += [(x, y, False) for x in (frame[0], frame[2]) for y in up]
+    for x, y, vertical in points:
+        if _stack_fits(x, y, vertical, met2):
+            _stack(cell, x, y, vertical)
+            avdd["stacks"].append((x, y))
+
+    # the port on the mesh, at the middle of the array
+    middle = (GRID // 2 * pitch_x, GRID // 2 * pitch_y)
+    _pin(cell, "met3", "AVDD", (middle[0] - MESH_WIDTH // 2, middle[1] - MESH_WIDTH // 2,
+                                middle[0] + MESH_WIDTH // 2, middle[1] + MESH_WIDTH // 2))
+    avdd["port"] = middle
 
     # lower left corner to the origin; pins are elements as well, so each moves once
     shift = np.array([-outer[0], -outer[1]])
@@ -434,7 +506,12 @@ def sources(order, parts):
                                     name=instance, transform="R0"))
     centres = {place: [round(float(shift[0] + (place[1] + 0.5) * pitch_x) / 1000, 3),
                        round(float(shift[1] + (place[0] + 0.5) * pitch_y) / 1000, 3)] for place in places}
-    return cell.design, centres
+    dx, dy = (int(value) for value in shift)
+    avdd = {"straps": [(layer, (x0 + dx, y0 + dy, x1 + dx, y1 + dy)) for layer, (x0, y0, x1, y1) in avdd["straps"]],
+            "stacks": [(x + dx, y + dy) for x, y in avdd["stacks"]],
+            "port": (avdd["port"][0] + dx, avdd["port"][1] + dy),
+            "blocks": {place: (place[1] * pitch_x + dx, place[0] * pitch_y + dy) for place in places}}
+    return cell.design, centres, avdd
 
 
 def _checked_pitch(order, block):
@@ -457,7 +534,7 @@ def write(sizing, out_dir):
              "dac8_dummy_column": dummy(size, rows, 1, "dac8_dummy_column"),
              "dac8_dummy_row": dummy(size, 1, columns, "dac8_dummy_row"),
              "dac8_dummy_corner": dummy(size, 1, 1, "dac8_dummy_corner")}
-    top, centres = sources(order, parts)
+    top, centres, _ = sources(order, parts)
 
     # all drawn before the first file is written
     libraries = {"dac8_lsb_block": gds.library([parts["dac8_lsb_block"]]),

@@ -52,10 +52,14 @@ def figures(currents: dict[str, float]) -> dict[str, float]:
     curve = np.array([msb[code >> 4] + sum(currents[f"lsb{bit}"] for bit in LSB_BITS if code >> bit & 1)
                       for code in range(2 ** (len(LSB_BITS) + 4))])
     dnl, inl = linearity.endpoint_errors(curve)
+    def spread(chosen):
+        per_unit = [currents[name] / units(name) for name in chosen]
+        return (max(per_unit) - min(per_unit)) / unit * 100
+
     return {
         "unit_current_ua": unit * 1e6,
-        "per_unit_spread_pct": (max(currents[name] / units(name) for name in names())
-                                - min(currents[name] / units(name) for name in names())) / unit * 100,
+        "per_unit_spread_pct": spread(names()),
+        "msb_spread_pct": spread([name for name in names() if name.startswith("cell")]),
         "cell_error_max_lsb": abs(errors[worst]),
         "cell_error_worst": names().index(worst),
         "inl_max_lsb": linearity.largest(inl),

@@ -55,24 +55,28 @@ The LSB block keeps the units of dac8_block, four rows of four fingers, but draw
 
 The spare's gate is cut from the three units below it, which needs 0.47 um of poly space between rows where dac8_block has 0.30 um. Row 3 and its gate head therefore sit 0.17 um higher than in dac8_block, into the well margin that the block above leaves empty, and the three units under the spare take VBP through a poly bridge under row 0. The LSB block still sits on the 3.975 um pitch.
 
-In dac8_sources the blocks are instances of the block cells at their places (XBrow_column), with layout.json recording the order and each block's centre. A ring of dummy units one unit deep surrounds the grid, every dummy with drain, gate and source on AVDD, so that LVS drops them. Each block's drain runs on a met2 track of its own to the bottom edge, where the steering bank will sit, and is labelled there (DRAIN0 to DRAIN14 by select, DRAINL3 to DRAINL0). VBP runs on a met1 bar over each row of blocks between met2 trunks at both ends. AVDD reaches each row of block tap straps through a met1 bar from the ntap ring.
+In dac8_sources the blocks are instances of the block cells at their places (XBrow_column), with layout.json recording the order and each block's centre. A ring of dummy units one unit deep surrounds the grid, every dummy with drain, gate and source on AVDD, so that LVS drops them. Each block's drain runs on a met2 track of its own to the bottom edge, where the steering bank will sit, and is labelled there (DRAIN0 to DRAIN14 by select, DRAINL3 to DRAINL0). VBP runs on a met1 bar over each row of blocks between met2 trunks at both ends. AVDD reaches the blocks through a met3 mesh: 2 um straps over every row of block tap straps and along every block column's edge, and 1.5 um straps over the four sides of the ntap ring, tied down through 443 via stacks (via1 and via2 every 1.44 um where the drain and VBP met2 leave room, 12 to 16 a block). AVDD is labelled on the mesh in the middle of the array, so the rc extraction takes its port there.
 
-`signoff run` checks both cells in DRC (KLayout and Magic), LVS and extraction, and extracts dac8_sources with parasitics = "rc". In the run of 2026-12-20 dac8_lsb_block matched 4 devices and 6 ports and dac8_sources 19 devices and 22 ports, after 69 dummies (68 in the ring and the spare) were dropped. The rc extraction of dac8_sources holds 543.1 fF and 55,107 resistors.
+`signoff run` checks both cells in DRC (KLayout and Magic), LVS and extraction, and extracts dac8_sources with parasitics = "rc". In the run of 2026-12-20 dac8_lsb_block matched 4 devices and 6 ports and dac8_sources 19 devices and 22 ports, after 69 dummies (68 in the ring and the spare) were dropped. The rc extraction of dac8_sources holds 588.8 fF and 61,734 resistors.
 
 ## Sources bench
 
-benches/dac8_sources.sp sets VBP with a reference block of 16 units at 16 uA outside the array and an ideal amplifier, holds every drain of the array 1.04 V below AVDD, inside every corner's drain window, and prints each cell's current. benches/sources.py gives the mean unit current, the spread of the current per unit over the 19 cells, the largest cell error in LSB against the mean unit, and the DNL and INL of the transfer curve with the MSB cells in select order. `make check` runs it through `signoff sim` on the rc extraction. The figures below are from `signoff sim signoff/dac8.toml sources` on 2026-12-20.
+benches/dac8_sources.sp sets VBP with a reference block of 16 units at 16 uA outside the array and an ideal amplifier, holds every drain of the array 1.04 V below AVDD, inside every corner's drain window, and prints each cell's current. benches/sources.py gives the mean unit current, the spread of the current per unit over the 19 cells and over the 15 MSB cells alone, the largest cell error in LSB against the mean unit, and the DNL and INL of the transfer curve with the MSB cells in select order. `make check` runs it through `signoff sim` on the rc extraction. The figures below are from `signoff sim signoff/dac8.toml sources` on 2026-12-20.
 
-| corner | mean unit (uA) | spread per unit | largest cell error (LSB) | INL (LSB) | DNL (LSB) |
-|---|---|---|---|---|---|
-| tt | 0.99296 | 0.208 % | 0.0061 | 0.0129 | 0.0142 |
-| ss_hot | 0.99442 | 0.160 % | 0.0048 | 0.0098 | 0.0109 |
-| ff_cold | 0.99126 | 0.260 % | 0.0076 | 0.0161 | 0.0177 |
-| sf | 0.99303 | 0.206 % | 0.0061 | 0.0127 | 0.0140 |
-| fs | 0.99290 | 0.210 % | 0.0062 | 0.0130 | 0.0143 |
+| corner | mean unit (uA) | spread, all cells | spread, MSB cells | largest cell error (LSB) | INL (LSB) | DNL (LSB) |
+|---|---|---|---|---|---|---|
+| tt | 0.99544 | 0.205 % | 0.0018 % | 0.0059 | 0.0125 | 0.0135 |
+| ss_hot | 0.99638 | 0.157 % | 0.0013 % | 0.0046 | 0.0095 | 0.0103 |
+| ff_cold | 0.99434 | 0.257 % | 0.0023 % | 0.0074 | 0.0157 | 0.0169 |
+| sf | 0.99548 | 0.203 % | 0.0018 % | 0.0059 | 0.0124 | 0.0134 |
+| fs | 0.99540 | 0.207 % | 0.0018 % | 0.0060 | 0.0127 | 0.0136 |
 
-On the schematic the spread is below 1e-8 % at tt. On the rc extraction the worst cell is the LSB block's 8-unit group, and the units sit 0.7 % below the reference block, whose AVDD is the bench's own. The array allows each unit 0.02 % from the AVDD drop, so the met1 bars that feed AVDD today miss it by about ten times. The errors in LSB stay small because they are spread over the array, but a reference bank fed apart from the array would carry the 0.7 % into full scale. The mesh and the drop computed from the drawn metal are open (signoff/pending, dogleg:check:avdd_drop).
+On the schematic the spread is below 1e-8 % at tt. With the mesh the 15 MSB cells stay within 0.0013 to 0.0023 % of each other, inside the 0.02 % that the array allows a unit for the AVDD drop. Before the mesh, with one met1 bar a row from the ring, they spread by 0.0049 to 0.0069 %. The LSB groups do not meet it. Inside every block a unit's source reaches the tap strap through its pdiff contacts (585 Ohm each in the kit's extraction), so a row's sources sit 0.9 mV (row 0) to 2.36 mV (row 3) below the strap. The MSB blocks are alike, so this cancels between them, but each LSB group sits in particular rows, and some of the LSB block's sources share a contact between two units. The groups' mean drops lie 1.68 to 2.38 mV against about 1.63 mV for the MSB blocks, so the 1-unit group's source sits 0.75 mV further down, 0.15 % of its current. In LSB the error stays at or below 0.0074, because the LSB groups are small: 0.15 % of one unit is 0.0015 LSB. The units also sit 0.46 % below the bench's reference block, which is fed at its own tap strap, so the reference bank must take the same in-block drop as the array's units. These node voltages were read from the tt deck of the rc extraction with every node printed.
+
+## AVDD drop from the drawn metal
+
+dogleg/layout/drop.py builds a resistor network from the AVDD metal that array.py draws (every strap's layer, width and length, and the via stacks), with each block's 16 uA drawn from its tap strap over its source columns, and solves it. It takes the nominal sheet and via resistances of the kit's Magic extraction rules: 0.125 Ohm/sq for met1 and met2, 0.047 Ohm/sq for met3, 9.3 Ohm an mcon, 4.5 Ohm a via and 3.41 Ohm a via2. `python -m dogleg.layout.drop` printed block drops of 21.4 to 32.9 uV at tt, worst DRAIN8 and best DRAIN0, which moves a unit by 0.0024 % at the unit's gm/ID. The rc extraction's MSB blocks span 8.2 uV with the same worst and best blocks, so the model reads 1.4 times the extraction there. The model leaves out the drop inside a block, so it says nothing of the LSB groups. On the met1 bars alone it gave a 620 uV range where the extraction gave 45 uV; the current through the nwell and taps, which the model leaves out, is the likely reason, but that was not checked. tests/test_drop.py holds the network against hand values and holds the drawn mesh under 0.02 %.
 
 ## Not drawn yet
 
-The steering bank beside the array (the steering cells at the block pitch, each drain routed to its own steering cell, IOUTP and IOUTN across the bank as a matched pair), the AVDD mesh with its drop computed from the drawn metal, the reference bank's placeholder, the bench that turns every cell's switch to IOUTP in turn, and the msb_half_width fault are open rows in signoff/pending.
+The steering bank beside the array (the steering cells at the block pitch, each drain routed to its own steering cell, IOUTP and IOUTN across the bank as a matched pair), an LSB block whose groups take the same in-block drop as the MSB units, the reference bank's placeholder, the bench that turns every cell's switch to IOUTP in turn, and the msb_half_width fault are open rows in signoff/pending.
