@@ -134,10 +134,10 @@ These cases were raised before the array, logic, bias or top cell was drawn. Eac
      - A met1 rail 0.14 um wide and 42 um long, fed from one end, drops 4.8 mV and leaves its units 1.06 % low. A 20 um li1 tie carrying 8 uA drops 12 mV and moves full scale by 2.6 %, which takes the worst sample from +2.64 % to about +5.3 %. With parasitics = "c" the benches see neither.
      - medium
      - The array and dac8 are extracted with parasitics = "rc", the reference ties are drawn in metal, and the drop computed from the drawn metal is held against the rc extraction.
-     - Not built yet. Issue 13 lays out the array with its steering bank, draws the reference bank's AVDD and VBP ties in metal, extracts the array with parasitics = "rc", and holds the AVDD drop computed from the drawn metal against that extraction at one point (parts 4 to 6). Issue 16 lays out dac8 whole, extracts it with parasitics = "rc" and holds every binding row on that netlist (parts 2 and 3).
+     - In part. The source array dac8_sources is drawn with a met3 AVDD mesh and extracted with parasitics = "rc" in `signoff run`, and the sources bench runs on that extraction in `make check`. dogleg/layout/drop.py computes the AVDD drop from the drawn metal, and at tt it reads 1.4 times the extraction's spread over the MSB blocks (doc/dac8_array.md). The LSB groups spread 0.16 to 0.26 % from the MSB cells through the in-block contact drop, which the model leaves out, and that row is pending. The reference bank and its metal ties are not drawn yet, and dac8 whole is issue 16.
    * - T4
      - The steering cell does not fit the pitch of the block columns.
      - The 16-unit steering cell is 29.07 um wide against a block of 21.03 um, so a bank in the column pitch needs 58 um beside an array of 42 um, and the drain lines jog past the neighbouring cells.
      - low
      - The steering cell is redrawn to the block pitch (two rows of 8 fingers), or the bank runs along the long side of the array.
-     - Not built yet. Issue 13 places the steering bank beside the array, with dac8_steer redrawn to the pitch of the block columns or the bank along the array's long side (part 3), and the array with its bank passes DRC, LVS and extraction in signoff (part 6).
+     - Not built yet. The source array is drawn with its drains on met2 tracks to its bottom edge, where the bank will sit (doc/dac8_array.md), and the bank itself is a pending row.
