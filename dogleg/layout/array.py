@@ -109,12 +109,6 @@ def _pin_centre(design, name, axis):
     return int(round(float(np.mean(design.pins[name].xy[:, axis]))))
 
 
-def _row_plan(unit):
-    first_row = MARGIN + TAP_WIDTH + rules.DIFF_TAP_SPACE
-    shared = rules.snap_up(rules.DIFF_SPACE_HV / 2)
-    return first_row, unit["w"] + rules.DIFF_SPACE_HV, (shared, rules.DIFF_SPACE_HV - shared)
-
-
 def _wells(cell, x0, x1, diff_top):
     enclose = rules.SDM_ENCLOSE_DIFF
     _rect(cell, "psdm", (x0 - enclose, MARGIN + TAP_WIDTH + enclose, x1 + enclose, diff_top + enclose))
@@ -159,7 +153,7 @@ def lsb_block(size):
     x1 = x0 + plan["width"]
     gates = [x0 + gate for gate in plan["gates"]]
     xs = [x0 + x for x in plan["columns"]]
-    first_row, row_pitch, shared = _row_plan(unit)
+    first_row, row_pitch, shared = cells.row_plan(unit)
 
     # The spare (top row, last finger) needs a gate of its own, so the top row's poly is cut from the rows
     # below. The wider gap lifts the top row and its head 0.17 um above the block pitch, into the empty
@@ -242,7 +236,7 @@ def dummy(size, rows, fingers, name):
     cell = cells._Cell(name)
     x0 = MARGIN
     x1 = x0 + plan["width"]
-    first_row, row_pitch, shared = _row_plan(unit)
+    first_row, row_pitch, shared = cells.row_plan(unit)
 
     devices = []
     for row in range(rows):

@@ -152,6 +152,13 @@ def _latchup_reach():
     return rules.LATCHUP_TAP_REACH - rules.LICON
 
 
+def row_plan(unit):
+    """The first unit row over the ntap row, the row pitch, and the poly space split between two rows."""
+    first_row = MARGIN + TAP_WIDTH + rules.DIFF_TAP_SPACE
+    shared = rules.snap_up(rules.DIFF_SPACE_HV / 2)
+    return first_row, unit["w"] + rules.DIFF_SPACE_HV, (shared, rules.DIFF_SPACE_HV - shared)
+
+
 def block(size):
     """dac8_block: the unit sources in rows that share their gates, over an ntap row that their sources reach in li1."""
     unit = size["unit"]
@@ -160,10 +167,7 @@ def block(size):
     cell = _Cell("dac8_block")
     x0 = tap_y0 = MARGIN
     x1 = x0 + plan["width"]
-    first_row = tap_y0 + TAP_WIDTH + rules.DIFF_TAP_SPACE
-    row_pitch = unit["w"] + rules.DIFF_SPACE_HV
-    shared = rules.snap_up(rules.DIFF_SPACE_HV / 2)
-    shared = (shared, rules.DIFF_SPACE_HV - shared)
+    first_row, row_pitch, shared = row_plan(unit)
 
     # unit rows, gates joined from row to row
     devices = []

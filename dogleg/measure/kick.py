@@ -5,14 +5,13 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from dogleg import ngspice
-from dogleg.measure import settling
+from dogleg.measure import settling, weights_check
 from dogleg.netlist import render
 from dogleg.sizing import budget
 from dogleg.sizing.kit import Corner, KitError, corners_of, find_corner, model_library, nominal_of
 
 SIZING = Path("build/dac8/sizing.json")
 CELL_NETLISTS = ("netlist/dac8_block.spice", "netlist/dac8_steer.spice", "netlist/switch_driver.spice")
-STEP_NETLISTS = ("netlist/dac8_block.spice", "netlist/dac8_steer.spice", "netlist/bias_regulated.spice", "netlist/dac8.spice")
 STEP_BENCH = "benches/dac8_step.sp"
 EDGES_S = (20e-9, 80e-9)
 STOP_S = 140e-9
@@ -60,12 +59,8 @@ def cell_deck(sizing: dict, where: Corner, root: Path) -> str:
 
 
 def step_deck(where: Corner, root: Path) -> str:
-    # the committed step bench on the committed netlists, at one corner
-    body = (root / STEP_BENCH).read_text().splitlines()
-    lines = [f"* step bench for the kick check, {where.name}", f".lib {model_library()} {where.process}",
-             f".param vdd={where.avdd:g}", f".temp {where.temperature:g}"]
-    lines += [f".include {root / path}" for path in STEP_NETLISTS]
-    return "\n".join(lines + body[1:]) + "\n"
+    return weights_check.bench_deck(root / STEP_BENCH, f"step bench for the kick check, {where.name}", where,
+                                    where.process, None, root)
 
 
 def measured_cell_kick(sizing: dict, where: Corner, folder: Path, root: Path) -> float:

@@ -6,9 +6,9 @@ import numpy as np
 from dogleg.measure import linearity
 from dogleg.ngspice import NgspiceError, read_values
 
-MSB_CELLS = 15
-LSB_BITS = (3, 2, 1, 0)
-CELL_UNITS = 16
+MSB_CELLS = linearity.MSB_CELLS
+LSB_BITS = tuple(reversed(range(linearity.LSB_BITS)))
+CELL_UNITS = linearity.MSB_STEP
 
 
 class SourcesError(ValueError):
@@ -42,15 +42,15 @@ def figures(currents: dict[str, float]) -> dict[str, float]:
     missing = [name for name in names() if name not in currents]
     if missing:
         raise SourcesError(f"no current for {', '.join(missing)}")
-    total_units = MSB_CELLS * CELL_UNITS + sum(2**bit for bit in LSB_BITS)
+    total_units = linearity.TOP_CODE
     unit = sum(currents[name] for name in names()) / total_units
     errors = {name: currents[name] / unit - units(name) for name in names()}
     worst = max(errors, key=lambda name: abs(errors[name]))
 
     # the transfer curve with the MSB cells taken in select order
     msb = np.concatenate([[0.0], np.cumsum([currents[f"cell{index}"] for index in range(MSB_CELLS)])])
-    curve = np.array([msb[code >> 4] + sum(currents[f"lsb{bit}"] for bit in LSB_BITS if code >> bit & 1)
-                      for code in range(2 ** (len(LSB_BITS) + 4))])
+    curve = np.array([msb[code >> linearity.LSB_BITS] + sum(currents[f"lsb{bit}"] for bit in LSB_BITS if code >> bit & 1)
+                      for code in range(linearity.CODES)])
     dnl, inl = linearity.endpoint_errors(curve)
     def spread(chosen):
         per_unit = [currents[name] / units(name) for name in chosen]

@@ -21,14 +21,18 @@ class WeightsCheckError(RuntimeError):
     pass
 
 
-def deck(bench: str, where: Corner, library: str, seed, root: Path) -> str:
-    body = (root / BENCHES[bench]).read_text().splitlines()
-    lines = [f"* {bench} bench for the weights check, {library}", f".lib {model_library()} {library}",
-             f".param vdd={where.avdd:g}", f".temp {where.temperature:g}"]
+def bench_deck(path: Path, title: str, where: Corner, library: str, seed, root: Path) -> str:
+    # a committed bench on the committed netlists, with the models and conditions that signoff would supply
+    body = Path(path).read_text().splitlines()
+    lines = [f"* {title}", f".lib {model_library()} {library}", f".param vdd={where.avdd:g}", f".temp {where.temperature:g}"]
     if seed is not None:
         lines.append(f".option seed={seed}")
-    lines += [f".include {root / path}" for path in NETLISTS]
+    lines += [f".include {root / netlist}" for netlist in NETLISTS]
     return "\n".join(lines + body[1:]) + "\n"
+
+
+def deck(bench: str, where: Corner, library: str, seed, root: Path) -> str:
+    return bench_deck(root / BENCHES[bench], f"{bench} bench for the weights check, {library}", where, library, seed, root)
 
 
 def curves(folder: Path, bench: str) -> tuple[np.ndarray, np.ndarray]:
