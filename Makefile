@@ -3,6 +3,8 @@ VENV := .venv
 BIN := $(VENV)/bin
 DOGLEG := $(BIN)/dogleg
 BUILD := build/dac8
+# the longest tests run beside the others, because each of them waits on one simulation at a time
+SLOW_TESTS := tests/test_faults.py tests/test_kick.py
 
 .PHONY: dac8 design characterise check test signoff pending clean
 
@@ -43,7 +45,9 @@ lap = times > $(BUILD)/times.txt; echo "step $(1): $$(( $$(date +%s) - start )) 
 # the settling and convergence checks read what signoff run leaves in build/signoff/dac8
 check: dac8
 	@status=0; start=$(STARTED); $(call lap,dac8); \
-	$(BIN)/pytest -q || status=1; $(call lap,pytest); \
+	$(BIN)/pytest -q -p no:cacheprovider --basetemp=build/pytest-slow $(SLOW_TESTS) > build/pytest-slow.log 2>&1 & slow=$$!; \
+	$(BIN)/pytest -q $(addprefix --ignore=,$(SLOW_TESTS)) || status=1; \
+	wait $$slow || status=1; echo "pytest $(SLOW_TESTS):"; cat build/pytest-slow.log; $(call lap,pytest); \
 	$(DOGLEG) characterise --ci --unit-check || status=1; $(call lap,unit check); \
 	$(BIN)/python -m dogleg.measure.logic --sizing $(BUILD)/sizing.json --work build/logic --jobs $$(nproc) || status=1; $(call lap,logic); \
 	$(BIN)/python -m dogleg.measure.weights_check || status=1; $(call lap,weights check); \
@@ -52,6 +56,7 @@ check: dac8
 	PATH="$(abspath $(BIN)):$$PATH" signoff sim signoff/dac8.toml bias_restart --schematic || status=1; $(call lap,signoff sim bias_restart); \
 	PATH="$(abspath $(BIN)):$$PATH" signoff sim signoff/dac8.toml bias_loop --schematic || status=1; $(call lap,signoff sim bias_loop); \
 	PATH="$(abspath $(BIN)):$$PATH" signoff sim signoff/dac8.toml sources || status=1; $(call lap,signoff sim sources); \
+	PATH="$(abspath $(BIN)):$$PATH" signoff sim signoff/dac8.toml array --corner tt || status=1; $(call lap,signoff sim array); \
 	PATH="$(abspath $(BIN)):$$PATH" signoff run signoff/dac8.toml || status=1; $(call lap,signoff run); \
 	$(BIN)/python -m dogleg.measure.settling_check || status=1; $(call lap,settling check); \
 	$(BIN)/python -m dogleg.measure.convergence || status=1; $(call lap,convergence); \

@@ -6,13 +6,16 @@ from dogleg.measure import sources
 
 
 def main() -> int:
+    # the file that the deck printed its cell currents to, sources.txt unless named
+    name = sys.argv[1] if len(sys.argv) > 1 else "sources.txt"
     try:
-        figures = sources.figures(sources.read_sources(Path(os.environ.get("SIGNOFF_DIR", ".")) / "sources.txt"))
+        currents = sources.read_sources(Path(os.environ.get("SIGNOFF_DIR", ".")) / name)
+        figures = sources.per_unit(currents) | sources.figures(currents)
     except sources.SourcesError as error:
         print(f"sources: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
     return 0
 
 

@@ -27,7 +27,7 @@ First review
      - Half of 0.42 um has no pfet_g5v0d10v5 model bin, so ngspice stops, and a crash is no catch.
      - high
      - The faulty cell connects 8 of its 16 units and ties the other 8 off as dummies.
-     - Not built yet. The fault needs the full array, netlist and layout, and no open issue names it. It is the pending row dogleg:fault:msb_half_width.
+     - tests/faults/msb_half_width.patch draws select 7's block with its first drain column (8 units) tied to AVDD, in the netlist templates and the layout alike. tests/test_faults.py::test_msb_half_width_passes_lvs_and_fails_dnl applies it to a copy, checks that every device is at least 0.42 um wide, runs `signoff run --only lvs` on the copy, where every cell still matches, and runs the static bench at tt on the schematic, which gives a DNL of 8.2 LSB. The [[fault]] entry in signoff/dac8.toml fails spec:dnl. Its catch on the extracted dac8 comes with the dac8 layout (issue 16).
    * - R3
      - The sizer_divides fault may not fail inl_yield.
      - A W*L swap in um2 gives sigma_u 4.2 %, where the row still passes in 83 % of seed sets.
@@ -134,10 +134,10 @@ These cases were raised before the array, logic, bias or top cell was drawn. Eac
      - A met1 rail 0.14 um wide and 42 um long, fed from one end, drops 4.8 mV and leaves its units 1.06 % low. A 20 um li1 tie carrying 8 uA drops 12 mV and moves full scale by 2.6 %, which takes the worst sample from +2.64 % to about +5.3 %. With parasitics = "c" the benches see neither.
      - medium
      - The array and dac8 are extracted with parasitics = "rc", the reference ties are drawn in metal, and the drop computed from the drawn metal is held against the rc extraction.
-     - In part. The source array dac8_sources is drawn with a met3 AVDD mesh and extracted with parasitics = "rc" in `signoff run`, and the sources bench runs on that extraction in `make check`. dogleg/layout/drop.py computes the AVDD drop from the drawn metal, and at tt it reads 1.4 times the extraction's spread over the MSB blocks (doc/dac8_array.md). The LSB groups spread 0.16 to 0.26 % from the MSB cells through the in-block contact drop, which the model leaves out, and that row is pending. The reference bank and its metal ties are not drawn yet, and dac8 whole is issue 16.
+     - In part. The source array dac8_sources is drawn with a met3 AVDD mesh, and it and dac8_array, the array with its steering bank, are extracted with parasitics = "rc" in `signoff run`. The sources bench runs on the first at every corner in `make check`, and the array bench on the second at tt. dogleg/layout/drop.py computes the AVDD drop from the drawn metal, and at tt it read 1.4 times the extraction's spread over the MSB blocks (dac8 source array, AVDD drop from the drawn metal). The LSB groups spread 0.16 to 0.26 % from the MSB cells through the in-block contact drop, which the model leaves out, and that row is pending. The reference bank has an empty placeholder in dac8_array, its metal ties are not drawn yet, and dac8 whole is issue 16.
    * - T4
      - The steering cell does not fit the pitch of the block columns.
      - The 16-unit steering cell is 29.07 um wide against a block of 21.03 um, so a bank in the column pitch needs 58 um beside an array of 42 um, and the drain lines jog past the neighbouring cells.
      - low
      - The steering cell is redrawn to the block pitch (two rows of 8 fingers), or the bank runs along the long side of the array.
-     - Not built yet. The source array is drawn with its drains on met2 tracks to its bottom edge, where the bank will sit (doc/dac8_array.md), and the bank itself is a pending row.
+     - dac8_steer is redrawn 5.855 um wide, a quarter of the block column: the cascode as four rows of four fingers over the switch pair side by side, each switch eight rows of two fingers. The steering bank dac8_steering puts one slot under every block, so each drain runs straight down on its own met2 track, and IOUTP and IOUTN cross the bank on two met3 buses of equal width and length. dac8_array holds the array and the bank and passes DRC, LVS and rc extraction in `signoff run` (dac8 source array, Steering bank and Array cell). tests/test_layout_steering.py checks each slot's place under its block, the straight drain tracks, that no drain track passes over a switch, and the output pair.

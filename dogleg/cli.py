@@ -62,10 +62,10 @@ def _build(args):
 
 
 def _write_layout(cells, sizing, out: Path):
-    from dogleg.layout import array
+    from dogleg.layout import steering
 
-    # the array checks the block order before any file is written
-    placed = array.write(sizing, out)
+    # the array and the steering bank check the block order and are drawn before any file is written
+    placed = steering.write(sizing, out)
     result = cells.write_all(sizing, out) | placed
     for cell, entry in result.items():
         print(f"wrote {entry['gds']}  {entry['width_um']:.2f} x {entry['height_um']:.2f} um"

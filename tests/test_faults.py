@@ -1,5 +1,6 @@
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -99,3 +100,47 @@ def test_thermometer_swap_fails_dnl_on_the_static_bench(tmp_path, dac8_corners):
 def test_thermometer_patch_leaves_the_checkout_alone():
     template = (ROOT / "dogleg" / "netlist" / "templates" / "decoder_row_column.spice.j2").read_text()
     assert '{{ inverter(line ~ "1", line ~ "1B", line ~ "1", size) -}}' in template
+
+
+def layout_copy(copy: Path):
+    environment = dict(os.environ, PYTHONPATH=str(copy))
+    completed = subprocess.run(
+        [sys.executable, "-m", "dogleg.cli", "layout", "--sizing", str(SIZING), "--out", str(copy / "build" / "dac8")],
+        cwd=copy, env=environment, text=True, capture_output=True,
+    )
+    assert completed.returncode == 0, f"dogleg layout failed on the copy:\n{completed.stdout[-3000:]}{completed.stderr[-3000:]}"
+
+
+def test_msb_half_width_passes_lvs_and_fails_dnl(tmp_path, dac8_corners):
+    copy = project_copy(tmp_path)
+    apply(FAULTS / "msb_half_width.patch", copy)
+    render_copy(copy)
+    layout_copy(copy)
+    sources = (copy / "netlist" / "dac8_sources.spice").read_text()
+    assert "DRAIN7 dac8_block_half" in sources, "the patch did not halve select 7's block"
+
+    # every device keeps a width that the kit has a model bin for
+    widths = [float(width) for path in (copy / "netlist").glob("*.spice")
+              for width in re.findall(r"\bW=([0-9.]+)", path.read_text())]
+    assert widths and min(widths) >= 0.42, f"the patched netlists hold a device {min(widths)} um wide"
+
+    # the halved block is drawn as it is netlisted, so LVS of every cell still matches
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH")
+    environment = dict(os.environ, PATH=f"{Path(sys.executable).parent}:{os.environ['PATH']}")
+    completed = subprocess.run(["signoff", "run", "signoff/dac8.toml", "--only", "lvs"], cwd=copy, env=environment,
+                               text=True, capture_output=True)
+    report = completed.stdout + completed.stderr
+    assert completed.returncode == 0 and "PASS  lvs" in report, f"LVS of the patched copy did not pass:\n{report[-3000:]}"
+
+    (copy / "benches").mkdir()
+    shutil.copy(ROOT / "benches" / "dac8_static.sp", copy / "benches")
+    run = tmp_path / "static"
+    ngspice.run(weights_check.deck("static", dac8_corners["tt"], "tt", None, copy), run, "static")
+    figures = linearity.static_figures(linearity.read_currents(run / "currents.txt"))
+    assert figures["dnl_max_lsb"] > 0.5, f"the halved cell gave max |DNL| {figures['dnl_max_lsb']:.3f} LSB"
+
+
+def test_msb_half_width_patch_leaves_the_checkout_alone():
+    assert "dac8_block_half" not in (ROOT / "dogleg" / "layout" / "array.py").read_text()
+    assert "dac8_block_half" not in (ROOT / "dogleg" / "netlist" / "templates" / "dac8_sources.spice.j2").read_text()

@@ -9,8 +9,7 @@ import numpy as np
 import pytest
 
 from dogleg import cli
-from dogleg.layout import array, cells, gds
-from dogleg.layout.rules import LayoutRuleError
+from dogleg.layout import array, cells, gds, steering
 from dogleg.netlist import array as netlist_array
 from dogleg.netlist import render
 
@@ -255,7 +254,14 @@ def test_other_cell_sizes_are_refused(tmp_path):
     assert not (tmp_path / "out").exists()
 
 
-def test_drain_tracks_need_met2_pitch():
-    assert array._tracks(7, 0, 2400) == [0, 400, 800, 1200, 1600, 2000, 2400]
-    with pytest.raises(LayoutRuleError, match="7 drain tracks"):
-        array._tracks(7, 0, 2395)
+def test_drain_tracks_sit_at_their_steering_slots(drawn):
+    sizing, report = drawn
+    entry = report["dac8_sources"]
+    cell = _top(entry["gds"])
+    origin = np.min([reference.origin for reference in cell.references if reference.cell.name in BLOCKS], axis=0)
+    wanted = steering.drain_x(array.parse_order(sizing), round(entry["pitch_um"][0] * 1000))
+    drains = {label.text: label.origin for label in cell.labels if label.text.startswith("DRAIN")}
+    assert set(drains) == set(wanted)
+    for net, x in wanted.items():
+        assert drains[net][0] == pytest.approx(origin[0] + x / 1000, abs=1e-6), net
+    assert min(np.diff(sorted(wanted.values()))) >= array.MET2_WIDTH + array.MET2_SPACE

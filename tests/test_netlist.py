@@ -7,8 +7,9 @@ from dogleg.netlist import render
 
 # a whole sizing as dogleg size writes it, trimmed to the keys the netlists read
 EXAMPLE = json.loads(open("tests/cases/bias/sizing.json").read())
-CELLS = {"array", "bias_regulated", "cell_lsb", "cell_msb", "dac8", "dac8_block", "dac8_lsb_block", "dac8_sources",
-         "dac8_steer", "decoder_row_column", "lsb_delay", "switch_driver", "unit"}
+CELLS = {"array", "bias_regulated", "cell_lsb", "cell_msb", "dac8", "dac8_array", "dac8_block", "dac8_lsb_block",
+         "dac8_lsb_steer", "dac8_sources", "dac8_steer", "dac8_steering", "decoder_row_column", "lsb_delay",
+         "switch_driver", "unit"}
 
 
 def test_cells_and_first_line():

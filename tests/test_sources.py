@@ -60,3 +60,19 @@ def test_msb_spread_leaves_the_lsb_groups_out():
     unit = (255 + 0.0015 + 0.0016) / 255
     assert figures["msb_spread_pct"] == pytest.approx(0.0001 / unit * 100, rel=1e-6)
     assert figures["per_unit_spread_pct"] == pytest.approx(0.0015 / unit * 100, rel=1e-6)
+
+
+def test_per_unit_current_by_hand():
+    # 16.16 uA over 16 units and 8.04 uA over 8 units
+    figures = sources.per_unit(currents(cell0=16.16e-6, lsb3=8.04e-6))
+    assert figures["cell0_per_unit_ua"] == pytest.approx(1.01)
+    assert figures["lsb3_per_unit_ua"] == pytest.approx(1.005)
+    assert figures["lsb0_per_unit_ua"] == pytest.approx(1.0)
+    assert len(figures) == len(sources.names())
+
+
+def test_per_unit_with_a_missing_cell_fails():
+    values = currents()
+    del values["cell14"]
+    with pytest.raises(sources.SourcesError, match="cell14"):
+        sources.per_unit(values)

@@ -23,7 +23,6 @@ MET2_WIDTH = rules.VIA + 2 * rules.MET2_ENCLOSE_VIA
 TRUNK_GAP = 700
 RING_SIDE_GAP = 1400
 RING_END_GAP = 1000
-TRACK_PITCH = 1000
 PIN_LENGTH = 500
 
 # AVDD mesh on met3
@@ -337,15 +336,6 @@ def _ring(cell, inner, net, label=True):
     return (ix0 - width, iy0 - width, ix1 + width, iy1 + width), (low, bottom, high, top)
 
 
-def _tracks(count, low, high):
-    """count tracks about the middle of low to high, at most TRACK_PITCH apart."""
-    pitch = TRACK_PITCH if count < 2 else min(TRACK_PITCH, rules.snap((high - low) // (count - 1)))
-    if pitch < MET2_WIDTH + MET2_SPACE:
-        raise LayoutRuleError(f"{count} drain tracks do not fit on a {(high - low) / 1000:g} um drain bar")
-    start = (low + high) // 2 - (count - 1) * pitch // 2
-    return [rules.snap(start + index * pitch) for index in range(count)]
-
-
 def _stack_pads(x, y, vertical):
     """The met2 box that a via1 and via2 stacked at (x, y) need."""
     via1 = (rules.VIA // 2 + rules.MET2_ENCLOSE_VIA, rules.VIA // 2 + rules.MET2_ENCLOSE_VIA_ONE)
@@ -443,23 +433,23 @@ def sources(order, parts):
         _rect(cell, "met2", met2[-1])
     _pin(cell, "met2", "VBP", (trunks[0] - MET2_WIDTH // 2, joins[0], trunks[0] + MET2_WIDTH // 2, joins[-1]))
 
-    # drains, each on a met2 track of its own down to the bottom edge
-    drain = _pin_centre(block, "DRAIN", 1)
-    span = sorted(int(x) for x in block.pins["DRAIN"].xy[:, 0])
-    lines = {column: [] for column in range(GRID)}
-    for select, (row, column) in enumerate(order["msb"]):
-        lines[column].append((row, f"DRAIN{select}", row * pitch_y + drain))
-    lsb_row, lsb_column = order["lsb"]
-    for bit in LSB_BITS:
-        lines[lsb_column].append((lsb_row, f"DRAINL{bit}", lsb_row * pitch_y + _pin_centre(lsb, f"DRAINL{bit}", 1)))
+    # drains, each on a met2 track of its own down to the bottom edge, at the x of its steering slot below
+    from dogleg.layout import steering
+
+    xs = steering.drain_x(order, pitch_x)
+    wanted = [(f"DRAIN{select}", place, block, "DRAIN") for select, place in enumerate(order["msb"])]
+    wanted += [(f"DRAINL{bit}", order["lsb"], lsb, f"DRAINL{bit}") for bit in LSB_BITS]
     pad = rules.VIA // 2 + rules.MET2_ENCLOSE_VIA_ONE
-    for column, wanted in lines.items():
-        for x, (_, net, y) in zip(_tracks(len(wanted), *span), sorted(wanted)):
-            x += column * pitch_x
-            _cut(cell, templates.via1, x, y, vertical=True)
-            met2.append((x - MET2_WIDTH // 2, outer[1], x + MET2_WIDTH // 2, y + pad))
-            _rect(cell, "met2", met2[-1])
-            _pin(cell, "met2", net, (x - MET2_WIDTH // 2, outer[1], x + MET2_WIDTH // 2, outer[1] + PIN_LENGTH))
+    reach = rules.VIA // 2 + rules.MET1_ENCLOSE_VIA_ONE
+    for net, (row, column), design, pin in wanted:
+        x, y = xs[net], row * pitch_y + _pin_centre(design, pin, 1)
+        low, high = (column * pitch_x + int(value) for value in sorted(design.pins[pin].xy[:, 0]))
+        if not low <= x <= high:
+            _rect(cell, "met1", (min(low, x - reach), y - strap, max(high, x + reach), y + strap))
+        _cut(cell, templates.via1, x, y, vertical=True)
+        met2.append((x - MET2_WIDTH // 2, outer[1], x + MET2_WIDTH // 2, y + pad))
+        _rect(cell, "met2", met2[-1])
+        _pin(cell, "met2", net, (x - MET2_WIDTH // 2, outer[1], x + MET2_WIDTH // 2, outer[1] + PIN_LENGTH))
 
     # AVDD mesh, met3 over every block row's tap strap, every block column edge and the ring
     rows = sorted(row * pitch_y + _pin_centre(block, "AVDD", 1) for row in range(GRID))
@@ -504,6 +494,7 @@ def sources(order, parts):
     avdd = {"straps": [(layer, (x0 + dx, y0 + dy, x1 + dx, y1 + dy)) for layer, (x0, y0, x1, y1) in avdd["straps"]],
             "stacks": [(x + dx, y + dy) for x, y in avdd["stacks"]],
             "port": (avdd["port"][0] + dx, avdd["port"][1] + dy),
+            "frame": (frame[0] + dx, frame[1] + dy, frame[2] + dx, frame[3] + dy),
             "blocks": {place: (place[1] * pitch_x + dx, place[0] * pitch_y + dy) for place in places}}
     return cell.design, centres, avdd
 
@@ -517,8 +508,8 @@ def _checked_pitch(order, block):
     return pitch
 
 
-def write(sizing, out_dir):
-    """Draw dac8_lsb_block and dac8_sources and write out_dir/CELL.gds for each, with its subcells."""
+def draw(sizing):
+    """dac8_sources and its parts for a sizing table, with the order, the sizes, the pitch and the AVDD metal."""
     order = parse_order(sizing)
     size = cells.parse_sizing(sizing)
     rows, columns = _checked_plan(size)
@@ -528,11 +519,18 @@ def write(sizing, out_dir):
              "dac8_dummy_column": dummy(size, rows, 1, "dac8_dummy_column"),
              "dac8_dummy_row": dummy(size, 1, columns, "dac8_dummy_row"),
              "dac8_dummy_corner": dummy(size, 1, 1, "dac8_dummy_corner")}
-    top, centres, _ = sources(order, parts)
+    top, centres, avdd = sources(order, parts)
+    return {"order": order, "size": size, "parts": parts, "sources": top, "centres": centres, "avdd": avdd,
+            "pitch": pitch}
 
-    # all drawn before the first file is written
-    libraries = {"dac8_lsb_block": gds.library([parts["dac8_lsb_block"]]),
-                 "dac8_sources": gds.library(list(parts.values()) + [top])}
+
+def libraries(drawn):
+    return {"dac8_lsb_block": gds.library([drawn["parts"]["dac8_lsb_block"]]),
+            "dac8_sources": gds.library(list(drawn["parts"].values()) + [drawn["sources"]])}
+
+
+def save(libraries, out_dir):
+    """Write out_dir/CELL.gds for each library, whose one top cell is CELL, and give their sizes."""
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     report = {}
@@ -543,10 +541,21 @@ def write(sizing, out_dir):
         (x0, y0), (x1, y1) = cell.bounding_box()
         width, height = round(x1 - x0, 3), round(y1 - y0, 3)
         report[name] = {"gds": str(path), "width_um": width, "height_um": height, "area_um2": round(width * height, 3)}
-    report["dac8_sources"]["pitch_um"] = pitch
-    report["dac8_sources"]["blocks"] = [
-        {"select": select, "row": row, "column": column, "centre_um": centres[row, column]}
-        for select, (row, column) in enumerate(order["msb"])]
-    report["dac8_sources"]["lsb_block"] = {"row": order["lsb"][0], "column": order["lsb"][1],
-                                           "centre_um": centres[order["lsb"]]}
+    return report
+
+
+def placed(drawn):
+    """The order and each block's centre, for layout.json."""
+    order, centres = drawn["order"], drawn["centres"]
+    return {"pitch_um": drawn["pitch"],
+            "blocks": [{"select": select, "row": row, "column": column, "centre_um": centres[row, column]}
+                       for select, (row, column) in enumerate(order["msb"])],
+            "lsb_block": {"row": order["lsb"][0], "column": order["lsb"][1], "centre_um": centres[order["lsb"]]}}
+
+
+def write(sizing, out_dir):
+    """Draw dac8_lsb_block and dac8_sources and write out_dir/CELL.gds for each, with its subcells."""
+    drawn = draw(sizing)
+    report = save(libraries(drawn), out_dir)
+    report["dac8_sources"] |= placed(drawn)
     return report

@@ -92,6 +92,7 @@ LAYERS = {
     "met2": {"drawing": (69, 20), "label": (69, 5), "pin": (69, 16)},
     "via2": {"drawing": (69, 44)},
     "met3": {"drawing": (70, 20), "label": (70, 5), "pin": (70, 16)},
+    "prBoundary": {"drawing": (235, 4)},
 }
 
 

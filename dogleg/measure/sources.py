@@ -38,6 +38,14 @@ def read_sources(path) -> dict[str, float]:
     return values
 
 
+def per_unit(currents: dict[str, float]) -> dict[str, float]:
+    """Each cell's current over its unit count, in uA."""
+    missing = [name for name in names() if name not in currents]
+    if missing:
+        raise SourcesError(f"no current for {', '.join(missing)}")
+    return {f"{name}_per_unit_ua": currents[name] / units(name) * 1e6 for name in names()}
+
+
 def figures(currents: dict[str, float]) -> dict[str, float]:
     missing = [name for name in names() if name not in currents]
     if missing:

@@ -2,18 +2,19 @@
 
 dogleg sizes mixed-signal blocks for SKY130 at 3.3 V. It maps a converter specification onto transistor sizes, SPICE netlists and a layout by direct-mapping synthesis: every size comes from a matching, output-impedance, charge-injection, headroom or settling equation evaluated on data that dogleg measures with ngspice. The first block is dac8, an 8-bit segmented current-steering DAC (4-bit unary MSB segment, 4-bit binary LSB segment, 1 uA unit, PMOS sources into 1 kOhm loads). All devices are the kit's 5 V transistors, sky130_fd_pr__pfet_g5v0d10v5 and sky130_fd_pr__nfet_g5v0d10v5.
 
-So far dogleg characterises both devices (ID, gm/ID and gds tables at every corner and a mismatch fit from pair Monte Carlo), sizes dac8 from them, the regulated bias included, renders the whole dac8 netlist (array, row-column decoder, LSB delay, switch drivers and the regulated bias), and draws the two cells that the array repeats, dac8_block (4 x 4 unit sources) and dac8_steer (the cell's cascode and differential switch pair), and the source array dac8_sources, the 4 x 4 grid of blocks in the sizer's order with the LSB block dac8_lsb_block, a dummy ring and both tie rings (doc/dac8_array.md). The static, weights, step, start-up and sfdr benches run on the schematic until dac8 is laid out, and the bias has benches of its own for its operating point, its start-up and its loop. The document dc convergence of the bias and the static benches (doc/) says why the dc sweeps are slow under the kit's hsa mode. What is not built yet is listed in signoff/pending.
+So far dogleg characterises both devices (ID, gm/ID and gds tables at every corner and a mismatch fit from pair Monte Carlo), sizes dac8 from them, the regulated bias included, renders the whole dac8 netlist (array, row-column decoder, LSB delay, switch drivers and the regulated bias), and draws the two cells that the array repeats, dac8_block (4 x 4 unit sources) and dac8_steer (the cell's cascode and differential switch pair), the source array dac8_sources, the 4 x 4 grid of blocks in the sizer's order with the LSB block dac8_lsb_block, a dummy ring and both tie rings, and dac8_array, which sets the steering bank dac8_steering under the source array, every cell's steering in the slot under its block, with room held for the reference bank (the document dac8 source array). The static, weights, step, start-up and sfdr benches run on the schematic until dac8 is laid out, and the bias has benches of its own for its operating point, its start-up and its loop. The document dc convergence of the bias and the static benches (doc/) says why the dc sweeps are slow under the kit's hsa mode. What is not built yet is listed in signoff/pending.
 
 ## Use
 
     make dac8           # size, render the netlists and draw the layouts into build/dac8/
     make design SPEC=path/to/spec.toml   # the same for any specification, into build/NAME/
     make check          # the tests, the short characterisation and unit check, the logic, weights, cell and bias checks,
+                        # the sources bench and the array bench (tt) on the rc extractions,
                         # signoff run signoff/dac8.toml, then the settling prediction against its step figures
                         # and the convergence check of the bias sweep and the static bench (dogleg.measure.convergence)
     make characterise   # rewrite the device tables and the mismatch fit (about 2 minutes on 8 cores)
 
-`make dac8` creates a virtual environment in .venv and installs dogleg into it on first use. `make check` prints the wall time of each step, and `make pending` prints the items that are not met yet.
+`make dac8` creates a virtual environment in .venv and installs dogleg into it on first use. `make check` prints the wall time of each step, and `make pending` prints the items that are not met yet. It runs the fault and kick tests (tests/test_faults.py, tests/test_kick.py) in a second pytest beside the others and prints their log after them.
 
 | command | writes |
 |---|---|

@@ -31,13 +31,15 @@ ss_hot leaves a window of 42 mV for the array drain, so the bias must hold the d
 | cell | width (um) | height (um) | area (um2) |
 |---|---|---|---|
 | dac8_block | 23.43 | 3.98 | 93.1 |
-| dac8_steer | 29.07 | 3.03 | 88.1 |
+| dac8_steer | 5.855 | 10.905 | 63.8 |
 
-The areas were written by `dogleg layout` and match signoff's figures dac8_block.area_um2 and dac8_steer.area_um2. Each row of the block holds four units that share source and drain diffusion, and the gates of all rows join in poly. The steering cell places the cascode row over the switch row, with the two switches mirrored about the shared COMMON column. Every port is labelled on met1. The cells route in li1 and met1 only.
+The areas were written by `dogleg layout` on 2026-12-21 and match signoff's figures dac8_block.area_um2 and dac8_steer.area_um2. Each row of the block holds four units that share source and drain diffusion, and the gates of all rows join in poly.
+
+The steering cell is drawn to a quarter of the block's width, so that four of them sit under a column of four blocks in the steering bank (dac8 source array, Steering bank). The cascode sits on top as four rows of four fingers, its gates joined through the rows and its VCP contacts at the top. Below it the switch pair stands side by side, P on the left and N its mirror image, each eight rows of two fingers with its gate contacts at the bottom. DRAIN enters at the top edge 0.27 um right of the cell's centre line, and SWP and SWN leave at the bottom edge as two met2 lines of equal length, mirror images of each other. The nets are collected on met1 bars and joined on met2 lines inside the cell. The first drawing, 29.07 um wide with the whole switch pair in one row of 32 fingers, did not fit the column pitch (review finding T4).
 
 ## Cell bench
 
-benches/msb_cell_dc.sp biases one dac8_block and one dac8_steer from a reference block and a replica cell, both held at V_SD = 1.0 V by ideal amplifiers in the bench, and drives each output from 0.255 V. It prints the cell current with each switch on, the off-switch leakage and the small-signal output resistance at IOUTP. The figures below were printed by `signoff sim signoff/dac8.toml msb_cell` on the extracted cells (Magic extraction with capacitance only) in the clean-clone CI run of commit 0a5f572 on 2026-12-20.
+benches/msb_cell_dc.sp biases one dac8_block and one dac8_steer from a reference block and a replica cell, both held at V_SD = 1.0 V by ideal amplifiers in the bench, and drives each output from 0.255 V. It prints the cell current with each switch on, the off-switch leakage and the small-signal output resistance at IOUTP. The figures below were printed by `signoff sim signoff/dac8.toml msb_cell` on the extracted cells (Magic extraction with capacitance only) in the clean-clone CI run of commit 0a5f572 on 2026-12-20. The same command on the redrawn steering cell on 2026-12-21 printed the same figures to the digits shown.
 
 | corner | IOUTP current (uA) | IOUTN current (uA) | source V_SD (V) | VCP below AVDD (V) | Rout (MOhm) | off leakage (nA) |
 |---|---|---|---|---|---|---|
