@@ -27,7 +27,9 @@ SEQUENCE = (63, 64, 63, 31, 32, 31)
 START_NS = 2.0
 PERIOD_NS = 6.0
 INPUT_EDGE_PS = 100.0
-STEP_PS = 5.0
+# against 5 ps, a 20 ps largest step moved the delays and the skew by about 1 ps at tt and ss_hot, and ran
+# three times faster
+STEP_PS = 20.0
 
 
 class LogicError(RuntimeError):

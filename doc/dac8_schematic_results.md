@@ -138,7 +138,7 @@ The sizer targets 60 degrees with 144 fF on the amplifier output. Its pole model
 
 ## Decoder and switch driver
 
-`python -m dogleg.measure.logic`, which `make check` runs, checks all 256 codes of the decoder and the LSB delay at tt, ss_hot and ff_cold, and measures delays and the switch-driver crossing at every corner. Every code is correct at the three corners. The decoder delay is at most 0.68 ns (ss_hot, code 64 to 63) against the 3 ns allowed for it, and the LSB path follows the SEL lines within 0.14 ns. The two switch gates cross at 0.02 to 0.04 V, so both switches are never off together. No SEL line glitches at code 63 to 64 or back when the data inputs switch together.
+`python -m dogleg.measure.logic`, which `make check` runs, checks all 256 codes of the decoder and the LSB delay at tt, ss_hot and ff_cold, and measures delays and the switch-driver crossing at every corner. Every code is correct at the three corners. The decoder delay is at most 0.68 ns (ss_hot, code 64 to 63) against the 3 ns allowed for it, and the LSB path follows the SEL lines within 0.14 ns. The two switch gates cross at 0.02 to 0.04 V, so both switches are never off together. No SEL line glitches at code 63 to 64 or back when the data inputs switch together. These figures were taken with a largest time step of 5 ps. The step is now 20 ps, which moved the decoder delay, the LSB delay and their skew by about 1 ps at tt and ss_hot in runs of 2026-12-21 (at tt the decoder delay read 0.421 ns with 5 ps in CI, 0.4214 ns with 10 ps and 0.4225 ns with 20 ps), and cut the timing deck from about 230 s to about 75 s a corner.
 
 ## Weights bench against the full sweep
 
