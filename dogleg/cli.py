@@ -62,11 +62,11 @@ def _build(args):
 
 
 def _write_layout(cells, sizing, out: Path):
-    from dogleg.layout import steering
+    from dogleg.layout import logic, steering
 
     # the array and the steering bank check the block order and are drawn before any file is written
     placed = steering.write(sizing, out)
-    result = cells.write_all(sizing, out) | placed
+    result = cells.write_all(sizing, out) | placed | logic.write(out)
     for cell, entry in result.items():
         print(f"wrote {entry['gds']}  {entry['width_um']:.2f} x {entry['height_um']:.2f} um"
               f"  {entry['area_um2']:.1f} um2")

@@ -15,10 +15,15 @@ HVI_WIDTH = 600  # hvi.1
 HVNTM_WIDTH = 700  # hvntm.1
 HVNTM_ENCLOSE_NDIFF = 185  # hvntm.3
 HVI_ENCLOSE_DIFF = 180  # difftap.22
+NWELL_SPACE_HV_NDIFF = 430  # difftap.18
+NWELL_SPACE_HV_PTAP = 430  # difftap.20
+# Magic's deck holds a p-tap this far from p-diffusion and n-taps in an nwell
+HV_NWELL_DIFF_PTAP_SPACE = 760  # difftap.20 + difftap.17, difftap.19
 
 # diffusion and tap
 DIFF_SPACE_HV = 300  # difftap.15a
 DIFF_TAP_SPACE = 270  # difftap.3
+NDIFF_PTAP_SPACE_HV = 370  # difftap.15b
 GATE_WIDTH_MIN = 420  # difftap.2
 TAP_AREA = 70110  # nsd.10b
 LATCHUP_TAP_REACH = 15000  # LU.3

@@ -1,0 +1,5 @@
+* {{ generator }}
+.subckt logic_inv2 AVDD AVSS A Y
+XN Y A AVSS AVSS {{ logic.nmos }} W={{ logic.row_inverter.n }} L={{ logic.l_um }} mult=1
+XP Y A AVDD AVDD {{ logic.pmos }} W={{ logic.row_inverter.p }} L={{ logic.l_um }} mult=1
+.ends logic_inv2
