@@ -73,13 +73,25 @@ def test_patch_leaves_the_checkout_alone():
     assert "sigma_target**2 * width * length" in (ROOT / "dogleg" / "sizing" / "matching.py").read_text()
 
 
-def render_copy(copy: Path):
+def dogleg_on_copy(copy: Path, command: str, out: Path):
     environment = dict(os.environ, PYTHONPATH=str(copy))
     completed = subprocess.run(
-        [sys.executable, "-m", "dogleg.cli", "netlist", "--sizing", str(SIZING), "--out", str(copy / "netlist")],
+        [sys.executable, "-m", "dogleg.cli", command, "--sizing", str(SIZING), "--out", str(out)],
         cwd=copy, env=environment, text=True, capture_output=True,
     )
-    assert completed.returncode == 0, f"dogleg netlist failed on the copy:\n{completed.stdout[-3000:]}{completed.stderr[-3000:]}"
+    assert completed.returncode == 0, f"dogleg {command} failed on the copy:\n{completed.stdout[-3000:]}{completed.stderr[-3000:]}"
+
+
+def render_copy(copy: Path):
+    dogleg_on_copy(copy, "netlist", copy / "netlist")
+
+
+def static_figures(copy: Path, run: Path, corner, library: str) -> dict:
+    """The static bench at one corner on the copy's schematic, with the models of library."""
+    (copy / "benches").mkdir(exist_ok=True)
+    shutil.copy(ROOT / "benches" / "dac8_static.sp", copy / "benches")
+    ngspice.run(weights_check.deck("static", corner, library, None, copy), run, "static")
+    return linearity.static_figures(linearity.read_currents(run / "currents.txt"))
 
 
 def test_thermometer_swap_fails_dnl_on_the_static_bench(tmp_path, dac8_corners):
@@ -89,11 +101,7 @@ def test_thermometer_swap_fails_dnl_on_the_static_bench(tmp_path, dac8_corners):
     decoder = (copy / "netlist" / "decoder_row_column.spice").read_text()
     assert "XR1N R2 R1B" in decoder and "XR2N R1 R2B" in decoder, "the patch did not swap the row lines"
 
-    (copy / "benches").mkdir()
-    shutil.copy(ROOT / "benches" / "dac8_static.sp", copy / "benches")
-    run = tmp_path / "static"
-    ngspice.run(weights_check.deck("static", dac8_corners["tt"], "tt", None, copy), run, "static")
-    figures = linearity.static_figures(linearity.read_currents(run / "currents.txt"))
+    figures = static_figures(copy, tmp_path / "static", dac8_corners["tt"], "tt")
     assert figures["dnl_max_lsb"] > 0.5, f"the swapped row lines gave max |DNL| {figures['dnl_max_lsb']:.3f} LSB"
 
 
@@ -102,20 +110,11 @@ def test_thermometer_patch_leaves_the_checkout_alone():
     assert '{{ inverter(line ~ "1", line ~ "1B", line ~ "1", size) -}}' in template
 
 
-def layout_copy(copy: Path):
-    environment = dict(os.environ, PYTHONPATH=str(copy))
-    completed = subprocess.run(
-        [sys.executable, "-m", "dogleg.cli", "layout", "--sizing", str(SIZING), "--out", str(copy / "build" / "dac8")],
-        cwd=copy, env=environment, text=True, capture_output=True,
-    )
-    assert completed.returncode == 0, f"dogleg layout failed on the copy:\n{completed.stdout[-3000:]}{completed.stderr[-3000:]}"
-
-
 def test_msb_half_width_passes_lvs_and_fails_dnl(tmp_path, dac8_corners):
     copy = project_copy(tmp_path)
     apply(FAULTS / "msb_half_width.patch", copy)
     render_copy(copy)
-    layout_copy(copy)
+    dogleg_on_copy(copy, "layout", copy / "build" / "dac8")
     sources = (copy / "netlist" / "dac8_sources.spice").read_text()
     assert "DRAIN7 dac8_block_half" in sources, "the patch did not halve select 7's block"
 
@@ -133,11 +132,7 @@ def test_msb_half_width_passes_lvs_and_fails_dnl(tmp_path, dac8_corners):
     report = completed.stdout + completed.stderr
     assert completed.returncode == 0 and "PASS  lvs" in report, f"LVS of the patched copy did not pass:\n{report[-3000:]}"
 
-    (copy / "benches").mkdir()
-    shutil.copy(ROOT / "benches" / "dac8_static.sp", copy / "benches")
-    run = tmp_path / "static"
-    ngspice.run(weights_check.deck("static", dac8_corners["tt"], "tt", None, copy), run, "static")
-    figures = linearity.static_figures(linearity.read_currents(run / "currents.txt"))
+    figures = static_figures(copy, tmp_path / "static", dac8_corners["tt"], "tt")
     assert figures["dnl_max_lsb"] > 0.5, f"the halved cell gave max |DNL| {figures['dnl_max_lsb']:.3f} LSB"
 
 
