@@ -489,14 +489,12 @@ def bank(order, parts, pitch_x):
     return cell.design, joins
 
 
-def reference_half(drawn):
+def reference_half(drawn, extent):
     """An empty cell the size of one half of the reference bank: four units amid dummies in a block's
     footprint, with the dummy ring and both tie rings that the source array has round its grid."""
-    sources = gds.library(list(drawn["parts"].values()) + [drawn["sources"]])[drawn["sources"].cellname]
-    (x0, y0), (x1, y1) = sources.bounding_box()
     pitch_x, pitch_y = (round(value * 1000) for value in drawn["pitch"])
-    margin_x = (round((x1 - x0) * 1000) - array.GRID * pitch_x) // 2
-    margin_y = (round((y1 - y0) * 1000) - array.GRID * pitch_y) // 2
+    margin_x = (extent[0] - array.GRID * pitch_x) // 2
+    margin_y = (extent[1] - array.GRID * pitch_y) // 2
     cell = cells._Cell("dac8_reference_half")
     cell.rect("prBoundary", 0, 0, pitch_x + 2 * margin_x, pitch_y + 2 * margin_y)
     return cell.design
@@ -513,13 +511,12 @@ def reference_study(drawn, halves):
             "worst_pct": round(abs(errors[worst]) * 100, 4)}
 
 
-def array_cell(drawn, bank_design, joins, pitch_x, placeholder):
+def array_cell(drawn, bank_design, joins, pitch_x, placeholder, extent):
     """dac8_array: the bank under dac8_sources, each drain track running on into its slot, a ptap ring round the
     bank that shares its top side with the sources' ptap ring, and AVDD tied to the sources' mesh on met3."""
     cell = cells._Cell("dac8_array")
     sources, avdd = drawn["sources"], drawn["avdd"]
-    library = gds.library(list(drawn["parts"].values()) + [sources])
-    sources_width = round(library[sources.cellname].bounding_box()[1][0] * 1000)
+    sources_width = extent[0]
     grid_x = avdd["blocks"][(0, 0)][0]
     bank_x = grid_x - joins["grid_x"]
     sources_y = joins["top"] + SOURCES_GAP
@@ -569,7 +566,7 @@ def array_cell(drawn, bank_design, joins, pitch_x, placeholder):
                                                 bottom + array.PIN_LENGTH))
 
     # reference bank halves, above the sources and below the bank on the grid's vertical centre line
-    sources_top = sources_y + round(library[sources.cellname].bounding_box()[1][1] * 1000)
+    sources_top = sources_y + extent[1]
     _, _, half_width, half_height = array._bbox(placeholder)
     grid_centre = (grid_x + array.GRID * pitch_x // 2,
                    sources_y + avdd["blocks"][(0, 0)][1] + array.GRID * round(drawn["pitch"][1] * 1000) // 2)
@@ -603,11 +600,14 @@ def draw(sizing):
     width = slot_width(pitch_x)
     parts = {"dac8_steer": steer(drawn["size"], width), "dac8_lsb_steer": lsb_steer(drawn["size"], width)}
     bank_design, joins = bank(drawn["order"], parts, pitch_x)
-    placeholder = reference_half(drawn)
-    top, plan = array_cell(drawn, bank_design, joins, pitch_x, placeholder)
+
+    # the sources' extent, its lower left corner on the origin, from the library that is written
+    libraries = array.libraries(drawn)
+    extent = [round(value * 1000) for value in libraries["dac8_sources"][drawn["sources"].cellname].bounding_box()[1]]
+    placeholder = reference_half(drawn, extent)
+    top, plan = array_cell(drawn, bank_design, joins, pitch_x, placeholder, extent)
     joins["reference_bank"] = plan
     steering_cells = [parts["dac8_steer"], parts["dac8_lsb_steer"], bank_design]
-    libraries = array.libraries(drawn)
     libraries["dac8_lsb_steer"] = gds.library([parts["dac8_lsb_steer"]])
     libraries["dac8_steering"] = gds.library(steering_cells)
     libraries["dac8_array"] = gds.library(list(drawn["parts"].values()) + [drawn["sources"]] + steering_cells
