@@ -49,7 +49,9 @@ check: dac8
 	$(BIN)/pytest -q $(addprefix --ignore=,$(SLOW_TESTS)) || status=1; \
 	wait $$slow || status=1; echo "pytest $(SLOW_TESTS):"; cat build/pytest-slow.log; $(call lap,pytest); \
 	$(DOGLEG) characterise --ci --unit-check || status=1; $(call lap,unit check); \
-	$(BIN)/python -m dogleg.measure.logic --sizing $(BUILD)/sizing.json --work build/logic --jobs $$(nproc) || status=1; $(call lap,logic); \
+	rm -rf build/extracted build/logic/logic.json; \
+	PATH="$(abspath $(BIN)):$$PATH" signoff extract signoff/dac8.toml decoder_row_column lsb_delay switch_driver || status=1; \
+	$(BIN)/python -m dogleg.measure.logic --sizing $(BUILD)/sizing.json --work build/logic --jobs $$(nproc) --extracted build/extracted || status=1; $(call lap,logic); \
 	$(BIN)/python -m dogleg.measure.weights_check || status=1; $(call lap,weights check); \
 	PATH="$(abspath $(BIN)):$$PATH" signoff sim signoff/dac8.toml msb_cell || status=1; $(call lap,signoff sim msb_cell); \
 	PATH="$(abspath $(BIN)):$$PATH" signoff sim signoff/dac8.toml bias --schematic || status=1; $(call lap,signoff sim bias); \
@@ -58,7 +60,7 @@ check: dac8
 	PATH="$(abspath $(BIN)):$$PATH" signoff sim signoff/dac8.toml sources || status=1; $(call lap,signoff sim sources); \
 	PATH="$(abspath $(BIN)):$$PATH" signoff sim signoff/dac8.toml array --corner tt || status=1; $(call lap,signoff sim array); \
 	PATH="$(abspath $(BIN)):$$PATH" signoff run signoff/dac8.toml || status=1; $(call lap,signoff run); \
-	$(BIN)/python -m dogleg.measure.settling_check || status=1; $(call lap,settling check); \
+	$(BIN)/python -m dogleg.measure.settling_check --logic build/logic/logic.json || status=1; $(call lap,settling check); \
 	$(BIN)/python -m dogleg.measure.convergence || status=1; $(call lap,convergence); \
 	exit $$status
 

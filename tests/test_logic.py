@@ -284,19 +284,40 @@ def test_missing_or_garbled_full_scale_output_fails(specification, message):
         measure.output_level(sizing)
 
 
-def fake_runs(monkeypatch, crossing_v=0.1, limit_v=0.5):
-    calls = {"levels": [], "timing": [], "driver": []}
+def edge(decoder_ns=0.5, lsb_ns=0.45, skew_ns=-0.05, crossing_v=0.1, glitch=("SEL2", 0.0, 0.01), switch_ns=None):
+    line, width, depth = glitch
+    switch_ns = switch_ns if switch_ns is not None else max(value for value in (decoder_ns, lsb_ns, 0.0)
+                                                             if value is not None) + 0.4
+    return {"codes": [63, 64], "delays_ns": {}, "line_delays_ns": {"r1": 0.3}, "decoder_delay_ns": decoder_ns,
+            "switch_delay_ns": switch_ns,
+            "lsb_delay_ns": lsb_ns, "skew_ns": skew_ns, "glitches": {}, "crossing_v": crossing_v,
+            "worst_glitch": {"line": line, "width_ns": width, "extreme_v": depth, "depth_v": depth,
+                             "switch_width_ns": 0.0}}
 
-    def levels(where, folder):
-        calls["levels"].append(where.name)
+
+def fake_runs(monkeypatch, crossing_v=0.1, limit_v=0.5, extracted_delay_ns=0.5, fail=None):
+    calls = {"levels": [], "timing": [], "driver": [], "cells": []}
+
+    def record(kind, name, cells):
+        calls.setdefault(kind if cells is None else f"extracted {kind}", []).append(name)
+        if cells is not None:
+            calls["cells"].append(cells)
+        if (kind, name, cells is not None) == fail:
+            raise measure.LogicError("no vector xdec.r1")
+
+    def levels(where, folder, cells=None):
+        record("levels", where.name, cells)
         return {"corner": where.name, "codes": 256, "failures": []}
 
-    def timing(sizing, name, folder):
-        calls["timing"].append(name)
-        return {"corner": name, "crossing_limit_v": limit_v, "edges": []}
+    def timing(sizing, name, folder, cells=None):
+        record("timing", name, cells)
+        return {"corner": name, "crossing_limit_v": limit_v,
+                "edges": [edge(0.4, switch_ns=0.4),
+                          edge(0.5 if cells is None else extracted_delay_ns,
+                               switch_ns=0.5 if cells is None else extracted_delay_ns)]}
 
-    def driver(sizing, name, folder):
-        calls["driver"].append(name)
+    def driver(sizing, name, folder, cells=None):
+        record("driver", name, cells)
         return {"corner": name, "crossing_v": [crossing_v], "crossing_limit_v": limit_v,
                 "fall_delay_ns": [0.2], "rise_delay_ns": [0.5]}
 
@@ -333,10 +354,287 @@ def test_main_fails_before_ngspice_without_corners_or_full_scale(tmp_path, monke
     del sizing[key]
     assert measure.main(write_sizing(tmp_path / "sizing.json", sizing)) == 1
     assert message in capsys.readouterr().err
-    assert calls == {"levels": [], "timing": [], "driver": []}
+    assert calls == {"levels": [], "timing": [], "driver": [], "cells": []}
     assert not (tmp_path / "work").exists()
 
 
 def test_main_fails_without_a_sizing(tmp_path, capsys):
     assert measure.main(["--sizing", str(tmp_path / "none.json"), "--work", str(tmp_path / "work")]) == 1
     assert "no sizing file" in capsys.readouterr().err
+
+
+EXTRACTED = CASES / "extracted"
+
+
+def extracted_folder(tmp_path, cell=None, case=None):
+    folder = tmp_path / "extracted"
+    folder.mkdir()
+    for path in EXTRACTED.iterdir():
+        (folder / path.name).write_bytes(path.read_bytes())
+    if case is not None:
+        (folder / f"{cell}.spice").write_bytes((CASES / case).read_bytes())
+    return folder
+
+
+def test_extracted_netlists_are_read():
+    cells = measure.read_extracted(EXTRACTED)
+    assert list(cells) == list(measure.CELLS)
+    assert cells["decoder_row_column"].startswith(".subckt decoder_row_column AVDD AVSS D7 D6 D5 D4\n+ SEL0")
+    assert cells["lsb_delay"].splitlines()[-1] == ".ends lsb_delay"
+    assert cells["switch_driver"].splitlines()[1] == "X0 SELB SEL AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5"
+
+    deck = measure.logic_deck(measure.sizing_corner(SIZING, "tt"), (0, 255), cells)
+    assert "Cw0 R1 AVSS 3.1e-15" in deck.splitlines()
+    assert "XINN" not in deck and deck.splitlines().count(".end") == 1
+
+
+def test_missing_extracted_netlist_fails(tmp_path):
+    folder = extracted_folder(tmp_path)
+    (folder / "lsb_delay.spice").unlink()
+    with pytest.raises(measure.LogicError, match=r"lsb_delay.spice: no extracted netlist of lsb_delay"):
+        measure.read_extracted(folder)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("switch_driver_renamed.spice", r"line 2: the subcircuit is switch_drv, expected switch_driver"),
+    ("switch_driver_swapped_ports.spice",
+     r"ports AVDD AVSS SEL SWN SWP differ from the schematic's AVDD AVSS SEL SWP SWN"),
+    ("switch_driver_truncated.spice", r"the subcircuit switch_driver from line 2 is not closed by exactly one .ends"),
+    ("switch_driver_two_cells.spice", r"holds 2 .subckt statements \(line 2, line 6\), expected only switch_driver"),
+])
+def test_wrong_extracted_netlist_fails(tmp_path, case, message):
+    folder = extracted_folder(tmp_path, "switch_driver", case)
+    with pytest.raises(measure.LogicError, match=r"switch_driver.spice: " + message):
+        measure.read_extracted(folder)
+
+
+@pytest.mark.parametrize("content, message", [
+    (b"\x89PNG\r\n\x1a\n\x00\xff\xfe", "not a text netlist"),
+    (b"", "holds no .subckt"),
+    (b"+ AVDD AVSS\n.subckt switch_driver AVDD AVSS SEL SWP SWN\n.ends\n", "line 1 continues no statement"),
+    (b".subckt\nX0 a b c d m\n.ends\n", "line 1: the subcircuit is unnamed, expected switch_driver"),
+    (b".subckt switch_driver AVDD AVSS SEL SWP SWN\n.ends switch_driver\n",
+     "the subcircuit switch_driver holds no devices"),
+    (b".subckt switch_driver AVDD AVSS SEL SWP SWN\nX0 a b c d m\n.ends lsb_delay\n",
+     "line 3: .ends lsb_delay closes switch_driver"),
+    (b".ends\n.subckt switch_driver AVDD AVSS SEL SWP SWN\nX0 a b c d m\n",
+     "the subcircuit switch_driver from line 2 is not closed by exactly one .ends"),
+    (b".subckt switch_driver AVDD AVSS SEL SWP SWN\nX0 a b c d m\n.ends\n.end\nX1 a b c d m\n",
+     "line 4: .end lies outside"),
+    (b".subckt switch_driver AVDD AVSS SEL SWP SWN\nX0 a b c d m\n.ends\nX1 a b c d m\n",
+     "line 4: X1 lies outside"),
+    (b".include other.spice\n.subckt switch_driver AVDD AVSS SEL SWP SWN\nX0 a b c d m\n.ends\n",
+     "line 1: .include lies outside"),
+])
+def test_garbled_extracted_netlist_fails(tmp_path, content, message):
+    folder = extracted_folder(tmp_path)
+    (folder / "switch_driver.spice").write_bytes(content)
+    with pytest.raises(measure.LogicError, match=re.escape(f"switch_driver.spice: {message}")):
+        measure.read_extracted(folder)
+
+
+def test_schematic_stand_ins_run_as_extracted_netlists(tmp_path):
+    folder = tmp_path / "stand_ins"
+    folder.mkdir()
+    for cell, text in measure.netlists().items():
+        (folder / f"{cell}.spice").write_text(text + ".end\n")
+    cells = measure.read_extracted(folder)
+    result = measure.check_logic(measure.sizing_corner(SIZING, "tt"), tmp_path / "levels", (0, 64, 149, 255), cells)
+    assert result["failures"] == []
+
+
+def test_unnamed_decoder_line_is_named(tmp_path, monkeypatch):
+    def run(deck, folder, name):
+        raise measure.ngspice.NgspiceError("ngspice reported 'Error: no such vector xdec.r1', see timing.log")
+
+    monkeypatch.setattr(measure.ngspice, "run", run)
+    with pytest.raises(measure.LogicError, match=r"at tt has no vector xdec\.r1, so the decoder netlist has no net "
+                                                 r"named R1 \(ngspice reported"):
+        measure.measure_timing(SIZING, "tt", tmp_path, cells=measure.netlists())
+
+
+def test_other_ngspice_errors_pass_through(tmp_path, monkeypatch):
+    def run(deck, folder, name):
+        raise measure.ngspice.NgspiceError("ngspice reported 'timestep too small'")
+
+    monkeypatch.setattr(measure.ngspice, "run", run)
+    with pytest.raises(measure.ngspice.NgspiceError, match="timestep too small"):
+        measure.measure_timing(SIZING, "tt", tmp_path)
+
+
+def timing_result(name, *delays):
+    return {"corner": name, "crossing_limit_v": 0.5, "edges": [edge(delay) for delay in delays]}
+
+
+@pytest.mark.parametrize("delays", [(0.52, None, 0.71), (0.71, None, 0.52)])
+def test_worst_decoder_delay_is_the_greatest(delays):
+    assert measure.worst_decoder_delay(timing_result("tt", *delays)) == 0.71
+
+
+def test_no_decoder_delay_fails():
+    with pytest.raises(measure.LogicError, match="no decoder delay was measured at tt"):
+        measure.worst_decoder_delay(timing_result("tt", None, None))
+    with pytest.raises(measure.LogicError, match="no decoder delay was measured at tt"):
+        measure.worst_decoder_delay(timing_result("tt"))
+
+
+@pytest.mark.parametrize("delay, over", [(3.001, True), (3.0, False), (2.999, False)])
+def test_decoder_delay_is_held_against_the_allotment(delay, over):
+    found = measure.over_allotment([timing_result("ss_hot", 0.4, delay, 0.5)], 3.0)
+    assert found == ([("ss_hot", delay)] if over else [])
+
+
+@pytest.mark.parametrize("delay, over", [(3.001, True), (3.0, False)])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_switch_gate_delay_is_held_against_the_allotment(delay, over, reverse):
+    edges = [edge(0.4, switch_ns=delay), edge(0.5, switch_ns=1.0)]
+    timing = {"corner": "ss_hot", "crossing_limit_v": 0.5, "edges": edges[::-1] if reverse else edges}
+    found = measure.over_allotment([timing], 3.0, "switch_delay_ns")
+    assert found == ([("ss_hot", delay)] if over else [])
+    assert measure.over_allotment([timing], 3.0) == []
+
+
+def test_every_corner_over_the_allotment_is_named():
+    results = [timing_result("tt", 2.9), timing_result("ss_hot", 3.2), timing_result("ff_cold", 3.1)]
+    assert measure.over_allotment(results, 3.0) == [("ss_hot", 3.2), ("ff_cold", 3.1)]
+    assert measure.over_allotment(results[::-1], 3.0) == [("ff_cold", 3.1), ("ss_hot", 3.2)]
+
+
+@pytest.mark.parametrize("settling, message", [
+    (None, "missing or garbled"),
+    ({}, "missing or garbled"),
+    ({"decoder_delay_ns": "3 ns"}, "missing or garbled"),
+    ({"decoder_delay_ns": -0.1}, "is not a delay"),
+    ({"decoder_delay_ns": float("inf")}, "is not a delay"),
+])
+def test_missing_or_garbled_allotment_fails(settling, message):
+    sizing = copy.deepcopy(SIZING)
+    if settling is None:
+        del sizing["specification"]["settling"]
+    else:
+        sizing["specification"]["settling"] = settling
+    with pytest.raises(measure.LogicError, match=message):
+        measure.decoder_allotment(sizing)
+    assert measure.decoder_allotment(SIZING) == 3.0
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_figures_pick_across_edges_in_any_order(reverse):
+    edges = [edge(0.6, lsb_ns=0.4, skew_ns=-0.08, crossing_v=0.25, glitch=("SEL3", 0.02, 0.3)),
+             edge(0.5, lsb_ns=0.7, skew_ns=0.05, crossing_v=0.1, glitch=("SEL5", 0.01, 1.2))]
+    timing = {"corner": "tt", "crossing_limit_v": 0.46, "edges": edges[::-1] if reverse else edges}
+    driver = {"crossing_v": [0.3, 0.2][::-1] if reverse else [0.3, 0.2], "fall_delay_ns": [0.27, 0.18],
+              "rise_delay_ns": [0.57, 0.62]}
+    worst = measure.worst_figures(timing, driver)
+    assert worst["decoder_delay_ns"] == 0.6 and worst["lsb_delay_ns"] == 0.7 and worst["skew_ns"] == -0.08
+    assert worst["glitch"]["line"] == "SEL3"
+    assert worst["crossing_v"] == 0.3 and worst["crossing_limit_v"] == 0.46
+    assert worst["fall_delay_ns"] == 0.27 and worst["rise_delay_ns"] == 0.62
+
+    driver["crossing_v"] = [0.2, 0.1]
+    assert measure.worst_figures(timing, driver)["crossing_v"] == 0.25
+
+
+def test_main_runs_the_extracted_cells_at_the_three_picks(tmp_path, monkeypatch, capsys):
+    sizing = copy.deepcopy(SIZING)
+    sizing["corners"].append({"name": "fs", "process": "fs", "avdd_v": 3.3, "temperature_c": 27.0, "table": "fs"})
+    calls = fake_runs(monkeypatch, extracted_delay_ns=0.61)
+    arguments = write_sizing(tmp_path / "sizing.json", sizing) + ["--extracted", str(EXTRACTED)]
+    assert measure.main(arguments) == 0
+    assert calls["timing"] == calls["driver"] == ["tt", "ss_hot", "ff_cold", "fs"]
+    picks = ["tt", "ss_hot", "ff_cold"]
+    assert calls["extracted levels"] == calls["extracted timing"] == calls["extracted driver"] == picks
+    assert all(cells == measure.read_extracted(EXTRACTED) for cells in calls["cells"])
+
+    results = json.loads((tmp_path / "work" / "logic.json").read_text())
+    assert list(results) == ["levels", "timing", "driver", "extracted"]
+    assert {kind: [result["corner"] for result in found] for kind, found in results["extracted"].items()} == \
+        {"levels": picks, "timing": picks, "driver": picks}
+    output = capsys.readouterr().out
+    assert re.search(r"  ss_hot   decoder delay, ns +0\.500 +0\.610", output)
+    assert "decoder delay against the decoder allotment of 3.000 ns: worst extracted 0.610 ns at tt" in output
+
+
+@pytest.mark.parametrize("delay, code", [(2.999, 0), (3.001, 1)])
+def test_main_fails_an_extracted_decoder_delay_over_the_allotment(tmp_path, monkeypatch, capsys, delay, code):
+    fake_runs(monkeypatch, extracted_delay_ns=delay)
+    arguments = write_sizing(tmp_path / "sizing.json", SIZING) + ["--extracted", str(EXTRACTED)]
+    assert measure.main(arguments) == code
+    output = capsys.readouterr().out
+    assert [corner for corner in ("tt", "ss_hot", "ff_cold")
+            if f"decoder delay {delay:.3f} ns over the 3.000 ns allotment at {corner}" in output] == \
+        (["tt", "ss_hot", "ff_cold"] if code else [])
+
+
+@pytest.mark.parametrize("crossing_v, code", [(0.499, 0), (0.5, 1)])
+def test_main_fails_an_extracted_crossing_past_its_limit(tmp_path, monkeypatch, capsys, crossing_v, code):
+    fake_runs(monkeypatch, crossing_v=crossing_v)
+    arguments = write_sizing(tmp_path / "sizing.json", SIZING) + ["--extracted", str(EXTRACTED)]
+    assert measure.main(arguments) == code
+    assert ("extracted switch crossing at ff_cold, ss_hot, tt" in capsys.readouterr().out) == bool(code)
+
+
+def test_main_fails_before_ngspice_on_a_bad_extracted_folder(tmp_path, monkeypatch, capsys):
+    calls = fake_runs(monkeypatch)
+    folder = extracted_folder(tmp_path, "switch_driver", "switch_driver_swapped_ports.spice")
+    assert measure.main(write_sizing(tmp_path / "sizing.json", SIZING) + ["--extracted", str(folder)]) == 1
+    assert "switch_driver.spice: ports AVDD AVSS SEL SWN SWP differ" in capsys.readouterr().err
+    assert calls["timing"] == [] and not (tmp_path / "work").exists()
+
+    sizing = copy.deepcopy(SIZING)
+    del sizing["specification"]["settling"]
+    assert measure.main(write_sizing(tmp_path / "sizing.json", sizing) + ["--extracted", str(EXTRACTED)]) == 1
+    assert "decoder_delay_ns is missing" in capsys.readouterr().err
+    assert calls["timing"] == []
+
+    # the schematic run alone needs no allotment
+    assert measure.main(write_sizing(tmp_path / "sizing.json", sizing)) == 0
+
+
+def test_main_fails_when_an_extracted_run_fails(tmp_path, monkeypatch, capsys):
+    fake_runs(monkeypatch, fail=("timing", "ss_hot", True))
+    arguments = write_sizing(tmp_path / "sizing.json", SIZING) + ["--extracted", str(EXTRACTED)]
+    assert measure.main(arguments) == 1
+    assert "logic: extracted timing at ss_hot: no vector xdec.r1" in capsys.readouterr().err
+
+
+def _ramp(times, before, after, at, avdd=3.3):
+    # a 0.2 ns edge centred on at, in ns
+    low, high = (avdd if before else 0.0), (avdd if after else 0.0)
+    return [low if time <= at - 0.1 else high if time >= at + 0.1 else low + (high - low) * (time - at + 0.1) / 0.2
+            for time in times]
+
+
+def test_timing_figures_by_hand(tmp_path, monkeypatch):
+    # 63 to 64: SEL3 rises 0.5 ns after the data edge, the LSB bits fall after 0.4 ns, SEL3's N gate rises last
+    # at 1.0 ns and the LSB drivers' gates cross at 0.9 ns
+    times = [index * 0.01 for index in range(801)]
+    edge_ns = measure.START_NS + measure.INPUT_EDGE_PS * 1e-3 / 2
+    before, after = measure.expected_outputs(63), measure.expected_outputs(64)
+    waves = {}
+    for name in measure.OUTPUTS:
+        moving = before[name] != after[name]
+        output = edge_ns + (0.5 if name in measure.SELECTS else 0.4)
+        waves[name] = _ramp(times, before[name], after[name], output)
+        gates = edge_ns + (1.0 if name in measure.SELECTS else 0.9)
+        plus = _ramp(times, not before[name], not after[name], gates - 0.2 if moving else 0)
+        minus = _ramp(times, before[name], after[name], gates if moving else 0)
+        waves[f"swp_{name}"], waves[f"swn_{name}"] = plus, minus
+    for line, level in measure.line_levels(63).items():
+        waves[f"xdec.{line}"] = _ramp(times, level, measure.line_levels(64)[line], edge_ns + 0.25)
+
+    def run(deck, folder, name):
+        header = ["time"] + [f"v({vector})" for vector in waves]
+        rows = [" ".join(f"{value:.6e}" for value in [time * 1e-9] + [waves[vector][index] for vector in waves])
+                for index, time in enumerate(times)]
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "timing.dat").write_text(" ".join(header) + "\n" + "\n".join(rows) + "\n")
+
+    monkeypatch.setattr(measure.ngspice, "run", run)
+    result = measure.measure_timing(SIZING, "tt", tmp_path, sequence=(63, 64))
+    (found,) = result["edges"]
+    assert found["decoder_delay_ns"] == pytest.approx(0.5, abs=1e-6)
+    assert found["lsb_delay_ns"] == pytest.approx(0.4, abs=1e-6)
+    assert found["skew_ns"] == pytest.approx(-0.1, abs=1e-6)
+    assert found["switch_delay_ns"] == pytest.approx(1.0, abs=1e-6)
+    assert found["line_delays_ns"]["r1"] == pytest.approx(0.25, abs=1e-6)

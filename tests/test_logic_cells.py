@@ -190,7 +190,7 @@ def test_row_places_every_cell_twice_with_its_own_ports(written):
     libraries, _ = written
     row = _top(libraries["logic_row"])
     references = [(reference.cell.name, reference.x_reflection) for reference in row.references]
-    assert sorted(references) == sorted([(name, False) for name in layout.SIZES] + [(name, True) for name in layout.SIZES])
+    assert sorted(references) == sorted([(name, False) for name in layout.ROW_CELLS] + [(name, True) for name in layout.ROW_CELLS])
     assert _ports("logic_row") == [port for port, _ in layout.row_ports()]
 
 

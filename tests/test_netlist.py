@@ -9,6 +9,7 @@ from dogleg.netlist import render
 EXAMPLE = json.loads(open("tests/cases/bias/sizing.json").read())
 CELLS = {"array", "bias_regulated", "cell_lsb", "cell_msb", "dac8", "dac8_array", "dac8_block", "dac8_lsb_block",
          "dac8_lsb_steer", "dac8_sources", "dac8_steer", "dac8_steering", "decoder_row_column", "lsb_delay",
+         "dac8_drivers", "dac8_logic", "logic_load",
          "logic_aoi21", "logic_inv", "logic_inv2", "logic_nand2", "logic_nor2", "logic_nor2_driver", "logic_row",
          "switch_driver", "unit"}
 

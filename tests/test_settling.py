@@ -182,12 +182,22 @@ def test_prediction_refuses_bad_numbers(predicted, measured):
 
 def test_predicted_settling_from_sizing():
     result = {"predicted_ns": 17.6, "predicted_without_wiring_ns": 16.1}
-    sizing = {"equations": [{"name": "tail", "inputs": {}, "result": {}}, {"name": "settling", "inputs": {}, "result": result}]}
+    sizing = {"equations": [{"name": "tail", "inputs": {}, "result": {}},
+                            {"name": "settling", "inputs": {"decoder_s": 3e-9}, "result": result}]}
     assert settling.predicted_settling_ns(sizing) == 17.6
     assert settling.predicted_settling_ns(sizing, "extracted") == 17.6
     assert settling.predicted_settling_ns(sizing, "schematic") == 16.1
+    assert settling.decoder_allotment_ns(sizing) == pytest.approx(3.0)
     with pytest.raises(settling.SettlingError, match="layout"):
         settling.predicted_settling_ns(sizing, "layout")
+
+
+def test_a_measured_decoder_delay_replaces_the_allotment():
+    result = {"predicted_ns": 17.6, "predicted_without_wiring_ns": 16.1}
+    sizing = {"equations": [{"name": "settling", "inputs": {"decoder_s": 3e-9}, "result": result}]}
+    assert settling.predicted_settling_ns(sizing, "extracted", 0.5) == pytest.approx(15.1)
+    assert settling.predicted_settling_ns(sizing, "schematic", 0.5) == pytest.approx(13.6)
+    assert settling.predicted_settling_ns(sizing, "schematic", 3.5) == pytest.approx(16.6)
 
 
 @pytest.mark.parametrize(
@@ -197,6 +207,20 @@ def test_predicted_settling_from_sizing():
 def test_predicted_settling_missing_or_garbled(sizing):
     with pytest.raises(settling.SettlingError):
         settling.predicted_settling_ns(sizing)
+
+
+@pytest.mark.parametrize("inputs, decoder_ns, message", [
+    ({}, 0.5, "inputs/decoder_s"),
+    ({"decoder_s": "3e-9"}, 0.5, "inputs/decoder_s"),
+    ({"decoder_s": 3e-9}, 0.0, "decoder delay"),
+    ({"decoder_s": 3e-9}, math.nan, "decoder delay"),
+    ({"decoder_s": 3e-9}, "0.5", "decoder delay"),
+    ({"decoder_s": 20e-9}, 0.5, "less than its own decoder allotment"),
+])
+def test_a_garbled_allotment_or_delay_is_refused(inputs, decoder_ns, message):
+    sizing = {"equations": [{"name": "settling", "inputs": inputs, "result": {"predicted_ns": 17.6}}]}
+    with pytest.raises(settling.SettlingError, match=message):
+        settling.predicted_settling_ns(sizing, "extracted", decoder_ns)
 
 
 def kicked(time, wave, at, depth, width=1e-9):

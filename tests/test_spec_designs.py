@@ -67,6 +67,18 @@ def test_another_specification_sizes_renders_and_draws(built, name):
         assert layout[cell]["area_um2"] > 0
 
 
+def test_a_slot_too_narrow_for_a_driver_is_named(built):
+    # twice the unit current gives a narrower block, whose quarter holds no switch driver
+    done, out, _, _ = finished(built, "dac_double")
+    layout = json.loads((out / "layout.json").read_text())
+    assert "more than the 4.195 um slot" in layout["not_drawn"]["reason"]
+    assert "dac8_logic" in layout["not_drawn"]["cells"] and not (out / "dac8_logic.gds").exists()
+    assert "not drawn: a switch driver needs" in done.stdout
+    _, half, _, _ = finished(built, "dac_half")
+    assert "not_drawn" not in json.loads((half / "layout.json").read_text())
+    assert (half / "dac8_logic.gds").stat().st_size > 0
+
+
 @pytest.mark.parametrize("name", OTHERS)
 def test_unit_against_a_hand_calculation(built, name):
     _, _, sizing, spec = finished(built, name)

@@ -16,6 +16,8 @@ FUNCTIONS = {
     "nand2": (("A", "B"), ("AVSS", "N", "Y"), ("AVDD", "Y", "AVDD")),
     "nor2": (("A", "B"), ("AVSS", "Y", "AVSS"), ("AVDD", "P", "Y")),
     "aoi21": (("A1", "A2", "B"), ("AVSS", "N", "Y", "AVSS"), ("P", "AVDD", "P", "Y")),
+    "load": (("A",) * logic.LSB_LINE_LOADS, ("AVSS",) * (logic.LSB_LINE_LOADS + 1),
+             ("AVDD",) * (logic.LSB_LINE_LOADS + 1)),
 }
 
 # (function, (nmos, pmos) widths in um)
@@ -26,8 +28,11 @@ SIZES = {
     "logic_nor2": ("nor2", logic.NOR2),
     "logic_nor2_driver": ("nor2", logic.DRIVER_NOR2),
     "logic_aoi21": ("aoi21", logic.AOI21),
+    # the LSB chain's gate load, drawn at the aoi21's widths as in the lsb_delay netlist
+    "logic_load": ("load", logic.AOI21),
 }
 ROW = "logic_row"
+ROW_CELLS = ("logic_inv", "logic_inv2", "logic_nand2", "logic_nor2", "logic_nor2_driver", "logic_aoi21")
 CELLS = tuple(SIZES) + (ROW,)
 
 TAP_WIDTH = cells.TAP_WIDTH
@@ -210,13 +215,16 @@ def draw_cell(name, function, widths):
             cell.rect("met1", riser - VIA_X, high, riser + VIA_X, top)
             _pin(cell, net, _box(cell, "met1", riser - PAD_X, bottom, riser + PAD_X, top))
 
-    # gate contacts in the gap, each input on a met1 pad
+    # gate contacts in the gap, each input on a met1 pad, one pad across the gates of a repeated input
+    pads = {}
     for index, net in enumerate(gates):
         x = EDGE + plan["gates"][index] + LENGTH // 2
         _cut(cell, "licon1", x, GATE_Y)
         cell.rect("li1", x - rules.LI_WIDTH // 2, GATE_Y - GATE_LI_Y, x + rules.LI_WIDTH // 2, GATE_Y + GATE_LI_Y)
         _cut(cell, "mcon", x, GATE_Y)
-        _pin(cell, net, _box(cell, "met1", x - VIA_X, GATE_Y - INPUT_Y, x + VIA_X, GATE_Y + INPUT_Y))
+        pads.setdefault(net, []).append(x)
+    for net, xs in pads.items():
+        _pin(cell, net, _box(cell, "met1", xs[0] - VIA_X, GATE_Y - INPUT_Y, xs[-1] + VIA_X, GATE_Y + INPUT_Y))
     npc = rules.LICON // 2 + rules.NPC_ENCLOSE_POLYCON
     cell.rect("npc", 0, GATE_Y - npc, width, GATE_Y + npc)
     return cell.design, width
@@ -225,8 +233,9 @@ def draw_cell(name, function, widths):
 def ports(name):
     if name == ROW:
         return [port for port, _ in row_ports()]
-    gates = FUNCTIONS[SIZES[name][0]][0]
-    return ["AVDD", "AVSS", *gates, "Y"]
+    gates = list(dict.fromkeys(FUNCTIONS[SIZES[name][0]][0]))
+    outputs = ["Y"] if any(net not in SUPPLIES for net in FUNCTIONS[SIZES[name][0]][1]) else []
+    return ["AVDD", "AVSS", *gates, *outputs]
 
 
 def row_ports():
@@ -238,7 +247,7 @@ def row_ports():
 
 
 def row_order():
-    return [(name, transform) for transform in ("R0", "MY") for name in SIZES]
+    return [(name, transform) for transform in ("R0", "MY") for name in ROW_CELLS]
 
 
 def draw_row(drawn):
@@ -276,13 +285,13 @@ def draw(sizes=None):
     chosen.update(sizes or {})
     drawn = {name: draw_cell(name, SIZES[name][0], widths_nm(name, widths)) for name, widths in chosen.items()}
     designs = {name: design for name, (design, _) in drawn.items()}
-    designs[ROW] = draw_row(drawn)
+    designs[ROW] = draw_row({name: drawn[name] for name in ROW_CELLS})
     return designs
 
 
 def libraries(designs):
     found = {name: gds.library([designs[name]]) for name in SIZES}
-    found[ROW] = gds.library([designs[name] for name in SIZES] + [designs[ROW]])
+    found[ROW] = gds.library([designs[name] for name in ROW_CELLS] + [designs[ROW]])
     return found
 
 

@@ -511,9 +511,10 @@ def reference_study(drawn, halves):
             "worst_pct": round(abs(errors[worst]) * 100, 4)}
 
 
-def array_cell(drawn, bank_design, joins, pitch_x, placeholder, extent):
+def array_cell(drawn, bank_design, joins, pitch_x, placeholder, extent, band=0):
     """dac8_array: the bank under dac8_sources, each drain track running on into its slot, a ptap ring round the
-    bank that shares its top side with the sources' ptap ring, and AVDD tied to the sources' mesh on met3."""
+    bank that shares its top side with the sources' ptap ring, and AVDD tied to the sources' mesh on met3.
+    The lower reference half stands band below the ring, where the switch drivers and the decoder go."""
     cell = cells._Cell("dac8_array")
     sources, avdd = drawn["sources"], drawn["avdd"]
     sources_width = extent[0]
@@ -571,10 +572,10 @@ def array_cell(drawn, bank_design, joins, pitch_x, placeholder, extent):
     grid_centre = (grid_x + array.GRID * pitch_x // 2,
                    sources_y + avdd["blocks"][(0, 0)][1] + array.GRID * round(drawn["pitch"][1] * 1000) // 2)
     half_x = grid_centre[0] - half_width // 2
-    halves = [("XREFU", half_x, sources_top), ("XREFD", half_x, bottom - half_height)]
+    halves = [("XREFU", half_x, sources_top), ("XREFD", half_x, bottom - band - half_height)]
 
     # lower left corner to the origin
-    shift = np.array([0, -(bottom - half_height)])
+    shift = np.array([0, -(bottom - band - half_height)])
     for element in cell.design.elements.values():
         element.xy = element.xy + shift
     children = [("dac8_sources", "XS", 0, sources_y), ("dac8_steering", "XT", bank_x, 0)]
@@ -593,8 +594,9 @@ def array_cell(drawn, bank_design, joins, pitch_x, placeholder, extent):
     return cell.design, plan
 
 
-def draw(sizing):
-    """Everything that write puts out, drawn before any file is written."""
+def draw(sizing, band=0):
+    """Everything that write puts out, drawn before any file is written, with band nm kept free under the
+    steering bank's ring."""
     drawn = array.draw(sizing)
     pitch_x = array._bbox(drawn["parts"]["dac8_block"])[2]
     width = slot_width(pitch_x)
@@ -605,7 +607,7 @@ def draw(sizing):
     libraries = array.libraries(drawn)
     extent = [round(value * 1000) for value in libraries["dac8_sources"][drawn["sources"].cellname].bounding_box()[1]]
     placeholder = reference_half(drawn, extent)
-    top, plan = array_cell(drawn, bank_design, joins, pitch_x, placeholder, extent)
+    top, plan = array_cell(drawn, bank_design, joins, pitch_x, placeholder, extent, band)
     joins["reference_bank"] = plan
     steering_cells = [parts["dac8_steer"], parts["dac8_lsb_steer"], bank_design]
     libraries["dac8_lsb_steer"] = gds.library([parts["dac8_lsb_steer"]])
@@ -615,10 +617,10 @@ def draw(sizing):
     return drawn, joins, libraries
 
 
-def write(sizing, out_dir):
+def write(sizing, out_dir, band=0):
     """Draw the source array, the steering bank and the cell that holds both, and write out_dir/CELL.gds for
     dac8_lsb_block, dac8_sources, dac8_lsb_steer, dac8_steering and dac8_array, each with its subcells."""
-    drawn, joins, libraries = draw(sizing)
+    drawn, joins, libraries = draw(sizing, band)
     report = array.save(libraries, out_dir)
     report["dac8_sources"] |= array.placed(drawn)
     report["dac8_steering"]["slot_width_um"] = joins["width"] / 1000

@@ -1,6 +1,7 @@
 import argparse
 import json
 import math
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -141,6 +142,80 @@ def netlists(generator="dogleg measure logic"):
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     values = {"generator": generator, **logic.values(None)}
     return {cell: environment.get_template(f"{cell}.spice.j2").render(**values) for cell in CELLS}
+
+
+def _statements(text, origin):
+    statements = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not statements:
+                raise LogicError(f"{origin}: line {number} continues no statement")
+            statements[-1][2] += " " + stripped[1:]
+        else:
+            statements.append([number, number, stripped])
+        statements[-1][1] = number
+    return statements
+
+
+def subcircuit(text, cell, origin):
+    statements = _statements(text, origin)
+    keywords = [statement.split()[0].lower() for _, _, statement in statements]
+    heads = [index for index, keyword in enumerate(keywords) if keyword == ".subckt"]
+    if not heads:
+        raise LogicError(f"{origin}: holds no .subckt")
+    if len(heads) > 1:
+        found = ", ".join(f"line {statements[index][0]}" for index in heads)
+        raise LogicError(f"{origin}: holds {len(heads)} .subckt statements ({found}), expected only {cell}")
+    head = heads[0]
+    first, _, statement = statements[head]
+    fields = statement.split()
+    if len(fields) < 2 or fields[1].lower() != cell.lower():
+        found = fields[1] if len(fields) > 1 else "unnamed"
+        raise LogicError(f"{origin}: line {first}: the subcircuit is {found}, expected {cell}")
+
+    ends = [index for index, keyword in enumerate(keywords) if keyword == ".ends"]
+    if len(ends) != 1 or ends[0] < head:
+        raise LogicError(f"{origin}: the subcircuit {cell} from line {first} is not closed by exactly one .ends")
+    end = ends[0]
+    closing = statements[end][2].split()
+    if len(closing) > 1 and closing[1].lower() != cell.lower():
+        raise LogicError(f"{origin}: line {statements[end][0]}: .ends {closing[1]} closes {cell}")
+    if end == head + 1:
+        raise LogicError(f"{origin}: the subcircuit {cell} holds no devices")
+
+    # a trailing .end is the one statement allowed outside the subcircuit
+    outside = statements[:head] + statements[end + 1:]
+    if outside and keywords[-1] == ".end" and end < len(statements) - 1:
+        outside = outside[:-1]
+    if outside:
+        number, _, statement = outside[0]
+        raise LogicError(f"{origin}: line {number}: {statement.split()[0]} lies outside the subcircuit {cell}")
+
+    lines = text.splitlines()[first - 1:statements[end][1]]
+    return fields[2:], "\n".join(lines) + "\n"
+
+
+def read_extracted(folder):
+    schematic = netlists()
+    folder = Path(folder)
+    cells = {}
+    for cell in CELLS:
+        path = folder / f"{cell}.spice"
+        if not path.is_file():
+            raise LogicError(f"{path}: no extracted netlist of {cell}")
+        try:
+            text = path.read_text()
+        except UnicodeDecodeError as error:
+            raise LogicError(f"{path}: not a text netlist ({error})") from None
+        ports, block = subcircuit(text, cell, path)
+        expected, _ = subcircuit(schematic[cell], cell, f"the schematic {cell}")
+        if [port.lower() for port in ports] != [port.lower() for port in expected]:
+            raise LogicError(f"{path}: ports {' '.join(ports)} differ from the schematic's {' '.join(expected)}")
+        cells[cell] = block
+    return cells
 
 
 def _preamble(title, corner, cells):
@@ -363,11 +438,18 @@ def line_levels(code):
     return levels
 
 
-def measure_timing(sizing, corner_name, folder, sequence=SEQUENCE):
+def measure_timing(sizing, corner_name, folder, sequence=SEQUENCE, cells=None):
     corner = sizing_corner(sizing, corner_name)
     folder = Path(folder)
-    deck, vectors = timing_deck(corner, sizing, netlists(), sequence)
-    ngspice.run(deck, folder, "timing")
+    deck, vectors = timing_deck(corner, sizing, cells or netlists(), sequence)
+    try:
+        ngspice.run(deck, folder, "timing")
+    except ngspice.NgspiceError as error:
+        missing = re.search(r"no such vector (xdec\.(\w+))", str(error), re.IGNORECASE)
+        if missing is None:
+            raise
+        raise LogicError(f"the timing bench at {corner.name} has no vector {missing.group(1)}, so the decoder "
+                         f"netlist has no net named {missing.group(2).upper()} ({error})") from None
     edges = len(sequence) - 1
     data = _read_transient(folder / "timing.dat", vectors, edges)
     times = data["time"]
@@ -380,9 +462,13 @@ def measure_timing(sizing, corner_name, folder, sequence=SEQUENCE):
         moving = [name for name in OUTPUTS if before[name] != after[name]]
         steady = [name for name in SELECTS if before[name] == after[name]]
 
-        delays = {}
+        delays, switches = {}, {}
         for name in moving:
             delays[name] = (crossing_time(times, data[name], half, start, stop, after[name]) - input_time) * 1e9
+            # a select that rises turns its P switch on and its N switch off; the later gate sets the delay
+            plus = crossing_time(times, data[f"swp_{name}"], half, start, stop, not after[name])
+            minus = crossing_time(times, data[f"swn_{name}"], half, start, stop, after[name])
+            switches[name] = (max(plus, minus) - input_time) * 1e9
         lines_before, lines_after = line_levels(before_code), line_levels(after_code)
         lines = {}
         for line in LINES:
@@ -408,6 +494,7 @@ def measure_timing(sizing, corner_name, folder, sequence=SEQUENCE):
             "line_delays_ns": lines,
             "decoder_delay_ns": max(select_delays, default=None),
             "lsb_delay_ns": max(lsb_delays, default=None),
+            "switch_delay_ns": max(switches.values()),
             "skew_ns": max(skews, key=abs, default=None),
             "worst_glitch": {"line": worst.upper(), **glitches[worst]},
             "glitches": glitches,
@@ -416,10 +503,10 @@ def measure_timing(sizing, corner_name, folder, sequence=SEQUENCE):
     return {"corner": corner.name, "crossing_limit_v": crossing_limit(sizing, corner.name), "edges": results}
 
 
-def measure_driver(sizing, corner_name, folder):
+def measure_driver(sizing, corner_name, folder, cells=None):
     corner = sizing_corner(sizing, corner_name)
     folder = Path(folder)
-    deck, vectors = driver_deck(corner, sizing, netlists())
+    deck, vectors = driver_deck(corner, sizing, cells or netlists())
     ngspice.run(deck, folder, "driver")
     data = _read_transient(folder / "driver.dat", vectors, 2)
     times = data["time"]
@@ -436,16 +523,77 @@ def measure_driver(sizing, corner_name, folder):
             "fall_delay_ns": falls, "rise_delay_ns": rises}
 
 
+def decoder_allotment(sizing):
+    try:
+        allotment = float(sizing["specification"]["settling"]["decoder_delay_ns"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise LogicError(f"sizing entry specification.settling.decoder_delay_ns is missing or garbled "
+                         f"({error!r})") from None
+    if not 0 <= allotment < math.inf:
+        raise LogicError(f"sizing entry specification.settling.decoder_delay_ns = {allotment} is not a delay")
+    return allotment
+
+
+DELAYS = {"decoder_delay_ns": "decoder delay", "switch_delay_ns": "delay to the switch gates"}
+
+
+def worst_delay(timing, key):
+    delays = [edge[key] for edge in timing["edges"] if edge.get(key) is not None]
+    if not delays:
+        raise LogicError(f"no {DELAYS[key]} was measured at {timing['corner']}")
+    return max(delays)
+
+
+def worst_decoder_delay(timing):
+    return worst_delay(timing, "decoder_delay_ns")
+
+
+def over_allotment(timing_results, allotment, key="decoder_delay_ns"):
+    worst = [(result["corner"], worst_delay(result, key)) for result in timing_results]
+    return [(corner, delay) for corner, delay in worst if delay > allotment]
+
+
+def worst_figures(timing, driver):
+    decoder_delay = worst_decoder_delay(timing)
+    edges = timing["edges"]
+    lsb_delays = [edge["lsb_delay_ns"] for edge in edges if edge["lsb_delay_ns"] is not None]
+    skews = [edge["skew_ns"] for edge in edges if edge["skew_ns"] is not None]
+    glitch = max((edge["worst_glitch"] for edge in edges), key=lambda found: (found["width_ns"], found["depth_v"]))
+    return {
+        "decoder_delay_ns": decoder_delay,
+        "switch_delay_ns": worst_delay(timing, "switch_delay_ns"),
+        "lsb_delay_ns": max(lsb_delays, default=None),
+        "skew_ns": max(skews, key=abs, default=None),
+        "glitch": glitch,
+        "crossing_v": max([edge["crossing_v"] for edge in edges] + list(driver["crossing_v"])),
+        "crossing_limit_v": timing["crossing_limit_v"],
+        "fall_delay_ns": max(driver["fall_delay_ns"]),
+        "rise_delay_ns": max(driver["rise_delay_ns"]),
+    }
+
+
+def _by_corner(results, name):
+    for result in results:
+        if result["corner"] == name:
+            return result
+    raise LogicError(f"no result at {name}")
+
+
 def _number(value, digits=3):
     return "-" if value is None else f"{value:.{digits}f}"
 
 
-def _report(logic_results, timing_results, driver_results):
-    lines = [f"logic levels, {len(ALL_CODES)} codes"]
+def _levels_report(title, logic_results):
+    lines = [f"{title}, {len(ALL_CODES)} codes"]
     for result in logic_results:
         verdict = "pass" if not result["failures"] else f"{len(result['failures'])} failures"
         lines.append(f"  {result['corner']:8s} {verdict}")
         lines += [f"    {failure}" for failure in result["failures"][:20]]
+    return lines
+
+
+def _report(logic_results, timing_results, driver_results):
+    lines = _levels_report("logic levels", logic_results)
 
     lines.append("switch driver, select rising then falling, ns from the select edge")
     for result in driver_results:
@@ -463,6 +611,7 @@ def _report(logic_results, timing_results, driver_results):
             lines.append(
                 f"  {result['corner']:8s} {edge['codes'][0]:3d}->{edge['codes'][1]:3d}  "
                 f"decoder {_number(edge['decoder_delay_ns'])}  lsb {_number(edge['lsb_delay_ns'])}  "
+                f"switch gates {_number(edge['switch_delay_ns'])}  "
                 f"skew {_number(edge['skew_ns'])}  lines {rows}  "
                 f"glitch {glitch['line']} {glitch['width_ns']:.3f} ns, {glitch['depth_v']:.2f} V deep "
                 f"(switch {glitch['switch_width_ns']:.3f} ns)  "
@@ -470,46 +619,127 @@ def _report(logic_results, timing_results, driver_results):
     return "\n".join(lines)
 
 
+def _comparison_report(schematic, extracted, allotment):
+    lines = _levels_report("extracted logic levels", extracted["levels"])
+    lines.append("extracted beside schematic, worst over the edges")
+    lines.append(f"  {'corner':8s} {'figure':22s} {'schematic':>22s} {'extracted':>22s}")
+    rows = (
+        ("decoder delay, ns", lambda worst: _number(worst["decoder_delay_ns"])),
+        ("to the switch gates, ns", lambda worst: _number(worst["switch_delay_ns"])),
+        ("lsb delay, ns", lambda worst: _number(worst["lsb_delay_ns"])),
+        ("skew, ns", lambda worst: _number(worst["skew_ns"])),
+        ("glitch, ns and V", lambda worst: f"{worst['glitch']['line']} {worst['glitch']['width_ns']:.3f} "
+                                           f"{worst['glitch']['depth_v']:.2f}"),
+        ("crossing (limit), V", lambda worst: f"{worst['crossing_v']:.3f} ({worst['crossing_limit_v']:.3f})"),
+        ("driver fall delay, ns", lambda worst: _number(worst["fall_delay_ns"])),
+        ("driver rise delay, ns", lambda worst: _number(worst["rise_delay_ns"])),
+    )
+    for timing in extracted["timing"]:
+        name = timing["corner"]
+        pair = [worst_figures(_by_corner(results["timing"], name), _by_corner(results["driver"], name))
+                for results in (schematic, extracted)]
+        for index, (figure, show) in enumerate(rows):
+            lines.append(f"  {name if index == 0 else '':8s} {figure:22s} {show(pair[0]):>22s} {show(pair[1]):>22s}")
+
+    for key, what in DELAYS.items():
+        worst = max(((result["corner"], worst_delay(result, key)) for result in extracted["timing"]),
+                    key=lambda found: found[1])
+        lines.append(f"{what} against the decoder allotment of {allotment:.3f} ns: worst extracted "
+                     f"{worst[1]:.3f} ns at {worst[0]}")
+    return "\n".join(lines)
+
+
+def _submit(pool, sizing, level_corners, timing_corners, cells, work):
+    # the timing runs take longest, so they go to the pool ahead of the others
+    runs = [("timing", corner.name, pool.submit(measure_timing, sizing, corner.name, work / f"timing_{corner.name}",
+                                                cells=cells))
+            for corner in timing_corners]
+    runs += [("levels", corner.name, pool.submit(check_logic, corner, work / f"levels_{corner.name}", cells=cells))
+             for corner in level_corners]
+    runs += [("driver", corner.name, pool.submit(measure_driver, sizing, corner.name, work / f"driver_{corner.name}",
+                                                 cells=cells))
+             for corner in timing_corners]
+    return runs
+
+
+def _collect(runs, label, errors):
+    results = {"levels": [], "timing": [], "driver": []}
+    for kind, name, run in runs:
+        try:
+            results[kind].append(run.result())
+        except (LogicError, ngspice.NgspiceError) as error:
+            errors.append(f"{label}{kind} at {name}: {error}")
+    return results
+
+
+def _failures(results, label=""):
+    crossings = [(result["corner"], edge["crossing_v"], result["crossing_limit_v"])
+                 for result in results["timing"] for edge in result["edges"]]
+    crossings += [(result["corner"], value, result["crossing_limit_v"])
+                  for result in results["driver"] for value in result["crossing_v"]]
+    over = sorted({corner for corner, value, limit in crossings if value >= limit})
+    failed = [result["corner"] for result in results["levels"] if result["failures"]]
+    found = []
+    if failed:
+        found.append(f"{label}logic levels at {', '.join(failed)}")
+    if over:
+        found.append(f"{label}switch crossing at {', '.join(over)}")
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m dogleg.measure.logic")
     parser.add_argument("--sizing", default="build/dac8/sizing.json")
     parser.add_argument("--work", default="build/logic")
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--extracted", metavar="DIR",
+                        help="also run the checks on DIR/CELL.spice, the extracted netlists of the three cells")
     args = parser.parse_args(argv)
 
     try:
         sizing = render.load_sizing(args.sizing)
         corners, nominal = sizing_corners(sizing)
         output_level(sizing)
+        if args.extracted:
+            allotment = decoder_allotment(sizing)
+            extracted_cells = read_extracted(args.extracted)
     except (render.SizingError, LogicError) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
 
     work = Path(args.work)
     work.mkdir(parents=True, exist_ok=True)
+    picks = logic_corners(corners, nominal)
+    errors = []
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        logic_runs = [pool.submit(check_logic, corner, work / f"levels_{corner.name}")
-                      for corner in logic_corners(corners, nominal)]
-        timing_runs = [pool.submit(measure_timing, sizing, corner.name, work / f"timing_{corner.name}")
-                       for corner in corners]
-        driver_runs = [pool.submit(measure_driver, sizing, corner.name, work / f"driver_{corner.name}")
-                       for corner in corners]
-        logic_results = [run.result() for run in logic_runs]
-        timing_results = [run.result() for run in timing_runs]
-        driver_results = [run.result() for run in driver_runs]
+        runs = _submit(pool, sizing, picks, corners, None, work)
+        if args.extracted:
+            extracted_runs = _submit(pool, sizing, picks, picks, extracted_cells, work / "extracted")
+        results = _collect(runs, "", errors)
+        if args.extracted:
+            results["extracted"] = _collect(extracted_runs, "extracted ", errors)
+    if errors:
+        for error in errors:
+            print(f"logic: {error}", file=sys.stderr)
+        return 1
 
-    results = {"levels": logic_results, "timing": timing_results, "driver": driver_results}
     (work / "logic.json").write_text(json.dumps(results, indent=2) + "\n")
-    print(_report(logic_results, timing_results, driver_results))
+    print(_report(results["levels"], results["timing"], results["driver"]))
+    failures = _failures(results)
+    if args.extracted:
+        try:
+            print(_comparison_report(results, results["extracted"], allotment))
+            over = [(key, found) for key in DELAYS
+                    for found in over_allotment(results["extracted"]["timing"], allotment, key)]
+        except LogicError as error:
+            print(f"logic: {error}", file=sys.stderr)
+            return 1
+        failures += _failures(results["extracted"], "extracted ")
+        failures += [f"extracted {DELAYS[key]} {delay:.3f} ns over the {allotment:.3f} ns allotment at {corner}"
+                     for key, (corner, delay) in over]
 
-    crossings = [(result["corner"], edge["crossing_v"], result["crossing_limit_v"])
-                 for result in timing_results for edge in result["edges"]]
-    crossings += [(result["corner"], value, result["crossing_limit_v"])
-                  for result in driver_results for value in result["crossing_v"]]
-    over = sorted({corner for corner, value, limit in crossings if value >= limit})
-    failed = [result["corner"] for result in logic_results if result["failures"]]
-    if failed or over:
-        print(f"failed: logic levels at {failed or 'no corner'}, switch crossing at {over or 'no corner'}")
+    if failures:
+        print(f"failed: {'; '.join(failures)}")
         return 1
     return 0
 

@@ -165,21 +165,47 @@ def compare_prediction(predicted_ns: float, measured_ns: float, tolerance: float
 PREDICTIONS = {"schematic": "predicted_without_wiring_ns", "extracted": "predicted_ns"}
 
 
-def predicted_settling_ns(sizing: dict, netlist: str = "extracted") -> float:
-    if netlist not in PREDICTIONS:
-        raise SettlingError(f"no prediction for a {netlist!r} netlist, only for {', '.join(PREDICTIONS)}")
-    key = PREDICTIONS[netlist]
+def settling_equation(sizing: dict) -> dict:
     equations = sizing.get("equations") if isinstance(sizing, dict) else None
     if not isinstance(equations, list):
         raise SettlingError("sizing has no list of equations")
     found = [equation for equation in equations if isinstance(equation, dict) and equation.get("name") == "settling"]
     if len(found) != 1:
         raise SettlingError(f"sizing has {len(found)} settling equations, not one")
-    result = found[0].get("result")
+    return found[0]
+
+
+def positive_ns(value) -> bool:
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value) and value > 0
+
+
+def decoder_allotment_ns(sizing: dict) -> float:
+    inputs = settling_equation(sizing).get("inputs")
+    value = inputs.get("decoder_s") if isinstance(inputs, dict) else None
+    if not positive_ns(value):
+        raise SettlingError(f"the settling equation's inputs/decoder_s is not a positive number: {value!r}")
+    return float(value) * 1e9
+
+
+def predicted_settling_ns(sizing: dict, netlist: str = "extracted", decoder_ns: float | None = None) -> float:
+    # without decoder_ns this is the sizer's own figure with the decoder allotment
+    if netlist not in PREDICTIONS:
+        raise SettlingError(f"no prediction for a {netlist!r} netlist, only for {', '.join(PREDICTIONS)}")
+    key = PREDICTIONS[netlist]
+    result = settling_equation(sizing).get("result")
     value = result.get(key) if isinstance(result, dict) else None
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+    if not positive_ns(value):
         raise SettlingError(f"the settling equation's result/{key} is not a positive number: {value!r}")
-    return float(value)
+    if decoder_ns is None:
+        return float(value)
+
+    # the delay adds to the prediction and the injected charge does not depend on it, so a swap is exact
+    if not positive_ns(decoder_ns):
+        raise SettlingError(f"the decoder delay must be a positive number of ns, not {decoder_ns!r}")
+    predicted = float(value) - decoder_allotment_ns(sizing) + float(decoder_ns)
+    if predicted <= 0:
+        raise SettlingError(f"result/{key} of {value!r} ns is less than its own decoder allotment")
+    return predicted
 
 
 def kick_lsb(time, waves: dict, edges, hold_window: float = HOLD_WINDOW_S, steps: int = CODES - 1) -> dict:

@@ -2,13 +2,14 @@
 
 dogleg sizes mixed-signal blocks for SKY130 at 3.3 V. It maps a converter specification onto transistor sizes, SPICE netlists and a layout by direct-mapping synthesis: every size comes from a matching, output-impedance, charge-injection, headroom or settling equation evaluated on data that dogleg measures with ngspice. The first block is dac8, an 8-bit segmented current-steering DAC (4-bit unary MSB segment, 4-bit binary LSB segment, 1 uA unit, PMOS sources into 1 kOhm loads). All devices are the kit's 5 V transistors, sky130_fd_pr__pfet_g5v0d10v5 and sky130_fd_pr__nfet_g5v0d10v5.
 
-So far dogleg characterises both devices (ID, gm/ID and gds tables at every corner and a mismatch fit from pair Monte Carlo), sizes dac8 from them, the regulated bias included, renders the whole dac8 netlist (array, row-column decoder, LSB delay, switch drivers and the regulated bias), and draws the two cells that the array repeats, dac8_block (4 x 4 unit sources) and dac8_steer (the cell's cascode and differential switch pair), the source array dac8_sources, the 4 x 4 grid of blocks in the sizer's order with the LSB block dac8_lsb_block, a dummy ring and both tie rings, and dac8_array, which sets the steering bank dac8_steering under the source array, every cell's steering in the slot under its block, with room held for the reference bank (the document dac8 source array). It also draws its own 5 V logic cells on one row height (inverters, nand2, nor2 and aoi21, the document dac8 logic cells), from which the decoder and the switch drivers will be placed. The static, weights, step, start-up and sfdr benches run on the schematic until dac8 is laid out, and the bias has benches of its own for its operating point, its start-up and its loop. The document dc convergence of the bias and the static benches (doc/) says why the dc sweeps are slow under the kit's hsa mode. What is not built yet is listed in signoff/pending.
+So far dogleg characterises both devices (ID, gm/ID and gds tables at every corner and a mismatch fit from pair Monte Carlo), sizes dac8 from them, the regulated bias included, renders the whole dac8 netlist (array, row-column decoder, LSB delay, switch drivers and the regulated bias), and draws the two cells that the array repeats, dac8_block (4 x 4 unit sources) and dac8_steer (the cell's cascode and differential switch pair), the source array dac8_sources, the 4 x 4 grid of blocks in the sizer's order with the LSB block dac8_lsb_block, a dummy ring and both tie rings, and dac8_array, which sets the steering bank dac8_steering under the source array, every cell's steering in the slot under its block, with room held for the reference bank (the document dac8 source array). It also draws its own 5 V logic cells on one row height (inverters, nand2, nor2, aoi21 and a gate load) and from them the logic band dac8_logic: a switch driver under every steering cell's slot (dac8_drivers), and under the drivers the row-column decoder and the LSB delay, each select's gates under its own driver (the document dac8 logic cells). The logic check runs on their extracted netlists as well as on the schematic. The static, weights, step, start-up and sfdr benches run on the schematic until dac8 is laid out, and the bias has benches of its own for its operating point, its start-up and its loop. The document dc convergence of the bias and the static benches (doc/) says why the dc sweeps are slow under the kit's hsa mode. What is not built yet is listed in signoff/pending.
 
 ## Use
 
     make dac8           # size, render the netlists and draw the layouts into build/dac8/
     make design SPEC=path/to/spec.toml   # the same for any specification, into build/NAME/
-    make check          # the tests, the short characterisation and unit check, the logic, weights, cell and bias checks,
+    make check          # the tests, the short characterisation and unit check, the logic check (schematic and extracted),
+                        # the weights, cell and bias checks,
                         # the sources bench and the array bench (tt) on the rc extractions,
                         # signoff run signoff/dac8.toml, then the settling prediction against its step figures
                         # and the convergence check of the bias sweep and the static bench (dogleg.measure.convergence)
@@ -43,6 +44,8 @@ A specification is a TOML file, and designs/dac8.toml is the one that dogleg sig
 | area, switch, headroom | the area limit, the switch's shortest length, the margin kept on every device of the stack |
 
 dogleg builds one architecture today: 8 bits, 4 unary MSBs over 4 binary LSBs. Another bit count or segmentation stops the run with an error that names the key, and nothing is written. One corner must be tt at the nominal AVDD, because the unit is sized there, and every corner must match the process and temperature of a characterised device table (tt, sf and fs at 27 C, ss at 125 C, ff at -40 C) until more tables are characterised. The unit starts at the narrowest device, 0.42 um, and is widened in steps of 0.42 um until the cell's stack fits at every corner, so a larger unit current gets a wider unit.
+
+The switch drivers stand one under each steering cell's slot, so a slot narrower than two of dogleg's nor2 cells (5.46 um) holds none. dogleg then draws every other cell and names the logic band's cells as not drawn, with the reason, in its output and in layout.json.
 
 A design with a locked limits file (signoff/NAME.limits.toml) is held to it, whether or not its specification names it, and a key that differs stops the run with the key named. For any other design dogleg prints that no lock applies and sizes it from the specification's own values. tests/cases/spec/dac_half.toml (0.5 uA into 1.5 kOhm and 2.5 pF, three corners of its own names) and tests/cases/spec/dac_double.toml (2 uA into 600 Ohm and 3 pF) are two such specifications, and the tests build both. The cells keep the architecture's names (dac8, dac8_block, dac8_steer), so two designs' GDS files must not be merged into one library.
 

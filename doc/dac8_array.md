@@ -34,16 +34,16 @@ Full scale follows the array's mean unit over the reference bank's, so a gradien
 
 The bank is split, four units above the grid and four below it beyond the steering bank, on the grid's vertical centre line. With equal gaps the linear gradients cancel, and the quadratic one leaves 0.07 % of the 3 % full-scale window.
 
-The bias is not drawn yet, so dac8_array holds an empty cell for each half, dac8_reference_half, drawn on the boundary layer alone (235/4). It is 42.35 x 12.645 um: a block's footprint for the four units and the dummies round them, with the margins that dac8_sources keeps round its grid for the dummy ring and both tie rings. The upper half sits on the top edge of dac8_sources and the lower half under the ptap ring of the steering bank, both centred on the grid's vertical centre line. Their edges lie 4.335 um above the grid and 28.49 um below it, so the halves' centroid sits 12 um below the grid's centre, and a gradient across the grid no longer cancels. dogleg layout weighs the drawn places under the same gradients (layout.json, reference_bank); the figures are those of `dogleg layout` on 2026-12-21.
+The bias is not drawn yet, so dac8_array holds an empty cell for each half, dac8_reference_half, drawn on the boundary layer alone (235/4). It is 42.35 x 12.645 um: a block's footprint for the four units and the dummies round them, with the margins that dac8_sources keeps round its grid for the dummy ring and both tie rings. The upper half sits on the top edge of dac8_sources and the lower half below the logic band that stands under the steering bank's ptap ring (the document dac8 logic cells, Floorplan), both centred on the grid's vertical centre line. Their edges lie 4.335 um above the grid and 53.6 um below it, so the halves' centroid sits about 24 um below the grid's centre, and a gradient across the grid no longer cancels. dogleg layout weighs the drawn places under the same gradients (layout.json, reference_bank); the figures are those of `dogleg layout` on 2026-12-21, after the logic band was drawn.
 
 | gradient | full-scale error |
 |---|---|
 | linear along the grid (0 degrees) | 0.000 % |
-| linear, 45 and 135 degrees | 0.091 % |
-| linear across the grid (90 degrees) | 0.129 % (worst) |
-| quadratic | -0.087 % |
+| linear, 45 and 135 degrees | 0.186 % |
+| linear across the grid (90 degrees) | 0.263 % |
+| quadratic | -0.403 % (worst) |
 
-The worst figure is 0.129 % against the 0.070 % that the sizer found with 10 um on both sides. Moving the upper half away to balance the gaps would cancel the linear error but raise the quadratic one to 0.20 % at 30 um, so the halves stay where the layout puts them. The bank's AVDD and VBP ties must be drawn in metal, because a 20 um li1 tie carrying 8 uA drops 12 mV and moves full scale by 2.6 % (review finding T3).
+The worst figure is 0.403 % against the 0.070 % that the sizer found with 10 um on both sides, and past the 0.25 % that the array is allotted against the reference bank. Before the logic band was drawn the lower half stood directly under the ring, 28.49 um below the grid, and the worst figure was 0.129 % (linear across the grid). Moving the upper half away to balance the gaps would cancel the linear error but raise the quadratic one, to 0.20 % already at 30 um. Both halves side by side above the grid give 0.199 %, so the reference bank's place is open until it is drawn with the bias. The bank's AVDD and VBP ties must be drawn in metal, because a 20 um li1 tie carrying 8 uA drops 12 mV and moves full scale by 2.6 % (review finding T3).
 
 ## Layout
 
@@ -86,7 +86,7 @@ dogleg/layout/steering.py draws the steering cells and the bank from sizing.json
 
 dac8_lsb_steer stacks the four cascodes in an upper tier and the four switch pairs in a lower tier. DRAINL3 to DRAINL0 enter at the top edge, each on its own met2 line, and end in the cascode tier, so no drain line passes over a switch. They pass over the other groups' cascodes, and each group's COMMON and switch lines pass over the other groups' switch pairs.
 
-VCP and AVDD run on met1 rails across the whole bank, and VCP is labelled at both ends. IOUTP and IOUTN run on two met3 buses under the slots, each 1 um wide and of the same length, with one via2 from every slot onto each. Every switch line runs to the bank's bottom edge, where the switch drivers will sit, and is labelled there (SWP0 to SWP14, SWN0 to SWN14, SWPL3 to SWPL0, SWNL3 to SWNL0).
+VCP and AVDD run on met1 rails across the whole bank, and VCP is labelled at both ends. IOUTP and IOUTN run on two met3 buses under the slots, each 1 um wide and of the same length, with one via2 from every slot onto each. Every switch line runs to the bank's bottom edge, where the switch drivers sit, and is labelled there (SWP0 to SWP14, SWN0 to SWN14, SWPL3 to SWPL0, SWNL3 to SWNL0).
 
 ## Array cell
 
@@ -144,4 +144,4 @@ dogleg/layout/drop.py builds a resistor network from the AVDD metal that array.p
 
 ## Not drawn yet
 
-The reference bank has a placeholder only, and the LSB block's groups do not take the MSB units' mean drop. Both are open rows of signoff/pending, with the decoder, the switch drivers, the bias and dac8's top layout.
+The reference bank has a placeholder only, and the LSB block's groups do not take the MSB units' mean drop. Both are open rows of signoff/pending, with the bias and dac8's top layout. The decoder, the LSB delay and the switch drivers are drawn in the logic band (the document dac8 logic cells).

@@ -10,8 +10,9 @@ The decoder, the LSB delay and the switch drivers of dac8 are built from six log
 | logic_nor2 | Y = not (A or B) | 0.42 / 1.68 | 2.73 | 15.97 |
 | logic_nor2_driver | Y = not (A or B) | 1.68 / 0.84 | 2.73 | 15.97 |
 | logic_aoi21 | Y = not ((A1 and A2) or B) | 0.84 / 1.68 | 3.51 | 20.53 |
+| logic_load | three gates on A, sources and drains on the rails | 0.84 / 1.68 each | 3.51 | 20.53 |
 
-The sizes are those of dogleg/netlist/logic.py, and the figures those of `dogleg layout` on 2026-12-21.
+The sizes are those of dogleg/netlist/logic.py, and the figures those of `dogleg layout` on 2026-12-21. logic_load is the gate load of an LSB delay chain (three gates at the aoi21's widths, as in the lsb_delay netlist). Its three gates share one input pad.
 
 ## Row
 
@@ -23,7 +24,7 @@ The rules between the 5 V nmos, the nwell and the taps were added to dogleg/layo
 
 ## Abutment
 
-logic_row places the six cells side by side and then mirrored (MY), twelve cells abutting, 31.20 x 5.85 um, with every pin a port of its own. It checks in signoff's DRC and LVS that the cells abut cleanly. The joins that it contains are a plain cell beside a plain cell, a plain aoi21 beside a mirrored inverter, and a mirrored cell beside a mirrored cell. Other pairs have the same edges but were not drawn. Rows stacked on top of each other are not handled yet, because the rails do not sit on the cell's top and bottom edges.
+logic_row places the six gate cells side by side and then mirrored (MY), twelve cells abutting, 31.20 x 5.85 um, with every pin a port of its own. It checks in signoff's DRC and LVS that the cells abut cleanly. The joins that it contains are a plain cell beside a plain cell, a plain aoi21 beside a mirrored inverter, and a mirrored cell beside a mirrored cell. Other pairs have the same edges but were not drawn. Rows stacked on top of each other are not handled yet, because the rails do not sit on the cell's top and bottom edges.
 
 ## Checks
 
@@ -41,4 +42,65 @@ In `signoff run signoff/dac8.toml --only drc,lvs,pex` on 2026-12-21 all seven ce
 
 tests/test_logic_cells.py drives every cell through its truth table in one ngspice deck at tt and 3.3 V on the schematic netlists, and holds each output within 10 % of the right rail. Every high read 3.300 V and every low 0.000 V. The same deck run once on the extracted netlists gave the same levels. The tests also check the row height, the pins on their tracks with room for a via1, the merged wells, implants and rails in logic_row, and that a garbled, missing or oversized width is refused with nothing written.
 
-The decoder, the LSB delay and the switch drivers are not placed from these cells yet, and their rows remain in signoff/pending.
+The decoder, the LSB delay and the switch drivers are placed from these cells in the logic band below.
+
+# dac8 logic band
+
+The decoder, the LSB delay and the 19 switch drivers sit in a band under the steering bank, and every driver stands under its own steering cell's slot. dogleg/layout/logic_band.py draws them from sizing.json, and `dogleg layout` writes them into build/dac8/ with the other cells. Rows are stacked mirrored, so that two rows share either their nwell and AVDD rail or their ptap and AVSS rail, and the wells, implants, npc and rails of every row are drawn across the whole row, so that cells placed apart still share them. Signals leave each pin through a via1 on its own track, run on met2 across the rows and on met3 along them. The figures in this part are those of `dogleg layout` and `signoff run signoff/dac8.toml --only drc,lvs,pex,rebuilt -v` on 2026-12-21.
+
+| cell | size (um) | contents | LVS devices and ports | extracted wiring |
+|---|---|---|---|---|
+| switch_driver | 5.855 x 11.70 | one driver in one slot | 12 and 5 | 15.6 fF |
+| dac8_drivers | 111.275 x 17.045 | the 19 drivers and the channel of the LSB lines | 228 and 59 | 312.2 fF |
+| decoder_row_column | 114.375 x 8.065 | one row, with met3 tracks below it | 152 and 21 | 224.7 fF |
+| lsb_delay | 52.865 x 5.85 | one row | 72 and 10 | 73.7 fF |
+| dac8_logic | 167.24 x 25.11 | the drivers over the decoder and LSB delay row | 452 and 48 | 624.9 fF |
+
+Every cell passes DRC (KLayout and Magic), LVS and extraction in `signoff run`. The band was also drawn once for the test sizing whose LSB block stands at the bank's right end (tests/cases/layout/order_corner.json, a 5.505 um slot) and passed DRC and LVS there.
+
+## Switch driver
+
+A driver fills one slot of the steering bank. Its lower row holds the two inverters over AVSS, the delay inverter on the left and the input inverter mirrored on the right. The upper row is mirrored and shares the lower row's nwell and AVDD rail. It holds the two nor2 cells back to back on the slot's axis, the SWP gate's on the left, so that the outputs leave the top edge at exactly the lines of dac8_steer, 0.27 um each side of the axis. SEL enters at the bottom edge, under the decoder's inverter. The cross-coupled outputs take a met3 track each, and SWP and SWN carry 3.39 and 3.49 fF of wiring in dac8_drivers, 3 % apart. A met2 strap joins the two AVSS rails, because the rows otherwise meet only through the substrate.
+
+A slot narrower than two nor2 cells (5.46 um) cannot hold a driver. dogleg then draws the rest and names the logic band's cells as not drawn in its output and in layout.json. tests/cases/spec/dac_double.toml (a 4.195 um slot) is such a specification.
+
+## Driver bank
+
+dac8_drivers places a driver in the slot of every MSB cell, the LSB group of 8 units in the LSB slot and the other three LSB drivers in three more slots beyond it, outside the array's width. Over the drivers a channel of eight met3 tracks brings the LSB drivers' lines to the LSB slot's lines, and the MSB lines run straight up through it. The LSB lines are therefore longer, from 3.8 fF for the 8-unit group to 6.7 fF for the 1-unit group, whose switch gates are smaller. Each SW pin lies on the x of the matching pin at dac8_array's bottom edge, from the grid's left edge, which tests/test_layout_logic_band.py checks.
+
+## Decoder and LSB delay
+
+The decoder row stands under the drivers, mirrored so that its AVSS rail is the drivers' own. Under each MSB driver sit the select's inverter and its aoi21, so that SEL runs straight up into the driver. The row and column line drivers stand beyond the last MSB slot, at the end away from the LSB slots. Every net with more than one pin takes a met3 track, packed by the left-edge method on heights that keep each via2 clear of the via1s on the next pin track. Eight tracks are needed, so the row's lowest tracks lie under the row, and the D7 to D4 ports leave at the bottom edge. Inputs tied to a rail (R0, C4, R4) reach it through a met2 stub.
+
+The LSB delay row continues the decoder row under the LSB drivers. Its last aoi21 and inverter of each chain stand under their driver as in the decoder, and the first two inverters and the gate load of each chain stand beyond, the outermost slot's chain nearest. dac8_logic ties the row's AVDD rail to the drivers' through a met2 strap in every slot.
+
+## Extracted timing
+
+`python -m dogleg.measure.logic --extracted build/extracted` reruns the logic check on the netlists that `signoff extract signoff/dac8.toml decoder_row_column lsb_delay switch_driver` writes: every code at tt, ss_hot and ff_cold, and the timing and driver benches at the same corners with the schematic's switch load. It holds the worst delay to the SEL lines and the worst delay to the switch gates against the 3 ns decoder allotment, and `make check` runs it. The figures below are those of that run on 2026-12-21 beside the schematic's, the worst over the five edges (63 to 64, 64 to 63, 63 to 31, 31 to 32, 32 to 31).
+
+| corner | figure | schematic | extracted |
+|---|---|---|---|
+| tt | decoder delay to SEL (ns) | 0.478 | 1.006 |
+| | delay to the switch gates (ns) | 1.112 | 1.934 |
+| | LSB delay (ns) | 0.492 | 0.863 |
+| | LSB skew (ns) | 0.096 | -0.295 |
+| | driver fall and rise delay (ns) | 0.266, 0.618 | 0.438, 0.915 |
+| | gate crossing, limit 0.460 V | 0.030 V | 0.031 V |
+| ss_hot | decoder delay to SEL (ns) | 0.680 | 1.492 |
+| | delay to the switch gates (ns) | 1.642 | 2.891 |
+| | LSB delay (ns) | 0.717 | 1.279 |
+| | LSB skew (ns) | 0.140 | -0.434 |
+| | driver fall and rise delay (ns) | 0.393, 0.920 | 0.656, 1.375 |
+| | gate crossing, limit 0.220 V | 0.031 V | 0.032 V |
+| ff_cold | decoder delay to SEL (ns) | 0.366 | 0.752 |
+| | delay to the switch gates (ns) | 0.807 | 1.386 |
+| | LSB delay (ns) | 0.363 | 0.626 |
+| | LSB skew (ns) | 0.065 | -0.205 |
+| | driver fall and rise delay (ns) | 0.197, 0.442 | 0.319, 0.651 |
+| | gate crossing, limit 0.686 V | 0.034 V | 0.036 V |
+
+All 256 codes gave the right levels at the three corners, and no steady select line moved by more than 0.03 V. The extracted delays are about twice the schematic's. The schematic netlists give the devices no junction areas, and the extraction adds them with the wiring, most of it on the row and column lines, which run about 100 um along the decoder row and carry 21 to 30 fF each. The decoder now lags the LSB delay chain, which was matched to it on the schematic, by up to 0.43 ns. The delay to the switch gates, 2.891 ns at ss_hot, leaves 0.11 ns of the 3 ns allotment, and the wiring from the drivers into the steering bank, which neither extraction holds, will take part of that.
+
+## Floorplan
+
+The band's top edge meets dac8_array's bottom edge, so each SW line runs on in met2. The lower half of the reference bank, which stood directly under the steering bank's tie ring, moves below the band, and dac8_array keeps the band's 25.11 um free. Its gap to the grid grows from 28.49 to 53.6 um, and the worst full-scale error that the gradients give rises from 0.129 % to 0.403 % (quadratic, layout.json, reference_bank), past the 0.25 % that the array is allotted against the reference bank. With both halves above the grid, side by side at the upper half's 4.335 um gap, the same study gives 0.199 % (linear across the grid, `steering.reference_study` on 2026-12-21). The reference bank's place is settled when it is drawn with the bias, and the placeholder stays under the band until then.

@@ -72,7 +72,11 @@ Every row settles in about 6.4 load time constants after a switch-driver delay n
 
 ## Settling prediction
 
-`python -m dogleg.measure.settling_check`, which `make check` runs after `signoff run`, reads the settling row from build/signoff/dac8/spec/values.csv and compares it with the sizer's settling equation in build/dac8/sizing.json. The equation starts the load pole's exponential from the full scale plus the charge that the switches inject against the step, 40.3 LSB at ff_cold on the sizer's node, and adds the 3 ns allotted to the decoder. With the 0.3 pF wiring allowance it predicts 17.97 ns (tau 2.345 ns). A schematic has no wiring, so its figures are held against the prediction without the allowance, 16.09 ns (tau 2.045 ns, 46.2 LSB injected), and an extracted figure against the full one. Against the tt step figure of 13.77 ns the ratio is 1.17, inside the 30 % allowed, and the other corners are printed but not judged. Against the prediction with the wiring allowance the ratio would be 1.30, at the edge of the 30 %. Most of the remaining difference is the decoder allotment, since the decoder and driver take about 0.5 ns.
+`python -m dogleg.measure.settling_check`, which `make check` runs after `signoff run`, reads the settling row from build/signoff/dac8/spec/values.csv and compares it with the sizer's settling equation in build/dac8/sizing.json. The equation starts the load pole's exponential from the full scale plus the charge that the switches inject against the step, 40.3 LSB at ff_cold on the sizer's node, and adds the 3 ns allotted to the decoder. With the 0.3 pF wiring allowance it predicts 17.97 ns (tau 2.345 ns). A schematic has no wiring, so its figures are held against the prediction without the allowance, 16.09 ns (tau 2.045 ns, 46.2 LSB injected), and an extracted figure against the full one. These are the sizer's figures, and sizing.json keeps them, because the sizer runs before anything is measured.
+
+The check replaces the allotment with a measured delay from build/logic/logic.json (`--logic`), written by `python -m dogleg.measure.logic`. The delay runs from the data edge to the later of the two switch gates' crossings, so it holds the decoder and the switch driver, and the slowest edge at the judged corner is taken from the logic timing of the same netlist as the step figure, schematic or extracted. The allotment remains the limit on it. A delay above 3 ns fails the check, as do a missing or unreadable logic.json, a garbled extracted block and no timing at the judged corner. Both predictions are printed, and only the nominal corner is judged, while the other corners are printed against the same prediction.
+
+On 2026-12-21 `python -m dogleg.measure.logic --sizing build/dac8/sizing.json --work build/logic --jobs 8 --extracted build/extracted` measured the schematic's slowest tt edge at 1.112 ns to the switch gates (code 32 to 31), of which 0.478 ns to the SEL lines. With it the prediction without the wiring allowance is 14.20 ns, a ratio of 1.03 against the tt step figure of 13.77 ns, where the 3 ns allotment gives 1.17. That ratio comes from the check run with `--values tests/cases/settling/values.csv`, which holds the same 13.77 ns, because no signoff run had yet written spec/values.csv in this tree. The extracted logic cells give 1.934 ns at tt (the document dac8 logic cells, Extracted timing), which the check takes once the step figure comes from an extracted dac8.
 
 ## Start-up bench
 
