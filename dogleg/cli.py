@@ -69,7 +69,7 @@ def _write_layout(cells, sizing, out: Path):
     reason = logic_band.unfit(sizing)
     band = {} if reason else logic_band.write(sizing, out)
     placed = steering.write(sizing, out, round(band["dac8_logic"]["height_um"] * 1000) if band else 0)
-    result = cells.write_all(sizing, out) | placed | logic.write(out) | band
+    result = cells.write_all(sizing, out) | placed | logic.write(out, logic.sized(sizing)) | band
     for cell, entry in result.items():
         print(f"wrote {entry['gds']}  {entry['width_um']:.2f} x {entry['height_um']:.2f} um"
               f"  {entry['area_um2']:.1f} um2")

@@ -94,12 +94,26 @@ def static_figures(copy: Path, run: Path, corner, library: str) -> dict:
     return linearity.static_figures(linearity.read_currents(run / "currents.txt"))
 
 
-def test_thermometer_swap_fails_dnl_on_the_static_bench(tmp_path, dac8_corners):
+def lvs_on_copy(copy):
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH")
+    environment = dict(os.environ, PATH=f"{Path(sys.executable).parent}:{os.environ['PATH']}")
+    completed = subprocess.run(["signoff", "run", "signoff/dac8.toml", "--only", "lvs"], cwd=copy, env=environment,
+                               text=True, capture_output=True)
+    report = completed.stdout + completed.stderr
+    assert completed.returncode == 0 and "PASS  lvs" in report, f"LVS of the patched copy did not pass:\n{report[-3000:]}"
+
+
+def test_thermometer_swap_passes_lvs_and_fails_dnl(tmp_path, dac8_corners):
     copy = project_copy(tmp_path)
     apply(FAULTS / "thermometer_swap.patch", copy)
     render_copy(copy)
     decoder = (copy / "netlist" / "decoder_row_column.spice").read_text()
     assert "XR1N R2 R1B" in decoder and "XR2N R1 R2B" in decoder, "the patch did not swap the row lines"
+
+    # the decoder is drawn with the same swap, so LVS of every cell still matches
+    dogleg_on_copy(copy, "layout", copy / "build" / "dac8")
+    lvs_on_copy(copy)
 
     figures = static_figures(copy, tmp_path / "static", dac8_corners["tt"], "tt")
     assert figures["dnl_max_lsb"] > 0.5, f"the swapped row lines gave max |DNL| {figures['dnl_max_lsb']:.3f} LSB"
@@ -108,6 +122,8 @@ def test_thermometer_swap_fails_dnl_on_the_static_bench(tmp_path, dac8_corners):
 def test_thermometer_patch_leaves_the_checkout_alone():
     template = (ROOT / "dogleg" / "netlist" / "templates" / "decoder_row_column.spice.j2").read_text()
     assert '{{ inverter(line ~ "1", line ~ "1B", line ~ "1", size) -}}' in template
+    layout = (ROOT / "dogleg" / "layout" / "logic_band.py").read_text()
+    assert '("logic_inv2", "XR1", {"A": "R1B", "Y": "R1"})' in layout
 
 
 def test_msb_half_width_passes_lvs_and_fails_dnl(tmp_path, dac8_corners):
@@ -124,13 +140,7 @@ def test_msb_half_width_passes_lvs_and_fails_dnl(tmp_path, dac8_corners):
     assert widths and min(widths) >= 0.42, f"the patched netlists hold a device {min(widths)} um wide"
 
     # the halved block is drawn as it is netlisted, so LVS of every cell still matches
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH")
-    environment = dict(os.environ, PATH=f"{Path(sys.executable).parent}:{os.environ['PATH']}")
-    completed = subprocess.run(["signoff", "run", "signoff/dac8.toml", "--only", "lvs"], cwd=copy, env=environment,
-                               text=True, capture_output=True)
-    report = completed.stdout + completed.stderr
-    assert completed.returncode == 0 and "PASS  lvs" in report, f"LVS of the patched copy did not pass:\n{report[-3000:]}"
+    lvs_on_copy(copy)
 
     figures = static_figures(copy, tmp_path / "static", dac8_corners["tt"], "tt")
     assert figures["dnl_max_lsb"] > 0.5, f"the halved cell gave max |DNL| {figures['dnl_max_lsb']:.3f} LSB"

@@ -132,3 +132,15 @@ def test_a_row_with_a_missing_pin_or_narrow_extent_is_refused(band):
         logic_band.routed_row("test_row", designs, instances, extent=(100, 1000))
     with pytest.raises(LayoutRuleError, match="no pin on MISSING"):
         logic_band.routed_row("test_row", designs, instances, up=["MISSING"])
+
+
+def test_the_drawn_widths_come_from_the_sizing():
+    sizing = copy.deepcopy(SIZING)
+    sizing["logic"]["cells"]["logic_inv"] = [0.84, 1.26]
+    elements = logic_band._designs(sizing)["logic_inv"].elements
+    assert (elements["nmos"].params["w"], elements["pmos"].params["w"]) == (840, 1260)
+    elements = logic_band._designs(SIZING)["logic_inv"].elements
+    assert (elements["nmos"].params["w"], elements["pmos"].params["w"]) == (420, 840)
+    sizing["logic"]["l_um"] = 0.6
+    with pytest.raises(LayoutRuleError, match="drawn for 0.5 um"):
+        logic_band._designs(sizing)

@@ -305,7 +305,7 @@ def fake_runs(monkeypatch, crossing_v=0.1, limit_v=0.5, extracted_delay_ns=0.5, 
         if (kind, name, cells is not None) == fail:
             raise measure.LogicError("no vector xdec.r1")
 
-    def levels(where, folder, cells=None):
+    def levels(where, folder, cells=None, sizing=None):
         record("levels", where.name, cells)
         return {"corner": where.name, "codes": 256, "failures": []}
 

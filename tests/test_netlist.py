@@ -111,3 +111,27 @@ def test_missing_and_garbled_file(tmp_path):
     garbled.write_text('{"unit": {"w_um": 0.42,')
     with pytest.raises(render.SizingError, match="not JSON"):
         render.load_sizing(garbled)
+
+
+def test_logic_widths_come_from_the_sizing():
+    sizing = copy.deepcopy(EXAMPLE)
+    sizing["logic"]["cells"]["logic_inv"] = [0.84, 1.26]
+    netlists = render.render(sizing, "g")
+    assert "XINP SELB SEL AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 W=1.26 L=0.5" in netlists["switch_driver"]
+    assert "XS0N SEL0 SELB0 AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.5" in netlists["decoder_row_column"]
+    assert "W=1.26" not in render.render(EXAMPLE, "g")["switch_driver"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda entry: entry.clear(), "'logic' is missing or garbled"),
+    (lambda entry: entry["cells"].pop("logic_nor2_driver"), "'logic' is missing or garbled"),
+    (lambda entry: entry["cells"].update(logic_inv=[0.42, "wide"]), "'logic' is missing or garbled"),
+    (lambda entry: entry["cells"].update(logic_inv=[0.415, 0.84]), "at least 0.42 um"),
+    (lambda entry: entry["cells"].update(logic_inv=[0.42]), "at least 0.42 um"),
+    (lambda entry: entry.update(l_um=0.45), "below the kit's 0.5 um"),
+])
+def test_a_missing_or_garbled_logic_entry_is_refused(change, message):
+    sizing = copy.deepcopy(EXAMPLE)
+    change(sizing["logic"])
+    with pytest.raises(render.SizingError, match=message):
+        render.render(sizing, "g")

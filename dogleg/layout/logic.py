@@ -276,6 +276,15 @@ def draw_row(drawn):
     return cell.design
 
 
+def sized(sizing):
+    """The widths of every logic cell from sizing.json, whose gate length must be the one the row is drawn for."""
+    widths, length = logic.sizes(sizing)
+    if rules.to_nm(length, "logic gate length") != LENGTH:
+        raise LayoutRuleError(f"sizing entry logic.l_um = {length:g} um, but the logic row is drawn for "
+                              f"{LENGTH / 1000:g} um")
+    return widths
+
+
 def draw(sizes=None):
     """Every logic cell and logic_row, drawn before anything is written; sizes overrides SIZES widths by cell."""
     chosen = {name: widths for name, (_, widths) in SIZES.items()}

@@ -46,7 +46,7 @@ class _Band(cells._Cell):
     def met2(self, x, y0, y1, width=MET2_WIDTH):
         self.box("met2", x - width // 2, y0, x + width // 2, y1)
 
-    def track(self, net, y, xs):
+    def track(self, y, xs):
         """A met3 track at y, long enough for m3.6, over one via2 for each group of met2 lines at xs; lines too
         close for two via2s are joined on met2 under one."""
         xs = sorted(set(xs))
@@ -152,15 +152,16 @@ class _Placer:
         return places
 
 
-def _designs():
-    return {name: design for name, design in logic.draw().items() if name != logic.ROW}
+def _designs(sizing=None):
+    widths = None if sizing is None else logic.sized(sizing)
+    return {name: design for name, design in logic.draw(widths).items() if name != logic.ROW}
 
 
 # switch driver
 
 def unfit(sizing):
     """Why the band cannot be drawn for this sizing, or None: a driver must fit its steering cell's slot."""
-    nor2 = _Placer(_Band("widths"), _designs()).widths["logic_nor2_driver"]
+    nor2 = _Placer(_Band("widths"), _designs(sizing)).widths["logic_nor2_driver"]
     try:
         driver_plan(slot_plan(sizing)["width"], nor2)
     except LayoutRuleError as error:
@@ -197,8 +198,7 @@ def switch_driver(designs, width):
     lines = steering._msb_lines(width)
 
     # tracks, each clear of the input pads and the risers' vias
-    low = delay["Y"][1] - PAD_CLEARANCE
-    sel_track = rules.snap(low)
+    sel_track = rules.snap(delay["Y"][1] - PAD_CLEARANCE)
     selb_track = rules.snap_up(max(delay["A"][1], delay["Y"][1]) + PAD_CLEARANCE)
     seld_track = selb_track + TRACK_PITCH
     swp_track = rules.snap_up(plus["Y"][1] + PAD_CLEARANCE)
@@ -211,16 +211,15 @@ def switch_driver(designs, width):
     cell.met2(sel_x, 0, sel_track)
     cell.via1(*inverse["A"])
     cell.met2(inverse["A"][0], sel_track, inverse["A"][1])
-    cell.track("SEL", sel_track, [sel_x, inverse["A"][0]])
+    cell.track(sel_track, [sel_x, inverse["A"][0]])
     cell.edge_pin("SEL", sel_x, 0, False)
 
     # SELB to the delay inverter and the SWN gate, SELD to the SWP gate
-    for places, net, track in (([inverse["Y"], delay["A"], minus["A"]], "SELB", selb_track),
-                               ([delay["Y"], plus["A"]], "SELD", seld_track)):
+    for places, track in (([inverse["Y"], delay["A"], minus["A"]], selb_track), ([delay["Y"], plus["A"]], seld_track)):
         for x, y in places:
             cell.via1(x, y)
             cell.met2(x, y, track)
-        cell.track(net, track, [x for x, _ in places])
+        cell.track(track, [x for x, _ in places])
 
     # the cross-coupled outputs and their lines to the steering cell
     for net, output, gate, track in (("SWP", plus, minus, swp_track), ("SWN", minus, plus, swn_track)):
@@ -229,7 +228,7 @@ def switch_driver(designs, width):
             cell.via1(*place)
             cell.met2(place[0], place[1], track)
         cell.met2(x, track, top, steering.LINE_WIDTH)
-        cell.track(net, track, [output["Y"][0], gate["B"][0], x])
+        cell.track(track, [output["Y"][0], gate["B"][0], x])
         cell.edge_pin(net, x, top, True, steering.LINE_WIDTH)
 
     # the two AVSS rails joined on met2 outside the pin tracks
@@ -286,7 +285,7 @@ def lsb_targets(width):
 def drivers(plan, driver):
     """dac8_drivers: a switch driver under every slot, and over them a channel that brings the LSB drivers' lines
     to the LSB slot's lines."""
-    design, info = driver
+    _, info = driver
     width, places = plan["width"], plan["places"]
     cell = _Band("dac8_drivers")
     x0, x1 = places[0]["x"], places[-1]["x"] + width
@@ -307,7 +306,7 @@ def drivers(plan, driver):
         y = first + index * TRACK_PITCH
         cell.met2(start, bottom, y, steering.LINE_WIDTH)
         cell.met2(end, y, top, steering.LINE_WIDTH)
-        cell.track(net, y, [start, end])
+        cell.track(y, [start, end])
         cell.edge_pin(net, end, top, True, steering.LINE_WIDTH)
 
     # drivers, the MSB lines straight up through the channel
@@ -405,7 +404,7 @@ def routed_row(name, designs, instances, up=(), down=(), extent=None):
             if net in tracks:
                 cell.met2(x, y, tracks[net])
         if net in tracks:
-            cell.track(net, tracks[net], [x for x, _ in places])
+            cell.track(tracks[net], [x for x, _ in places])
         if net in up:
             x, y = max(places, key=lambda place: place[1])
             cell.met2(x, y, HEIGHT)
@@ -496,7 +495,7 @@ def _to_origin(cell, x0, y0):
 
 def band(sizing):
     """Every cell of the logic band, drawn, with the places of each in dac8_logic from the grid's left edge."""
-    designs = {name: design for name, design in logic.draw().items() if name != logic.ROW}
+    designs = _designs(sizing)
     plan = slot_plan(sizing)
     widths = _Placer(_Band("widths"), designs).widths
     driver = switch_driver(designs, plan["width"])

@@ -136,11 +136,11 @@ def read_table(path, codes):
     return table
 
 
-def netlists(generator="dogleg measure logic"):
+def netlists(generator="dogleg measure logic", sizing=None):
     # only the logic cells are rendered, so the check needs no array or bias entries
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(render.TEMPLATES),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    values = {"generator": generator, **logic.values(None)}
+    values = {"generator": generator, **logic.values(sizing)}
     return {cell: environment.get_template(f"{cell}.spice.j2").render(**values) for cell in CELLS}
 
 
@@ -255,9 +255,9 @@ def logic_deck(corner, codes, cells):
     return "\n".join(lines) + "\n"
 
 
-def check_logic(corner, folder, codes=ALL_CODES, cells=None):
+def check_logic(corner, folder, codes=ALL_CODES, cells=None, sizing=None):
     folder = Path(folder)
-    ngspice.run(logic_deck(corner, codes, cells or netlists()), folder, "logic")
+    ngspice.run(logic_deck(corner, codes, cells or netlists(sizing=sizing)), folder, "logic")
     table = read_table(folder / "logic.dat", codes)
     return {"corner": corner.name, "codes": len(codes), "failures": level_failures(table, corner.avdd)}
 
@@ -441,7 +441,7 @@ def line_levels(code):
 def measure_timing(sizing, corner_name, folder, sequence=SEQUENCE, cells=None):
     corner = sizing_corner(sizing, corner_name)
     folder = Path(folder)
-    deck, vectors = timing_deck(corner, sizing, cells or netlists(), sequence)
+    deck, vectors = timing_deck(corner, sizing, cells or netlists(sizing=sizing), sequence)
     try:
         ngspice.run(deck, folder, "timing")
     except ngspice.NgspiceError as error:
@@ -506,7 +506,7 @@ def measure_timing(sizing, corner_name, folder, sequence=SEQUENCE, cells=None):
 def measure_driver(sizing, corner_name, folder, cells=None):
     corner = sizing_corner(sizing, corner_name)
     folder = Path(folder)
-    deck, vectors = driver_deck(corner, sizing, cells or netlists())
+    deck, vectors = driver_deck(corner, sizing, cells or netlists(sizing=sizing))
     ngspice.run(deck, folder, "driver")
     data = _read_transient(folder / "driver.dat", vectors, 2)
     times = data["time"]
@@ -654,7 +654,8 @@ def _submit(pool, sizing, level_corners, timing_corners, cells, work):
     runs = [("timing", corner.name, pool.submit(measure_timing, sizing, corner.name, work / f"timing_{corner.name}",
                                                 cells=cells))
             for corner in timing_corners]
-    runs += [("levels", corner.name, pool.submit(check_logic, corner, work / f"levels_{corner.name}", cells=cells))
+    runs += [("levels", corner.name, pool.submit(check_logic, corner, work / f"levels_{corner.name}", cells=cells,
+                                                 sizing=sizing))
              for corner in level_corners]
     runs += [("driver", corner.name, pool.submit(measure_driver, sizing, corner.name, work / f"driver_{corner.name}",
                                                  cells=cells))
@@ -700,6 +701,7 @@ def main(argv=None):
         sizing = render.load_sizing(args.sizing)
         corners, nominal = sizing_corners(sizing)
         output_level(sizing)
+        netlists(sizing=sizing)
         if args.extracted:
             allotment = decoder_allotment(sizing)
             extracted_cells = read_extracted(args.extracted)

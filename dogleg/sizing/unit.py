@@ -514,6 +514,11 @@ def run(
                {"chosen": place["chosen"], "chosen_worst_pct": place["chosen_worst_pct"],
                 "worst_pct": {name: entry["worst_pct"] for name, entry in place["places"].items()}})
 
+    # the logic cells' fixed widths, which the netlists and the layout read from here
+    from dogleg.netlist import logic as netlist_logic
+
+    sizing["logic"] = netlist_logic.sizing_entry()
+
     # budgets and the nmos study read the sizes above
     from dogleg.sizing import budget as budgets, nmos_study
 

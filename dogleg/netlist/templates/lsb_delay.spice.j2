@@ -16,8 +16,8 @@ X{{ name }}PB {{ output }} {{ b }} {{ name }}_P AVDD {{ logic.pmos }} W={{ size.
 {{ inverter("L" ~ bit ~ "A", "D" ~ bit, "L" ~ bit ~ "A", logic.inverter) -}}
 {{ inverter("L" ~ bit ~ "X", "L" ~ bit ~ "A", "L" ~ bit ~ "X", logic.column_inverter) -}}
 {% for load in range(logic.lsb_line_loads) -%}
-XL{{ bit }}LOAD{{ load }}N AVSS L{{ bit }}X AVSS AVSS {{ logic.nmos }} W={{ logic.aoi21.n }} L={{ logic.l_um }} mult=1
-XL{{ bit }}LOAD{{ load }}P AVDD L{{ bit }}X AVDD AVDD {{ logic.pmos }} W={{ logic.aoi21.p }} L={{ logic.l_um }} mult=1
+XL{{ bit }}LOAD{{ load }}N AVSS L{{ bit }}X AVSS AVSS {{ logic.nmos }} W={{ logic.load.n }} L={{ logic.l_um }} mult=1
+XL{{ bit }}LOAD{{ load }}P AVDD L{{ bit }}X AVDD AVDD {{ logic.pmos }} W={{ logic.load.p }} L={{ logic.l_um }} mult=1
 {% endfor -%}
 {{ aoi21("L" ~ bit ~ "B", "AVDD", "L" ~ bit ~ "X", "AVSS", "L" ~ bit ~ "B", logic.aoi21) -}}
 {{ inverter("L" ~ bit, "L" ~ bit ~ "B", "L" ~ bit, logic.inverter) -}}

@@ -90,7 +90,7 @@ VCP and AVDD run on met1 rails across the whole bank, and VCP is labelled at bot
 
 ## Array cell
 
-dac8_array sets dac8_steering under dac8_sources, 1.2 um apart for the 2 um spacing between the two high-voltage nwells, and every drain track of dac8_sources runs on in met2 into its slot. A ptap ring to AVSS surrounds the bank, its top side drawn over the bottom side of the sources' ptap ring. Two met3 ties join the bank's AVDD rail to the mesh over the sources' ntap ring, and AVDD is labelled on the mesh at the middle of the grid, as in dac8_sources. The two reference placeholders sit above and below. The cell is 112.64 x 74.015 um, 8337 um2, of which the placeholders and their share of the width take 2 x 12.645 um of the height.
+dac8_array sets dac8_steering under dac8_sources, 1.2 um apart for the 2 um spacing between the two high-voltage nwells, and every drain track of dac8_sources runs on in met2 into its slot. A ptap ring to AVSS surrounds the bank, its top side drawn over the bottom side of the sources' ptap ring. Two met3 ties join the bank's AVDD rail to the mesh over the sources' ntap ring, and AVDD is labelled on the mesh at the middle of the grid, as in dac8_sources. The two reference placeholders sit above and below. The cell is 112.64 x 99.125 um, 11165 um2, of which the placeholders take 2 x 12.645 um of the height and the room kept under the ring for the logic band 25.11 um (`dogleg layout`, 2026-12-21). Before that room was kept it was 74.015 um high, 8337 um2.
 
 In the run of 2026-12-21 (`signoff run --only drc,lvs,pex`) every cell passed DRC (KLayout and Magic), LVS and extraction. dac8_steer matched 3 devices and 7 ports, dac8_lsb_steer 12 and 16, dac8_steering 57 and 61 and dac8_array 76 and 44. The rc extraction of dac8_array holds 1102 fF and 76,036 resistors.
 

@@ -12,7 +12,7 @@ The decoder, the LSB delay and the switch drivers of dac8 are built from six log
 | logic_aoi21 | Y = not ((A1 and A2) or B) | 0.84 / 1.68 | 3.51 | 20.53 |
 | logic_load | three gates on A, sources and drains on the rails | 0.84 / 1.68 each | 3.51 | 20.53 |
 
-The sizes are those of dogleg/netlist/logic.py, and the figures those of `dogleg layout` on 2026-12-21. logic_load is the gate load of an LSB delay chain (three gates at the aoi21's widths, as in the lsb_delay netlist). Its three gates share one input pad.
+`dogleg size` writes the widths into sizing.json (logic), and the netlists and the layout take them from there. They are fixed values of dogleg/netlist/logic.py, not the result of an equation. The figures are those of `dogleg layout` on 2026-12-21. logic_load is the gate load of an LSB delay chain (three gates at the aoi21's widths, as in the lsb_delay netlist). Its three gates share one input pad.
 
 ## Row
 

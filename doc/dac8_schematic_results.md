@@ -55,6 +55,24 @@ The times below are each run's wall time in the spec stage of the same run, on 8
 
 The weights bench meets its budget. The static bench meets it at tt and sf and misses it at ss_hot, fs and ff_cold, where the most codes fell back to gmin stepping (51, 59 and 65 of 256, dc convergence of the bias and the static benches), so its pending row stays. The runs were faster than before mostly because the netlists now write each cell's fingers as one device with m and mult (dac8 block and steering cells), which cut the device instances from about 1,300 to about 450, and because the bias no longer falls back at most points. The core-time of the spec stage and the fault batch was not measured, so the 2-core estimate of the budget is not made here.
 
+### On two cores
+
+The clean-clone CI run of 350d107 on 2026-12-21, `env -u HOME CI=true taskset -c 0,1 bash .ci/run`, exited 0 after 2441 s, with 70 min 19 s of user and 2 min 21 s of system processor time. Its steps, as make check printed them:
+
+| step of make check | wall time |
+|---|---|
+| dac8 (venv, sizing, netlists, layout) | 167 s |
+| pytest, two processes side by side | 630 s |
+| unit check | 84 s |
+| logic, schematic and extracted | 251 s |
+| weights check | 85 s |
+| signoff sim of msb_cell, bias, bias_restart and bias_loop | 18 s |
+| signoff sim sources | 93 s |
+| signoff sim array at tt | 146 s |
+| signoff run (drc 49 s, lvs 116 s, pex 125 s, spec 357 s, faults 586 s, partly side by side) | 944 s |
+| settling and convergence checks | 23 s |
+| total | 2441 s |
+
 ## Step bench
 
 benches/dac8_step.sp moves every data input together from code 0 to 255 at 20 ns and back at 100 ns, with 0.5 ns edges and 1 kOhm and 2 pF on each output. benches/step.py takes the final value of each hold as the mean of its last 5 ns and measures from the 50 % point of the data edge to the last exit from a band of 0.5 LSB around it, for IOUTP and IOUTN in both directions. settle_ns is the largest of the four.
@@ -76,7 +94,7 @@ Every row settles in about 6.4 load time constants after a switch-driver delay n
 
 The check replaces the allotment with a measured delay from build/logic/logic.json (`--logic`), written by `python -m dogleg.measure.logic`. The delay runs from the data edge to the later of the two switch gates' crossings, so it holds the decoder and the switch driver, and the slowest edge at the judged corner is taken from the logic timing of the same netlist as the step figure, schematic or extracted. The allotment remains the limit on it. A delay above 3 ns fails the check, as do a missing or unreadable logic.json, a garbled extracted block and no timing at the judged corner. Both predictions are printed, and only the nominal corner is judged, while the other corners are printed against the same prediction.
 
-On 2026-12-21 `python -m dogleg.measure.logic --sizing build/dac8/sizing.json --work build/logic --jobs 8 --extracted build/extracted` measured the schematic's slowest tt edge at 1.112 ns to the switch gates (code 32 to 31), of which 0.478 ns to the SEL lines. With it the prediction without the wiring allowance is 14.20 ns, a ratio of 1.03 against the tt step figure of 13.77 ns, where the 3 ns allotment gives 1.17. That ratio comes from the check run with `--values tests/cases/settling/values.csv`, which holds the same 13.77 ns, because no signoff run had yet written spec/values.csv in this tree. The extracted logic cells give 1.934 ns at tt (the document dac8 logic cells, Extracted timing), which the check takes once the step figure comes from an extracted dac8.
+In the clean-clone CI run of 350d107 on 2026-12-21 (`taskset -c 0,1`) the logic step measured the schematic's slowest tt edge at 1.112 ns to the switch gates (code 32 to 31), of which 0.478 ns to the SEL lines. With it the prediction without the wiring allowance is 14.20 ns, a ratio of 1.03 against the tt step figure of 13.77 ns, where the 3 ns allotment gives 1.17. The other corners' step figures, 13.56 to 14.18 ns, lie within 5 % of the same prediction. The extracted logic cells give 1.934 ns at tt (the document dac8 logic cells, Extracted timing), which the check takes once the step figure comes from an extracted dac8.
 
 ## Start-up bench
 
@@ -103,10 +121,10 @@ signoff plants each [[fault]] of signoff/dac8.toml in a copy of the project, run
 
 | fault | build in the copy | caught by |
 |---|---|---|
-| thermometer_swap, row lines R1 and R2 swapped at the decoder output | `dogleg netlist` | spec:dnl/schematic, 48 LSB at every corner (the step into code 128) |
+| thermometer_swap, row lines R1 and R2 swapped at the decoder output, in the netlist and in the decoder's layout | `dogleg netlist`, then `dogleg layout` | spec:dnl/schematic, 48 LSB at every corner (the step into code 128) |
 | sizer_divides, the unit search divides by W L where it multiplies | `dogleg size` and `dogleg netlist` | spec:inl_yield/schematic, 0 of 30 samples within 1 LSB |
 
-tests/test_faults.py also applies each patch to a copy: the faulty sizer returns the kit's smallest device (0.42/0.5 um) with sigma_u near 21 % by the unpatched equations, and the swapped decoder gives a max |DNL| above 0.5 LSB on the static bench at tt.
+tests/test_faults.py also applies each patch to a copy: the faulty sizer returns the kit's smallest device (0.42/0.5 um) with sigma_u near 21 % by the unpatched equations, and the swapped decoder passes LVS of every cell and gives a max |DNL| above 0.5 LSB on the static bench at tt.
 
 ## Bias bench
 
