@@ -275,11 +275,8 @@ def _outputs(place):
 
 def lsb_targets(width):
     """Where each LSB switch line leaves the LSB slot's bottom edge, from the slot's left edge."""
-    found = {}
-    for index, (bit, _) in enumerate(steering.LSB_GROUPS, start=1):
-        lines = steering._lsb_lines(width, index)
-        found[f"SWPL{bit}"], found[f"SWNL{bit}"] = lines["SWP"], lines["SWN"]
-    return found
+    lines = steering._slot_lines({"cell": "dac8_lsb_steer"}, width)
+    return {net: x for net, x in lines.items() if net.startswith("SW")}
 
 
 def drivers(plan, driver):
