@@ -40,8 +40,8 @@ STARTED := $(shell date +%s)
 # own shell, because a subshell counts only its own children
 lap = times > $(BUILD)/times.txt; echo "step $(1): $$(( $$(date +%s) - start )) s, processor time so far $$(tail -n 1 $(BUILD)/times.txt)"; start=$$(date +%s)
 
-# the cell, bias and source-array benches are printed only, so they run through signoff sim (the array on
-# its rc extraction);
+# the cell, bias and source-array benches are printed only, so they run through signoff sim (the bias on
+# its schematic and on its rc extraction, the array on its rc extraction);
 # the settling and convergence checks read what signoff run leaves in build/signoff/dac8
 check: dac8
 	@status=0; start=$(STARTED); $(call lap,dac8); \
@@ -57,6 +57,9 @@ check: dac8
 	PATH="$(abspath $(BIN)):$$PATH" signoff sim signoff/dac8.toml bias --schematic || status=1; $(call lap,signoff sim bias); \
 	PATH="$(abspath $(BIN)):$$PATH" signoff sim signoff/dac8.toml bias_restart --schematic || status=1; $(call lap,signoff sim bias_restart); \
 	PATH="$(abspath $(BIN)):$$PATH" signoff sim signoff/dac8.toml bias_loop --schematic || status=1; $(call lap,signoff sim bias_loop); \
+	PATH="$(abspath $(BIN)):$$PATH" signoff sim signoff/dac8.toml bias || status=1; \
+	PATH="$(abspath $(BIN)):$$PATH" signoff sim signoff/dac8.toml bias_restart || status=1; \
+	PATH="$(abspath $(BIN)):$$PATH" signoff sim signoff/dac8.toml bias_loop || status=1; $(call lap,signoff sim bias extracted); \
 	PATH="$(abspath $(BIN)):$$PATH" signoff sim signoff/dac8.toml sources || status=1; $(call lap,signoff sim sources); \
 	PATH="$(abspath $(BIN)):$$PATH" signoff sim signoff/dac8.toml array --corner tt || status=1; $(call lap,signoff sim array); \
 	PATH="$(abspath $(BIN)):$$PATH" signoff run signoff/dac8.toml || status=1; $(call lap,signoff run); \

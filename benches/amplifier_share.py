@@ -34,7 +34,7 @@ class StudyError(RuntimeError):
 
 def ideal_amplifier(cells: str) -> str:
     # the amplifier stays in, driving AMPOUT and its compensation, so every device keeps its place in the draw order
-    lines, start, end, _ = bias_loop.break_at_cascodes(cells)
+    lines, start, end, _, _ = bias_loop.break_at_cascodes(cells)
     lines.insert(end, f"EIDEAL {bias_loop.GATE_NET} AVSS REPDRAIN REFDRAIN {IDEAL_GAIN:g}")
     return "\n".join(lines) + "\n"
 

@@ -9,10 +9,16 @@ from dogleg import ngspice
 
 CELL = "bias_regulated"
 OPEN_CELL = "bias_regulated_loop"
+ROW_CELL = "dac8_reference_row"
+# dac8's reference bank, 8 units in rows of 4
+REFERENCE_ROWS = 2
 OUTPUT_NET = "AMPOUT"
 SOURCE_NET = "REFDRAIN"
 GATE_NET = "AMPOUT_LOOP"
 REFERENCE_CURRENT = "8u"
+# the deck's net on each port of the open cell and of a reference row
+NETS = {"AVDD": "avdd", "AVSS": "0", "IREF": "iref", "REFDRAIN": "refdrain", "VBP": "vbp", "VCP": "vcp",
+        OUTPUT_NET: "ampout", GATE_NET: "gates"}
 SWEEP = "dec 40 100 10g"
 # a loop gain whose phase at the lowest frequency lies further from 0 is not negative feedback there
 LOW_FREQUENCY_PHASE_DEG = 90.0
@@ -41,62 +47,96 @@ def fet_nodes(tokens: list[str]):
     return tokens[1:5] if "fet" in tokens[5].lower() else None
 
 
-def break_at_cascodes(netlist: str) -> tuple[list[str], int, int, list[str]]:
-    """The netlist's lines with the gates of the devices that AMPOUT drives into REFDRAIN moved to GATE_NET,
-    the lines of the cell's .subckt and .ends, and the devices moved."""
-    lines = logical_lines(netlist)
+def definition(lines: list[str], cell: str) -> int:
     starts = [index for index, line in enumerate(lines)
-              if len(line.split()) >= 2 and line.split()[0].lower() == ".subckt" and line.split()[1].lower() == CELL]
+              if len(line.split()) >= 2 and line.split()[0].lower() == ".subckt" and line.split()[1].lower() == cell.lower()]
     if len(starts) != 1:
-        raise LoopError(f"the netlist holds {len(starts)} definitions of {CELL}, not one")
-    start = starts[0]
+        raise LoopError(f"the netlist holds {len(starts)} definitions of {cell}, not one")
+    return starts[0]
+
+
+def header_ports(header: str) -> list[str]:
+    ports = []
+    for word in header.split()[2:]:
+        if "=" in word or word.lower() == "params:":
+            break
+        ports.append(word)
+    return ports
+
+
+def cell_ports(netlist: str, cell: str) -> list[str]:
+    lines = logical_lines(netlist)
+    return header_ports(lines[definition(lines, cell)])
+
+
+def net_of(node: str) -> str:
+    # an rc extraction splits a net into pieces named NET__...
+    return node.split("__", 1)[0].lower()
+
+
+def break_at_cascodes(netlist: str) -> tuple[list[str], int, int, list[str], str]:
+    """The netlist's lines with the gates of the devices that AMPOUT drives into REFDRAIN moved to GATE_NET,
+    the lines of the cell's .subckt and .ends, the devices moved and the node that the first of them left,
+    which is AMPOUT itself unless the extraction split the net."""
+    lines = logical_lines(netlist)
+    start = definition(lines, CELL)
     end = next((index for index in range(start + 1, len(lines)) if lines[index].lower().split()[:1] == [".ends"]), None)
     if end is None:
         raise LoopError(f"the definition of {CELL} has no .ends")
-    nets = {word.lower() for line in lines[start + 1:end] if not line.lstrip().startswith("*") for word in line.split()[1:]}
+    nets = {net_of(word) for line in lines[start + 1:end] if not line.lstrip().startswith("*") for word in line.split()[1:]}
     if OUTPUT_NET.lower() not in nets:
         raise LoopError(f"{CELL} has no net {OUTPUT_NET}")
     if GATE_NET.lower() in nets:
         raise LoopError(f"{CELL} already has a net {GATE_NET}")
 
     cascodes = []
+    tap = None
     for index in range(start + 1, end):
         tokens = lines[index].split()
         nodes = fet_nodes(tokens) if tokens and not lines[index].lstrip().startswith("*") else None
-        if nodes and nodes[1].lower() == OUTPUT_NET.lower() and SOURCE_NET.lower() in (nodes[0].lower(), nodes[2].lower()):
+        if nodes and net_of(nodes[1]) == OUTPUT_NET.lower() and \
+                SOURCE_NET.lower() in (net_of(nodes[0]), net_of(nodes[2])):
+            tap = tap or tokens[2]
             tokens[2] = GATE_NET
             cascodes.append(tokens[0])
             lines[index] = " ".join(tokens)
     if not cascodes:
         raise LoopError(f"no transistor in {CELL} has its gate on {OUTPUT_NET} and its source or drain on {SOURCE_NET}")
-    return lines, start, end, cascodes
+    return lines, start, end, cascodes, tap
 
 
 def open_loop_cell(netlist: str) -> tuple[str, list[str]]:
-    # the cell alone, renamed, with AMPOUT and the cascode gates as two more ports
-    lines, start, end, cascodes = break_at_cascodes(netlist)
+    # the cell alone, renamed, with AMPOUT at the break and the cascode gates as two more ports
+    lines, start, end, cascodes, tap = break_at_cascodes(netlist)
     header = lines[start].split()
-    ports = []
-    for word in header[2:]:
-        if "=" in word or word.lower() == "params:":
-            break
-        ports.append(word)
-    if OUTPUT_NET.lower() in {port.lower() for port in ports}:
+    ports = header_ports(lines[start])
+    if OUTPUT_NET.lower() in {net_of(port) for port in ports}:
         raise LoopError(f"{OUTPUT_NET} is already a port of {CELL}")
-    text = "\n".join([" ".join([".subckt", OPEN_CELL, *ports, OUTPUT_NET, GATE_NET, *header[2 + len(ports):]]),
+    text = "\n".join([" ".join([".subckt", OPEN_CELL, *ports, tap, GATE_NET, *header[2 + len(ports):]]),
                       *lines[start + 1:end], f".ends {OPEN_CELL}", ""])
     return text, cascodes
 
 
-def loop_deck(header: Path, cell: Path, corner: str) -> str:
+def instance(name: str, cell: str, ports: list[str]) -> str:
+    nets = {port.lower(): net for port, net in NETS.items()}
+    unknown = [port for port in ports if net_of(port) not in nets]
+    if unknown:
+        raise LoopError(f"the bench drives no net on port {', '.join(unknown)} of {cell}")
+    return " ".join([name, *(nets[net_of(port)] for port in ports), cell])
+
+
+def loop_deck(header: Path, netlist: Path, cell: Path, corner: str, open_ports: list[str], row_ports: list[str]) -> str:
     # VBP and VCP drive only gates; loading them with the whole array moved the margin by 0.2 degrees at tt
+    rows = [instance(f"XR{index}", ROW_CELL, row_ports) for index in range(REFERENCE_ROWS)]
     return "\n".join([
         f"* {CELL} loop gain at {corner}, broken at the reference cascode gates",
         f'.include "{header}"',
+        f'.include "{netlist}"',
         f'.include "{cell}"',
         "VAVDD avdd 0 {vdd}",
         f"IREF iref 0 {REFERENCE_CURRENT}",
-        f"XBIAS avdd 0 iref vbp vcp ampout gates {OPEN_CELL}",
+        instance("XBIAS", OPEN_CELL, open_ports),
+        *rows,
         "VPROBE gates ampout dc 0 ac 1",
         "IPROBE 0 ampout dc 0 ac 0",
         ".control",
@@ -220,9 +260,12 @@ def main() -> int:
         header = Path(os.environ["SIGNOFF_HEADER"])
         if not netlist.is_file() or not header.is_file():
             raise LoopError(f"{netlist} or {header} is missing")
-        cell, _ = open_loop_cell(netlist.read_text(errors="replace"))
+        text = netlist.read_text(errors="replace")
+        cell, _ = open_loop_cell(text)
         (folder / "open.spice").write_text(cell)
-        simulate(loop_deck(header.resolve(), (folder / "open.spice").resolve(), os.environ.get("SIGNOFF_CORNER", "")), folder)
+        deck = loop_deck(header.resolve(), netlist.resolve(), (folder / "open.spice").resolve(),
+                         os.environ.get("SIGNOFF_CORNER", ""), cell_ports(cell, OPEN_CELL), cell_ports(text, ROW_CELL))
+        simulate(deck, folder)
         figures = loop_figures(*loop_gain(folder))
     except LoopError as error:
         print(f"bias_loop: {error}", file=sys.stderr)

@@ -1,8 +1,9 @@
 dac8 array: each cell's current into IOUTP in turn, through its own cascode and switch
 
-* the bias is made in the bench with ideal amplifiers, as in the msb_cell bench: a reference
-* block at 16 uA sets VBP and a replica cell sets VCP, so that the replica's source drain sits
-* 1.0 V below AVDD; both outputs are held at the full-scale output voltage
+* the bias is made in the bench with ideal amplifiers. The array's own reference bank sets VBP
+* with 8 uA sunk from its drain, which is held 1.0 V below AVDD, and a replica cell sets VCP so
+* that its source drain sits at the same voltage. Both outputs are held at the full-scale
+* output voltage
 .param vsd = 1.0
 .param vout = 0.255
 .param gain = 1000
@@ -15,10 +16,10 @@ VAVDD avdd 0 {vdd}
 VAVSS avss 0 0
 VTARGET avdd target {vsd}
 
-* reference block and replica cell
-IREF reference 0 16u
-XREF avdd vbp reference dac8_block
-EBP vbp 0 reference target {gain}
+* reference bank and replica cell
+VREF refdrain refsink 0
+IREF refsink 0 8u
+EBP vbp 0 refdrain target {gain}
 XREPBLOCK avdd vbp replica dac8_block
 XREPSTEER avdd vcp replica 0 avdd replicap replican dac8_steer
 VREPP replicap 0 {vout}
@@ -26,9 +27,9 @@ VREPN replican 0 {vout}
 ECP vcp 0 target replica {gain}
 
 * array under test, every cell on IOUTN to begin with
-XARRAY avdd avss vbp vcp ioutp ioutn swp0 swn0 swp1 swn1 swp2 swn2 swp3 swn3 swp4 swn4 swp5 swn5 swp6 swn6
-+ swp7 swn7 swp8 swn8 swp9 swn9 swp10 swn10 swp11 swn11 swp12 swn12 swp13 swn13 swp14 swn14 swpl3 swnl3 swpl2
-+ swnl2 swpl1 swnl1 swpl0 swnl0 dac8_array
+XARRAY avdd avss vbp vcp vbp refdrain ioutp ioutn swp0 swn0 swp1 swn1 swp2 swn2 swp3 swn3 swp4 swn4 swp5 swn5
++ swp6 swn6 swp7 swn7 swp8 swn8 swp9 swn9 swp10 swn10 swp11 swn11 swp12 swn12 swp13 swn13 swp14 swn14 swpl3
++ swnl3 swpl2 swnl2 swpl1 swnl1 swpl0 swnl0 dac8_array
 VOUTP ioutp 0 {vout}
 VOUTN ioutn 0 {vout}
 VSWP0 swp0 0 {vdd}
@@ -70,7 +71,7 @@ VSWNL1 swnl1 0 0
 VSWPL0 swpl0 0 {vdd}
 VSWNL0 swnl0 0 0
 
-.nodeset v(vbp)={vdd-1.75} v(vcp)={vdd-2.4} v(reference)={vdd-1.0} v(replica)={vdd-1.0}
+.nodeset v(vbp)={vdd-1.75} v(vcp)={vdd-2.4} v(refdrain)={vdd-1.0} v(replica)={vdd-1.0}
 
 * with every cell on IOUTN, the IOUTP current is the drain junctions' leakage of all 19
 * switches, and it is taken off every cell
@@ -84,6 +85,8 @@ set base = $&base
 let off_leakage_na = abs(base) * 1e9
 print off_leakage_na
 echo "* IOUTP current of each cell alone" > array.txt
+let reference = i(vref)
+print reference >> array.txt
 foreach select 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   alter vswp$select dc = 0
   alter vswn$select dc = $supply

@@ -2,10 +2,14 @@ dac8 bias: regulated bias driving one 16-unit cell at IOUTP = 0.255 V, operating
 
 .param vout = 0.255
 
+* the reference bank's two rows stand in the source array, but they draw from the bias's
+* supply here, so that VSUPPLY reads the bias with its reference branch as before
 VAVDD avdd 0 dc {vdd} pwl(0 0 1u {vdd})
 VSUPPLY avdd bias_avdd 0
 IREF iref 0 8u
-XBIAS bias_avdd 0 iref vbp vcp bias_regulated
+XBIAS bias_avdd 0 iref refdrain vbp vcp bias_regulated
+XR0 bias_avdd iref refdrain dac8_reference_row
+XR1 bias_avdd iref refdrain dac8_reference_row
 
 XBLOCK avdd vbp drain dac8_block
 XSTEER avdd vcp drain swp swn ioutp ioutn dac8_steer
@@ -18,7 +22,7 @@ VOUTN ioutn 0 {vout}
 set num_threads=1
 op
 let amp_out_v = v(xbias.ampout)
-let drain_difference_mv = (v(xbias.refdrain) - v(drain)) * 1e3
+let drain_difference_mv = (v(refdrain) - v(drain)) * 1e3
 let cell_current_ua = i(voutp) * 1e6
 let cell_error_pct = (cell_current_ua / 16 - 1) * 100
 let vbp_v = v(vbp)

@@ -4,7 +4,9 @@ dac8 bias: recovery from the state with no current, VBP and the amplifier output
 
 VAVDD avdd 0 {vdd}
 IREF iref 0 8u
-XBIAS avdd 0 iref vbp vcp bias_regulated
+XBIAS avdd 0 iref refdrain vbp vcp bias_regulated
+XR0 avdd iref refdrain dac8_reference_row
+XR1 avdd iref refdrain dac8_reference_row
 XBLOCK avdd vbp drain dac8_block
 XSTEER avdd vcp drain swp swn ioutp ioutn dac8_steer
 VSWP swp 0 0
@@ -14,6 +16,8 @@ VOUTN ioutn 0 {vout}
 
 * the amplifier output, IREF, VBP and VCP start at AVDD and NBIAS at AVSS, which held the
 * bias without current while its generator took its cascode gate from VCP
+* tran starts from an operating point with these nets held, not with uic, because .ic reaches
+* the other pieces of a net in an rc extraction only through that operating point
 .ic v(xbias.ampout)={vdd} v(iref)={vdd} v(vbp)={vdd} v(vcp)={vdd} v(xbias.nbias)=0
 
 .control
@@ -21,7 +25,7 @@ set num_threads=1
 op
 let vbp_dc = v(vbp)
 let ampout_dc = v(xbias.ampout)
-tran 10n 20u uic
+tran 10n 20u
 let vbp_error = abs(v(vbp) - op1.vbp_dc)
 meas tran vbp_end find v(vbp) at=20u
 meas tran ampout_end find v(xbias.ampout) at=20u

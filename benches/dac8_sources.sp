@@ -1,20 +1,21 @@
 dac8 sources: every cell's current over its unit count, drains held inside the drain window
 
-* a reference block of 16 units at 16 uA sets VBP with an ideal amplifier, as the
-* regulated bias will; every drain of the array is held 1.04 V below AVDD, inside
-* the drain window that dogleg size reports at every corner
+* the array's own reference bank sets VBP, as in the regulated bias. Its gate is VBP, 8 uA
+* is sunk from its drain, and an ideal amplifier holds that drain at the target. Every
+* drain of the array is held 1.04 V below AVDD, inside the drain window that dogleg size
+* reports at every corner
 .param vsd = 1.04
 .param gain = 1000
 
 VAVDD avdd 0 {vdd}
 VAVSS avss 0 0
 VTARGET avdd target {vsd}
-IREF reference 0 16u
-XREF avdd vbp reference dac8_block
-EBP vbp 0 reference target {gain}
+VREF refdrain refsink 0
+IREF refsink 0 8u
+EBP vbp 0 refdrain target {gain}
 
-XSRC avdd avss vbp drain0 drain1 drain2 drain3 drain4 drain5 drain6 drain7 drain8 drain9 drain10 drain11 drain12
-+ drain13 drain14 drainl3 drainl2 drainl1 drainl0 dac8_sources
+XSRC avdd avss vbp vbp refdrain drain0 drain1 drain2 drain3 drain4 drain5 drain6 drain7 drain8 drain9 drain10
++ drain11 drain12 drain13 drain14 drainl3 drainl2 drainl1 drainl0 dac8_sources
 VD0 drain0 0 {vdd-vsd}
 VD1 drain1 0 {vdd-vsd}
 VD2 drain2 0 {vdd-vsd}
@@ -35,7 +36,7 @@ VDL2 drainl2 0 {vdd-vsd}
 VDL1 drainl1 0 {vdd-vsd}
 VDL0 drainl0 0 {vdd-vsd}
 
-.nodeset v(vbp)={vdd-1.75} v(reference)={vdd-1.04}
+.nodeset v(vbp)={vdd-1.75} v(refdrain)={vdd-1.04}
 
 .control
 set num_threads=1
@@ -59,7 +60,9 @@ let lsb3 = i(vdl3)
 let lsb2 = i(vdl2)
 let lsb1 = i(vdl1)
 let lsb0 = i(vdl0)
+let reference = i(vref)
 print cell0 cell1 cell2 cell3 cell4 cell5 cell6 cell7 cell8 cell9 cell10 cell11 cell12 cell13 cell14 > sources.txt
 print lsb3 lsb2 lsb1 lsb0 >> sources.txt
+print reference >> sources.txt
 .endc
 .end

@@ -10,7 +10,7 @@ def main() -> int:
     name = sys.argv[1] if len(sys.argv) > 1 else "sources.txt"
     try:
         currents = sources.read_sources(Path(os.environ.get("SIGNOFF_DIR", ".")) / name)
-        figures = sources.per_unit(currents) | sources.figures(currents)
+        figures = sources.per_unit(currents) | sources.figures(currents) | sources.against_reference(currents)
     except sources.SourcesError as error:
         print(f"sources: {error}", file=sys.stderr)
         return 1

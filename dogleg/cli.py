@@ -62,14 +62,14 @@ def _build(args):
 
 
 def _write_layout(cells, sizing, out: Path):
-    from dogleg.layout import logic, logic_band, steering
+    from dogleg.layout import bias, logic, logic_band, steering
 
-    # the logic band goes under the steering bank, so the array keeps its height free; the array and the
-    # steering bank check the block order and are drawn before any file is written
+    # the array and the steering bank check the block order and are drawn before any file is written
+    placed = steering.write(sizing, out)
     reason = logic_band.unfit(sizing)
     band = {} if reason else logic_band.write(sizing, out)
-    placed = steering.write(sizing, out, round(band["dac8_logic"]["height_um"] * 1000) if band else 0)
-    result = cells.write_all(sizing, out) | placed | logic.write(out, logic.sized(sizing)) | band
+    result = (cells.write_all(sizing, out) | placed | logic.write(out, logic.sized(sizing)) | band
+              | bias.write(sizing, out))
     for cell, entry in result.items():
         print(f"wrote {entry['gds']}  {entry['width_um']:.2f} x {entry['height_um']:.2f} um"
               f"  {entry['area_um2']:.1f} um2")

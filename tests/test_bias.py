@@ -1,6 +1,5 @@
 import copy
 import json
-import re
 from pathlib import Path
 
 import pytest
@@ -10,6 +9,7 @@ from dogleg.netlist import bias, render
 
 CASES = Path(__file__).parent / "cases" / "bias"
 BENCH = Path(__file__).parent.parent / "benches" / "dac8_bias.sp"
+RESTART = Path(__file__).parent.parent / "benches" / "dac8_bias_restart.sp"
 MODELS = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
 SIZING = json.loads((CASES / "sizing.json").read_text())
 
@@ -25,12 +25,12 @@ def subckt_lines(text, name):
     return lines[start], lines[start + 1:end]
 
 
-def bench_deck(netlists, corner):
+def bench_deck(netlists, corner, bench=BENCH):
     headroom = SIZING["headroom"][corner]
-    title, body = BENCH.read_text().split("\n", 1)
+    title, body = bench.read_text().split("\n", 1)
     header = [title, f".lib {MODELS} {headroom['process']}", f".temp {headroom['temperature_c']:g}",
               f".param vdd={headroom['avdd_v']:g}"]
-    cells = "".join(netlists[cell] for cell in ("bias_regulated", "dac8_block", "dac8_steer"))
+    cells = "".join(netlists[cell] for cell in ("bias_regulated", "dac8_reference_row", "dac8_block", "dac8_steer"))
     return "\n".join(header) + "\n" + cells + body
 
 
@@ -97,7 +97,7 @@ def test_subckt_holds_only_the_two_devices():
     text = render.render(SIZING, "test")["bias_regulated"]
     assert text.splitlines()[0] == "* test"
     header, body = subckt_lines(text, "bias_regulated")
-    assert header.split()[2:] == ["AVDD", "AVSS", "IREF", "VBP", "VCP"]
+    assert header.split()[2:] == ["AVDD", "AVSS", "IREF", "REFDRAIN", "VBP", "VCP"]
 
     assert body
     for line in body:
@@ -111,16 +111,22 @@ def test_subckt_holds_only_the_two_devices():
         assert float(size["W"]) >= 0.42 and float(size["L"]) >= 0.5, line
 
 
-def test_reference_bank_is_eight_units():
+def test_reference_bank_is_eight_units_in_the_source_array():
     netlists = render.render(SIZING, "test")
     _, body = subckt_lines(netlists["bias_regulated"], "bias_regulated")
+    assert not [line for line in body if line.split()[1:4] == ["REFDRAIN", "IREF", "AVDD"]]
+
+    # two rows of four units, each unit the array's own
     _, block = subckt_lines(netlists["dac8_block"], "dac8_block")
-    model, *sizes = block[0].split()[5:]
-    size = dict(field.split("=") for field in sizes)
-    unit_size = [model, f"W={size['W']}", f"L={size['L']}", "mult=1"]
-    bank = [line.split() for line in body if re.match(r"XREF\d+ ", line)]
-    assert len(bank) == 8
-    assert all(fields[1:5] == ["REFDRAIN", "IREF", "AVDD", "AVDD"] and fields[5:] == unit_size for fields in bank)
+    model, width, length = block[0].split()[5:8]
+    header, row = subckt_lines(netlists["dac8_reference_row"], "dac8_reference_row")
+    assert header.split()[2:] == ["AVDD", "IREF", "REFDRAIN"]
+    unit = ["XU", "REFDRAIN", "IREF", "AVDD", "AVDD", model, width, length, "mult=4", "m=4"]
+    assert [line.split() for line in row] == [unit]
+    for cell in ("dac8_sources", "array"):
+        _, holder = subckt_lines(netlists[cell], cell)
+        rows = [line for line in holder if line.endswith(" dac8_reference_row")]
+        assert rows == ["XR0 AVDD IREF REFDRAIN dac8_reference_row", "XR1 AVDD IREF REFDRAIN dac8_reference_row"], cell
 
 
 def test_bench_at_tt(tmp_path):
@@ -134,3 +140,13 @@ def test_bench_at_tt(tmp_path):
     low, high = SIZING["headroom"]["tt"]["drain_window_v"]
     assert low < figures["source_vsd_v"] < high
     assert abs(figures["startup_error_pct"]) < 1
+
+
+def test_restart_bench_at_tt(tmp_path):
+    # without uic, so that .ic reaches every piece of a net in an rc extraction
+    assert not [line for line in RESTART.read_text().splitlines() if line.startswith("tran") and "uic" in line.split()]
+    netlists = render.render(SIZING, "test")
+    log = ngspice.run(bench_deck(netlists, "tt", RESTART), tmp_path / "restart_tt", "dac8_bias_restart")
+    figures = ngspice.read_values(log, ["restart_vbp_error_mv", "restart_ampout_error_mv", "restart_settle_us"])
+    assert abs(figures["restart_vbp_error_mv"]) < 1 and abs(figures["restart_ampout_error_mv"]) < 1
+    assert 0 < figures["restart_settle_us"] < 1

@@ -144,7 +144,7 @@ def test_the_committed_cell_opens_at_its_eight_cascodes():
     text, cascodes = bias_loop.open_loop_cell((ROOT / "netlist" / "bias_regulated.spice").read_text())
     assert cascodes == [f"XREFC{index}" for index in range(8)]
     lines = text.splitlines()
-    assert lines[0] == ".subckt bias_regulated_loop AVDD AVSS IREF VBP VCP AMPOUT AMPOUT_LOOP"
+    assert lines[0] == ".subckt bias_regulated_loop AVDD AVSS IREF REFDRAIN VBP VCP AMPOUT AMPOUT_LOOP"
     assert sum(" AMPOUT_LOOP " in line for line in lines) == 8
     # the compensation stays on the amplifier's side of the break
     assert all(line.split()[2] == "AMPOUT" for line in lines if line.startswith("XCOMP"))
@@ -154,7 +154,7 @@ def test_a_flat_netlist_opens_at_either_terminal_on_refdrain():
     text, cascodes = bias_loop.open_loop_cell((CASES / "flat.spice").read_text())
     assert cascodes == ["X1", "X2"]
     moved = {line.split()[0]: line.split()[2] for line in text.splitlines() if line.startswith("X")}
-    assert moved == {"X0": "IREF", "X1": "AMPOUT_LOOP", "X2": "AMPOUT_LOOP", "X3": "AMPOUT", "X4": "STAGE1", "X5": "REFDRAIN"}
+    assert moved == {"X0": "AVDD", "X1": "AMPOUT_LOOP", "X2": "AMPOUT_LOOP", "X3": "AMPOUT", "X4": "STAGE1", "X5": "REFDRAIN"}
     assert "C0 AMPOUT AVSS 1.5f" in text and "l=0.6" in text
 
 
@@ -168,6 +168,40 @@ def test_a_cell_without_the_loop_fails(case, says):
         bias_loop.open_loop_cell((CASES / case).read_text())
 
 
+def test_the_deck_follows_the_ports_of_both_cells():
+    # both cells with their ports in another order than the committed ones
+    netlist = "\n".join([
+        ".subckt bias_regulated VCP REFDRAIN IREF AVSS VBP AVDD",
+        "X1 IREF AMPOUT REFDRAIN AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.6",
+        ".ends",
+        ".subckt dac8_reference_row REFDRAIN AVDD IREF",
+        "XU REFDRAIN IREF AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=5.35 m=4",
+        ".ends",
+    ])
+    cell, _ = bias_loop.open_loop_cell(netlist)
+    deck = bias_loop.loop_deck(Path("header.spice"), Path("cells.spice"), Path("open.spice"), "tt",
+                               bias_loop.cell_ports(cell, bias_loop.OPEN_CELL),
+                               bias_loop.cell_ports(netlist, bias_loop.ROW_CELL)).splitlines()
+    assert '.include "cells.spice"' in deck and '.include "open.spice"' in deck
+    assert "XBIAS vcp refdrain iref 0 vbp avdd ampout gates bias_regulated_loop" in deck
+    assert [line for line in deck if line.startswith("XR")] == [f"XR{index} refdrain avdd iref dac8_reference_row"
+                                                               for index in range(2)]
+
+
+def test_a_port_that_the_bench_does_not_drive_fails():
+    with pytest.raises(bias_loop.LoopError, match="port TRIM of dac8_reference_row"):
+        bias_loop.instance("XR0", bias_loop.ROW_CELL, ["AVDD", "IREF", "REFDRAIN", "TRIM"])
+
+
+def test_a_netlist_without_the_reference_row_fails(tmp_path, monkeypatch, capsys):
+    (tmp_path / "header.spice").write_text("")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(ROOT / "netlist" / "bias_regulated.spice"))
+    assert bias_loop.main() == 1
+    assert "0 definitions of dac8_reference_row" in capsys.readouterr().err
+
+
 def kit_section(name: str) -> list[str]:
     # the section's cards with whole paths, as signoff writes its header; ngspice takes over 10 s on the .lib line
     library = model_library()
@@ -179,9 +213,12 @@ def kit_section(name: str) -> list[str]:
 def test_the_bench_runs_at_tt(tmp_path, monkeypatch, capsys):
     (tmp_path / "header.spice").write_text("\n".join(kit_section("tt") + [".temp 27", ".param vdd=3.3", ""]))
     (tmp_path / ".spiceinit").write_text(ngspice.SPICEINIT.format(seed=1))
+    # both cells in one file, as signoff gives them
+    cells = "\n".join((ROOT / "netlist" / f"{cell}.spice").read_text() for cell in ("bias_regulated", "dac8_reference_row"))
+    (tmp_path / "cells.spice").write_text(cells)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(ROOT / "netlist" / "bias_regulated.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     assert bias_loop.main() == 0
     figures = ngspice.read_values(capsys.readouterr().out, ("loop_gain_db", "unity_gain_mhz", "phase_margin_deg"))

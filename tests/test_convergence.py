@@ -53,7 +53,7 @@ def test_an_unreadable_log_fails(case, expected, message):
 def test_the_sweep_holds_eleven_points_around_each_supply():
     assert [where.name for where in CORNERS] == ["tt", "ss_hot", "ff_cold", "sf", "fs"]
     for where in CORNERS:
-        deck = convergence.sweep_deck(where, CASES / "bias.spice", DESIGN.reference_ua)
+        deck = convergence.sweep_deck(where, CASES / "bias.spice", DESIGN.reference_ua, DESIGN.reference_rows)
         start, stop, step = (float(text) for text in re.search(r"^dc vavdd (\S+) (\S+) (\S+)$", deck, re.M).groups())
         assert round((stop - start) / step) + 1 == 11
         assert (start + stop) / 2 == pytest.approx(where.avdd)
@@ -61,9 +61,21 @@ def test_the_sweep_holds_eleven_points_around_each_supply():
         assert "IREF iref 0 8u" in deck
 
 
+def test_the_bias_is_swept_with_its_reference_rows():
+    assert DESIGN.reference_rows == 2
+    deck = convergence.sweep_deck(CORNERS[0], CASES / "bias.spice", DESIGN.reference_ua, DESIGN.reference_rows)
+    assert f".include {(CASES / 'dac8_reference_row.spice').resolve()}\n" in deck
+    assert "XBIAS avdd 0 iref refdrain vbp vcp bias_regulated\n" in deck
+    rows = [line for line in deck.splitlines() if line.startswith("XR")]
+    assert rows == ["XR0 avdd iref refdrain dac8_reference_row", "XR1 avdd iref refdrain dac8_reference_row"]
+
+
 def test_a_missing_netlist_fails_before_ngspice(tmp_path):
     with pytest.raises(convergence.ConvergenceError, match="no bias netlist"):
-        convergence.bias_sweep(CORNERS[0], tmp_path / "none.spice", tmp_path, DESIGN.reference_ua)
+        convergence.bias_sweep(CORNERS[0], tmp_path / "none.spice", tmp_path, DESIGN.reference_ua, 2)
+    (tmp_path / "bias_regulated.spice").write_text("")
+    with pytest.raises(convergence.ConvergenceError, match="no reference row netlist"):
+        convergence.bias_sweep(CORNERS[0], tmp_path / "bias_regulated.spice", tmp_path, DESIGN.reference_ua, 2)
     assert not (tmp_path / CORNERS[0].name).exists()
 
 
@@ -96,7 +108,7 @@ def static(tmp_path):
 @pytest.fixture
 def clean_sweeps(monkeypatch):
     monkeypatch.setattr(convergence, "bias_sweep",
-                        lambda where, netlist, work, reference_ua: convergence.read_log(CASES / "clean.log", 11))
+                        lambda where, netlist, work, reference_ua, rows: convergence.read_log(CASES / "clean.log", 11))
 
 
 def arguments(static, pending, sizing=SIZING):
@@ -124,7 +136,8 @@ def test_the_reference_current_comes_from_the_sizing(tmp_path):
     path = tmp_path / "sizing.json"
     path.write_text(json.dumps({**json.loads(SIZING.read_text()), "reference_current_ua": 4.5}))
     bench = convergence.read_sizing(path)
-    assert "IREF iref 0 4.5u" in convergence.sweep_deck(bench.corners[0], CASES / "bias.spice", bench.reference_ua)
+    assert "IREF iref 0 4.5u" in convergence.sweep_deck(bench.corners[0], CASES / "bias.spice", bench.reference_ua,
+                                                        bench.reference_rows)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -134,6 +147,8 @@ def test_the_reference_current_comes_from_the_sizing(tmp_path):
     (lambda sizing: sizing.pop("reference_current_ua"), "reference_current_ua is missing"),
     (lambda sizing: sizing.update(reference_current_ua="8u"), "reference_current_ua is missing or garbled"),
     (lambda sizing: sizing.update(reference_current_ua=0.0), "not a positive current"),
+    (lambda sizing: sizing["bias"].pop("reference_units"), "'bias.reference_units' are missing or garbled"),
+    (lambda sizing: sizing["bias"].update(reference_units=12), "do not fill an even number of block rows"),
 ])
 def test_a_garbled_sizing_fails(tmp_path, change, message):
     sizing = json.loads(SIZING.read_text())

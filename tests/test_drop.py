@@ -3,6 +3,7 @@ import math
 from dataclasses import replace
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from dogleg.layout import drop
@@ -118,9 +119,21 @@ def drawn():
 def test_drawn_mesh_feeds_every_block_within_the_array_budget(drawn):
     sizing, parts = drawn
     result = drop.summary(drop.solve(*parts), drop.gm_id(sizing))
-    assert set(result["drops_uv"]) == {f"DRAIN{select}" for select in range(15)} | {"LSB"}
+    assert set(result["drops_uv"]) == {f"DRAIN{select}" for select in range(15)} | {"LSB", "REFERENCE"}
     assert all(0 < value < 100 for value in result["drops_uv"].values())
     assert 0 < result["shift_pct"] < 0.02
+
+
+def test_reference_bank_sits_on_the_mesh_within_its_share(drawn):
+    # the reference bank against the MSB cells' mean drop, held to the 0.25 % that full scale allots to it
+    sizing, parts = drawn
+    drops = drop.summary(drop.solve(*parts), drop.gm_id(sizing))["drops_uv"]
+    mean = np.mean([drops[f"DRAIN{select}"] for select in range(15)])
+    assert abs(drops["REFERENCE"] - mean) * 1e-6 * drop.gm_id(sizing) * 100 < 0.25
+    # on a mesh row of its own, not fed from the ring's met1 alone
+    straps, stacks, sinks, port = parts
+    (reference_y,) = {sink.y for sink in sinks if sink.name == "REFERENCE"}
+    assert any(stack.y == reference_y for stack in stacks)
 
 
 def test_drawn_mesh_without_its_stacks_leaves_the_blocks_on_met1(drawn):

@@ -73,7 +73,7 @@ def test_both_cells_are_written_with_their_subcells(drawn):
         assert entry["width_um"] == pytest.approx(x1 - x0) and entry["height_um"] == pytest.approx(y1 - y0)
         assert entry["area_um2"] == pytest.approx(entry["width_um"] * entry["height_um"], rel=1e-3)
     names = {cell.name for cell in gdstk.read_gds(report["dac8_sources"]["gds"]).cells}
-    assert names == {"dac8_sources", *BLOCKS, *array.DUMMIES}
+    assert names == {"dac8_sources", "dac8_reference_row", *BLOCKS, *array.DUMMIES}
 
 
 def test_every_port_is_labelled_on_metal(drawn):
@@ -125,7 +125,7 @@ def test_dummies_and_rings_surround_the_blocks(drawn):
         if reference.cell.name in count:
             count[reference.cell.name] += 1
             dummies.append(reference.bounding_box())
-    assert count == {"dac8_dummy_column": 8, "dac8_dummy_row": 8, "dac8_dummy_corner": 4}
+    assert count == {"dac8_dummy_column": 8, "dac8_dummy_row": 10, "dac8_dummy_corner": 6}
     low = np.min([reference.origin for reference in cell.references if reference.cell.name in BLOCKS], axis=0)
     high = low + array.GRID * np.array(entry["pitch_um"])
     for (x0, y0), (x1, y1) in dummies:
@@ -133,8 +133,8 @@ def test_dummies_and_rings_surround_the_blocks(drawn):
     core = np.min([box[0] for box in dummies], axis=0), np.max([box[1] for box in dummies], axis=0)
     assert np.all(core[0] < low) and np.all(high < core[1])
 
-    # every unit of the grid and the ring of dummies has a channel
-    assert len(_channels(cell)) == 16 * 16 + 2 * 16 + 2 * 16 + 4
+    # every unit of the grid, the reference row and the ring of dummies has a channel
+    assert len(_channels(cell)) == 16 * 16 + 16 + 2 * 16 + 2 * 16 + 6
 
     # ntap ring inside the nwell around the dummies, ptap ring outside it
     taps = _boxes(cell, (65, 44))
@@ -265,3 +265,35 @@ def test_drain_tracks_sit_at_their_steering_slots(drawn):
     for net, x in wanted.items():
         assert drains[net][0] == pytest.approx(origin[0] + x / 1000, abs=1e-6), net
     assert min(np.diff(sorted(wanted.values()))) >= array.MET2_WIDTH + array.MET2_SPACE
+
+
+def test_reference_bank_stands_over_the_grid_centre_inside_the_ring(drawn):
+    _, report = drawn
+    cell = _top(report["dac8_sources"]["gds"])
+    pitch = np.array(report["dac8_sources"]["pitch_um"])
+    blocks = [np.array(reference.origin) for reference in cell.references if reference.cell.name in BLOCKS]
+    low = np.min(blocks, axis=0)
+    high = low + array.GRID * pitch
+    rows = sorted((reference.bounding_box() for reference in cell.references
+                   if reference.cell.name == "dac8_reference_row"), key=lambda box: box[0][0])
+    assert len(rows) == 2
+    # side by side on the grid's top edge, over the two middle block columns
+    assert rows[0][0] == pytest.approx((low[0] + pitch[0], high[1])) and rows[1][0] == pytest.approx((low[0] + 2 * pitch[0], high[1]))
+    # dummies over and beside it
+    dummies = [reference.bounding_box() for reference in cell.references if reference.cell.name in array.DUMMIES]
+    assert any(box[0][1] == pytest.approx(rows[0][1][1]) and box[0][0] == pytest.approx(rows[0][0][0]) for box in dummies)
+    assert any(box[1][0] == pytest.approx(rows[0][0][0]) and box[0][1] == pytest.approx(high[1]) for box in dummies)
+
+    # drain and gate on met2 risers to the top edge, one each
+    (_, _), (_, top) = cell.bounding_box()
+    labels = {label.text: label.origin for label in cell.labels if label.texttype == 5}
+    for net in ("REFDRAIN", "IREF"):
+        (_, _), (_, riser_top) = _polygon_at(cell, 69, labels[net]).bounding_box()
+        assert riser_top == pytest.approx(top)
+
+
+@pytest.mark.parametrize("count", [0, 3, 5])
+def test_reference_cells_that_cannot_be_centred_are_refused(count):
+    with pytest.raises(array.LayoutRuleError, match="centred"):
+        array.reference_columns(count)
+    assert array.reference_columns(2) == [1, 2] and array.reference_columns(4) == [0, 1, 2, 3]

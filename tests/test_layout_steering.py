@@ -19,7 +19,7 @@ EXAMPLE = CASES / "sizing" / "sizing_example.json"
 SIXTEEN = CASES / "layout" / "sizing_sixteen.json"
 METALS = (67, 68, 69, 70)
 STEERING = ("dac8_steer", "dac8_lsb_steer")
-SOURCES = ("dac8_block", "dac8_lsb_block", *array.DUMMIES)
+SOURCES = ("dac8_block", "dac8_lsb_block", "dac8_reference_row", *array.DUMMIES)
 
 
 def _sizing(name):
@@ -97,8 +97,7 @@ def test_every_cell_is_written_with_its_subcells(drawn):
     names = {name: {cell.name for cell in gdstk.read_gds(report[name]["gds"]).cells} for name in steering.CELLS}
     assert names["dac8_lsb_steer"] == {"dac8_lsb_steer"}
     assert names["dac8_steering"] == {"dac8_steering", *STEERING}
-    assert names["dac8_array"] == {"dac8_array", "dac8_sources", "dac8_steering", "dac8_reference_half", *STEERING,
-                                   *SOURCES}
+    assert names["dac8_array"] == {"dac8_array", "dac8_sources", "dac8_steering", *STEERING, *SOURCES}
 
 
 def test_every_port_is_labelled_on_metal(drawn):
@@ -256,26 +255,22 @@ def test_garbled_or_missing_sizing_is_refused_and_nothing_written(tmp_path, chan
     assert not (tmp_path / "built").exists()
 
 
-def test_reference_halves_sit_above_the_sources_and_below_the_bank(drawn):
+def test_reference_bank_is_weighed_where_it_is_drawn(drawn):
     _, report = drawn
-    library = gdstk.read_gds(report["dac8_array"]["gds"])
-    top = library.top_level()[0]
-    places = {reference.cell.name: reference for reference in top.references}
-    sources_box = places["dac8_sources"].bounding_box()
-    bank_box = places["dac8_steering"].bounding_box()
-    halves = [reference.bounding_box() for reference in top.references if reference.cell.name == "dac8_reference_half"]
-    upper, lower = sorted(halves, key=lambda box: -box[0][1])
-    assert upper[0][1] == pytest.approx(sources_box[1][1])
-    assert lower[1][1] <= bank_box[0][1]
     plan = report["dac8_array"]["reference_bank"]
-    for (low, high), centre in zip((upper, lower), plan["centres_um"]):
-        assert (high[0] - low[0], high[1] - low[1]) == pytest.approx(plan["size_um"])
-        assert centre == pytest.approx([(low[0] + high[0]) / 2, (low[1] + high[1]) / 2], abs=1e-3)
-    # both halves on the grid's vertical centre line
-    grid = [block["centre_um"][0] for block in report["dac8_sources"]["blocks"]]
-    middle = (min(grid) + max(grid)) / 2 + places["dac8_sources"].origin[0]
-    assert plan["centres_um"][0][0] == pytest.approx(middle, abs=0.005)
-    assert plan["centres_um"][1][0] == pytest.approx(middle, abs=0.005)
+    centres = np.array(plan["centres_um"])
+    assert plan["units"] == len(centres) == 8
+    # centred on the grid's vertical centre line, in one row just over the grid
+    assert np.sort(centres[:, 0]) == pytest.approx(-np.sort(centres[:, 0])[::-1], abs=1e-3)
+    assert np.ptp(centres[:, 1]) == pytest.approx(0.0) and 0 < plan["above_grid_um"] < 2
+    assert plan["error_pct"] == pytest.approx(steering.reference_study({"pitch": report["dac8_sources"]["pitch_um"]}, centres)["error_pct"], abs=1e-3)
+    assert plan["worst_pct"] < 0.25
+
+    # its drain and gate leave dac8_array at the top edge
+    cell = gdstk.read_gds(report["dac8_array"]["gds"]).top_level()[0]
+    (_, _), (_, top) = cell.bounding_box()
+    labels = {label.text: label.origin for label in cell.labels if label.texttype == 5}
+    assert all(top - 0.5 <= labels[net][1] <= top for net in ("IREF", "REFDRAIN"))
 
 
 def test_reference_study_by_hand():

@@ -8,8 +8,8 @@ from dogleg.netlist import render
 # a whole sizing as dogleg size writes it, trimmed to the keys the netlists read
 EXAMPLE = json.loads(open("tests/cases/bias/sizing.json").read())
 CELLS = {"array", "bias_regulated", "cell_lsb", "cell_msb", "dac8", "dac8_array", "dac8_block", "dac8_lsb_block",
-         "dac8_lsb_steer", "dac8_sources", "dac8_steer", "dac8_steering", "decoder_row_column", "lsb_delay",
-         "dac8_drivers", "dac8_logic", "logic_load",
+         "dac8_lsb_steer", "dac8_reference_row", "dac8_sources", "dac8_steer", "dac8_steering",
+         "decoder_row_column", "lsb_delay", "dac8_drivers", "dac8_logic", "logic_load",
          "logic_aoi21", "logic_inv", "logic_inv2", "logic_nand2", "logic_nor2", "logic_nor2_driver", "logic_row",
          "switch_driver", "unit"}
 
@@ -27,6 +27,21 @@ def test_top_carries_every_subcircuit_but_the_cells_of_their_own():
     assert defined == {"unit", "switch_driver", "decoder_row_column", "lsb_delay", "cell_msb",
                        "cell_lsb8", "cell_lsb4", "cell_lsb2", "cell_lsb1", "array", "dac8"}
     assert ".subckt dac8 AVDD AVSS IREF D7 D6 D5 D4 D3 D2 D1 D0 IOUTP IOUTN" in top
+    assert "XBIAS AVDD AVSS IREF REFDRAIN VBP VCP bias_regulated" in top
+    assert " ".join(["XARRAY AVDD AVSS VBP VCP IREF REFDRAIN", *(f"SEL{index}" for index in range(15)),
+                     "L3 L2 L1 L0 IOUTP IOUTN array"]) in top
+
+
+def test_the_reference_rows_reach_the_source_array_through_its_ports():
+    netlists = render.render(EXAMPLE, "g")
+    headers = {cell: netlists[cell].splitlines()[1] for cell in ("dac8_sources", "dac8_array", "array")}
+    assert headers["dac8_sources"].startswith(".subckt dac8_sources AVDD AVSS VBP IREF REFDRAIN DRAIN0 ")
+    assert headers["dac8_array"].startswith(".subckt dac8_array AVDD AVSS VBP VCP IREF REFDRAIN IOUTP IOUTN ")
+    assert headers["array"].startswith(".subckt array AVDD AVSS VBP VCP IREF REFDRAIN SEL0 ")
+    assert "XS AVDD AVSS VBP IREF REFDRAIN DRAIN0 " in netlists["dac8_array"]
+    for cell in ("dac8_sources", "array"):
+        rows = [line for line in netlists[cell].splitlines() if line.startswith("XR")]
+        assert rows == [f"XR{index} AVDD IREF REFDRAIN dac8_reference_row" for index in range(2)], cell
 
 
 def test_array_follows_the_chosen_block_order():

@@ -5,6 +5,7 @@ from dogleg.measure import sources
 
 def currents(**changes):
     values = {name: sources.units(name) * 1e-6 for name in sources.names()}
+    values[sources.REFERENCE] = 8e-6
     values.update(changes)
     return values
 
@@ -46,12 +47,23 @@ def test_missing_or_garbled_file_fails(tmp_path):
     with pytest.raises(sources.SourcesError, match="did not write"):
         sources.read_sources(tmp_path / "sources.txt")
     path = tmp_path / "sources.txt"
-    path.write_text("".join(f"{name} = 1e-06\n" for name in sources.names()[:-1]))
+    every = sources.names() + [sources.REFERENCE]
+    path.write_text("".join(f"{name} = 1e-06\n" for name in every if name != "lsb0"))
     with pytest.raises(sources.SourcesError, match="lsb0"):
         sources.read_sources(path)
-    path.write_text("".join(f"{name} = {'-1e-06' if name == 'cell2' else '1e-06'}\n" for name in sources.names()))
+    path.write_text("".join(f"{name} = {'-1e-06' if name == 'cell2' else '1e-06'}\n" for name in every))
     with pytest.raises(sources.SourcesError, match="cell2"):
         sources.read_sources(path)
+    path.write_text("".join(f"{name} = 1e-06\n" for name in sources.names()))
+    with pytest.raises(sources.SourcesError, match="reference is missing"):
+        sources.read_sources(path)
+
+
+def test_a_whole_file_is_read(tmp_path):
+    path = tmp_path / "array.txt"
+    path.write_text("* IOUTP current of each cell alone\nreference = 8.0e-06\n"
+                    + "".join(f"{name} = {sources.units(name)}.0e-06\n" for name in sources.names()))
+    assert sources.read_sources(path) == pytest.approx(currents())
 
 
 def test_msb_spread_leaves_the_lsb_groups_out():
@@ -76,3 +88,36 @@ def test_per_unit_with_a_missing_cell_fails():
     del values["cell14"]
     with pytest.raises(sources.SourcesError, match="cell14"):
         sources.per_unit(values)
+
+
+def test_msb_mean_against_the_reference_by_hand():
+    # cell0 2 % high lifts the MSB mean unit to 1.02 / 15 + 14 / 15 uA, against 8.08 / 8 uA in the bank
+    figure = sources.against_reference(currents(cell0=16.32e-6, reference=8.08e-6))["msb_against_reference_pct"]
+    assert figure == pytest.approx(((1 + 0.02 / 15) / 1.01 - 1) * 100, rel=1e-9)
+    assert sources.against_reference(currents())["msb_against_reference_pct"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_the_lsb_groups_stay_out_of_the_reference_figure():
+    figure = sources.against_reference(currents(lsb3=8.8e-6, lsb0=0.5e-6))["msb_against_reference_pct"]
+    assert figure == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("reference, says", [
+    (None, "no current for reference"),
+    (0.0, "not a positive current"),
+    (-8e-6, "not a positive current"),
+    (float("nan"), "not a positive current"),
+])
+def test_a_missing_or_garbled_reference_fails(reference, says):
+    values = currents(reference=reference)
+    if reference is None:
+        del values[sources.REFERENCE]
+    with pytest.raises(sources.SourcesError, match=says):
+        sources.against_reference(values)
+
+
+def test_the_reference_figure_needs_every_msb_cell():
+    values = currents()
+    del values["cell9"]
+    with pytest.raises(sources.SourcesError, match="cell9"):
+        sources.against_reference(values)

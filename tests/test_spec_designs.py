@@ -57,7 +57,7 @@ def test_another_specification_sizes_renders_and_draws(built, name):
     assert sizing["reference_current_ua"] == pytest.approx(spec.converter.reference_current_ua)
     assert sizing["bias"]["reference_units"] == spec.converter.reference_units
     assert set(sizing["headroom"]) == {corner.name for corner in spec.corners}
-    for cell in ("dac8", "dac8_block", "dac8_steer", "bias_regulated", "array"):
+    for cell in ("dac8", "dac8_block", "dac8_steer", "dac8_reference_row", "bias_regulated", "array"):
         assert (out / "netlist" / f"{cell}.spice").is_file(), cell
     block = (out / "netlist" / "dac8_block.spice").read_text()
     assert f"W={sizing['unit']['w_um']:g} L={sizing['unit']['l_um']:g}" in block

@@ -6,9 +6,10 @@ from laygo2.object.physical import Instance, Pin, Rect, VirtualInstance
 from dogleg.layout import cells, gds, grids, rules, templates
 from dogleg.layout.cells import MARGIN, TAP_WIDTH, SizingError
 from dogleg.layout.rules import LayoutRuleError
+from dogleg.netlist import array as netlist_array
 
 GRID = 4
-CELLS = ("dac8_lsb_block", "dac8_sources")
+CELLS = ("dac8_lsb_block", "dac8_reference_row", "dac8_sources")
 DUMMIES = ("dac8_dummy_column", "dac8_dummy_row", "dac8_dummy_corner")
 LSB_BITS = (3, 2, 1, 0)
 
@@ -29,6 +30,7 @@ PIN_LENGTH = 500
 MESH_WIDTH = 2000
 RING_MESH_WIDTH = 1500
 STACK_PITCH = 2 * cells.TAP_STRAP_PITCH
+REFERENCE_RISER_OFFSET = 1500
 
 
 class OrderError(SizingError):
@@ -359,17 +361,30 @@ def _stack(cell, x, y, vertical):
     _rect(cell, "met2", _stack_pads(x, y, vertical))
 
 
-def sources(order, parts):
-    """dac8_sources: the blocks on their grid places in a ring of dummies, an ntap ring and a ptap ring.
+def reference_columns(count):
+    """The block columns under the reference bank's cells, centred on the grid."""
+    if count < 1 or count > GRID or (GRID - count) % 2:
+        raise LayoutRuleError(f"{count} reference cells do not stand centred over {GRID} block columns")
+    first = (GRID - count) // 2
+    return list(range(first, first + count))
+
+
+def sources(order, parts, reference_cells, unit_centres):
+    """dac8_sources: the blocks on their grid places in a ring of dummies, an ntap ring and a ptap ring, with the
+    reference bank's cells in the row above the grid, centred, and a row of dummies over them.
 
     Returns the design, each block's centre in um and the AVDD metal that drop.py reads, in nm.
     """
     block, lsb = parts["dac8_block"], parts["dac8_lsb_block"]
     dummy_column, dummy_row = parts["dac8_dummy_column"], parts["dac8_dummy_row"]
+    reference = parts["dac8_reference_row"]
     _, _, pitch_x, pitch_y = _bbox(block)
     column_width = _bbox(dummy_column)[2]
     row_height = _bbox(dummy_row)[3]
+    if _bbox(reference)[2:] != _bbox(dummy_row)[2:]:
+        raise LayoutRuleError("dac8_reference_row is not drawn to dac8_dummy_row's extent, so it cannot take its place")
     span_x, span_y = GRID * pitch_x, GRID * pitch_y
+    top_y = span_y + row_height
     cell = cells._Cell("dac8_sources")
 
     # grid at the origin until the end
@@ -377,15 +392,21 @@ def sources(order, parts):
     places[order["lsb"]] = ("dac8_lsb_block", f"XL{order['lsb'][0]}_{order['lsb'][1]}")
     children = [(name, instance, column * pitch_x, row * pitch_y)
                 for (row, column), (name, instance) in sorted(places.items())]
+    columns = reference_columns(reference_cells)
     for index in range(GRID):
         children += [("dac8_dummy_column", f"DL{index}", -column_width, index * pitch_y),
                      ("dac8_dummy_column", f"DR{index}", span_x, index * pitch_y),
                      ("dac8_dummy_row", f"DB{index}", index * pitch_x, -row_height),
-                     ("dac8_dummy_row", f"DT{index}", index * pitch_x, span_y)]
+                     ("dac8_dummy_row", f"DT{index}", index * pitch_x, top_y)]
+        if index in columns:
+            children.append(("dac8_reference_row", f"XR{columns.index(index)}", index * pitch_x, span_y))
+        else:
+            children.append(("dac8_dummy_row", f"DR{index}_{GRID}", index * pitch_x, span_y))
     for name, x, y in (("DBL", -column_width, -row_height), ("DBR", span_x, -row_height),
-                       ("DTL", -column_width, span_y), ("DTR", span_x, span_y)):
+                       ("DRL", -column_width, span_y), ("DRR", span_x, span_y),
+                       ("DTL", -column_width, top_y), ("DTR", span_x, top_y)):
         children.append(("dac8_dummy_corner", name, x, y))
-    core = (-column_width, -row_height, span_x + column_width, span_y + row_height)
+    core = (-column_width, -row_height, span_x + column_width, top_y + row_height)
 
     # rings and wells
     ntap_inner = (core[0] - RING_SIDE_GAP, core[1] - RING_END_GAP, core[2] + RING_SIDE_GAP, core[3] + RING_END_GAP)
@@ -401,7 +422,8 @@ def sources(order, parts):
     # AVDD, each ntap row out to the ring on met1
     tracks = {row * pitch_y + _pin_centre(design, "AVDD", 1) for row in range(GRID)
               for design in (block, lsb, dummy_column)}
-    tracks |= {-row_height + _pin_centre(dummy_row, "AVDD", 1), span_y + _pin_centre(dummy_row, "AVDD", 1)}
+    tracks |= {-row_height + _pin_centre(dummy_row, "AVDD", 1), span_y + _pin_centre(dummy_row, "AVDD", 1),
+               top_y + _pin_centre(dummy_row, "AVDD", 1)}
     for y in sorted(tracks):
         _rect(cell, "met1", (frame[0], y - strap, frame[2], y + strap))
         avdd["straps"].append(("met1", (frame[0], y - strap, frame[2], y + strap)))
@@ -451,8 +473,23 @@ def sources(order, parts):
         _rect(cell, "met2", met2[-1])
         _pin(cell, "met2", net, (x - MET2_WIDTH // 2, outer[1], x + MET2_WIDTH // 2, outer[1] + PIN_LENGTH))
 
-    # AVDD mesh, met3 over every block row's tap strap, every block column edge and the ring
+    # reference bank, its drain and gate bars joined across its cells and each taken up to the top edge on met2
+    reference_x = []
+    for net in ("REFDRAIN", "IREF"):
+        (x0, y0), (x1, y1) = np.sort(reference.pins[net].xy, axis=0)
+        y = span_y + (y0 + y1) // 2
+        _rect(cell, "met1", (columns[0] * pitch_x + x0, span_y + y0, columns[-1] * pitch_x + x1, span_y + y1))
+        # the two risers stand either side of the grid's centre line, clear of the column-edge mesh's stacks
+        x = rules.snap(span_x // 2 + (-1 if net == "REFDRAIN" else 1) * REFERENCE_RISER_OFFSET)
+        _cut(cell, templates.via1, x, y, vertical=True)
+        met2.append((x - MET2_WIDTH // 2, y - pad, x + MET2_WIDTH // 2, outer[3]))
+        _rect(cell, "met2", met2[-1])
+        _pin(cell, "met2", net, (x - MET2_WIDTH // 2, outer[3] - PIN_LENGTH, x + MET2_WIDTH // 2, outer[3]))
+        reference_x.append(x)
+
+    # AVDD mesh, met3 over every block row's and the reference bank's tap strap, every block column edge and the ring
     rows = sorted(row * pitch_y + _pin_centre(block, "AVDD", 1) for row in range(GRID))
+    rows.append(span_y + _pin_centre(reference, "AVDD", 1))
     meshes = [(frame[0], y - MESH_WIDTH // 2, frame[2], y + MESH_WIDTH // 2) for y in rows]
     meshes += [(column * pitch_x - MESH_WIDTH // 2, frame[1], column * pitch_x + MESH_WIDTH // 2, frame[3])
                for column in range(GRID + 1)]
@@ -490,13 +527,17 @@ def sources(order, parts):
                                     name=instance, transform="R0"))
     centres = {place: [round(float(shift[0] + (place[1] + 0.5) * pitch_x) / 1000, 3),
                        round(float(shift[1] + (place[0] + 0.5) * pitch_y) / 1000, 3)] for place in places}
+    # each reference unit's gate centre, from the grid's centre, in um
+    reference_centres = [[round((column * pitch_x + x - span_x / 2) / 1000, 4), round((span_y + y - span_y / 2) / 1000, 4)]
+                         for column in columns for x, y in unit_centres]
     dx, dy = (int(value) for value in shift)
     avdd = {"straps": [(layer, (x0 + dx, y0 + dy, x1 + dx, y1 + dy)) for layer, (x0, y0, x1, y1) in avdd["straps"]],
             "stacks": [(x + dx, y + dy) for x, y in avdd["stacks"]],
             "port": (avdd["port"][0] + dx, avdd["port"][1] + dy),
             "frame": (frame[0] + dx, frame[1] + dy, frame[2] + dx, frame[3] + dy),
-            "blocks": {place: (place[1] * pitch_x + dx, place[0] * pitch_y + dy) for place in places}}
-    return cell.design, centres, avdd
+            "blocks": {place: (place[1] * pitch_x + dx, place[0] * pitch_y + dy) for place in places},
+            "reference": [(column * pitch_x + dx, span_y + dy) for column in columns]}
+    return cell.design, centres, avdd, reference_centres
 
 
 def _checked_pitch(order, block):
@@ -518,14 +559,17 @@ def draw(sizing):
     parts = {"dac8_block": block, "dac8_lsb_block": lsb_block(size),
              "dac8_dummy_column": dummy(size, rows, 1, "dac8_dummy_column"),
              "dac8_dummy_row": dummy(size, 1, columns, "dac8_dummy_row"),
-             "dac8_dummy_corner": dummy(size, 1, 1, "dac8_dummy_corner")}
-    top, centres, avdd = sources(order, parts)
+             "dac8_dummy_corner": dummy(size, 1, 1, "dac8_dummy_corner"),
+             "dac8_reference_row": cells.reference_row(size)}
+    reference_cells, _ = netlist_array.reference_rows(sizing)
+    top, centres, avdd, reference_centres = sources(order, parts, reference_cells, cells.row_centres(size))
     return {"order": order, "size": size, "parts": parts, "sources": top, "centres": centres, "avdd": avdd,
-            "pitch": pitch}
+            "pitch": pitch, "reference_centres": reference_centres}
 
 
 def libraries(drawn):
     return {"dac8_lsb_block": gds.library([drawn["parts"]["dac8_lsb_block"]]),
+            "dac8_reference_row": gds.library([drawn["parts"]["dac8_reference_row"]]),
             "dac8_sources": gds.library(list(drawn["parts"].values()) + [drawn["sources"]])}
 
 

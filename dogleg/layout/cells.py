@@ -161,10 +161,30 @@ def row_plan(unit):
 
 def block(size):
     """dac8_block: the unit sources in rows that share their gates, over an ntap row that their sources reach in li1."""
+    rows, _ = arrangement(size["units"])
+    return _unit_rows(size, "dac8_block", rows, "DRAIN", "VBP")
+
+
+def reference_row(size):
+    """dac8_reference_row: one row of a block's units for the reference bank, drawn as a dummy row is, so that it
+    takes a dummy row's place over the grid, with its drains on REFDRAIN and its gates on IREF."""
+    return _unit_rows(size, "dac8_reference_row", 1, "REFDRAIN", "IREF")
+
+
+def row_centres(size):
+    """The centre of each unit's gate in one row of _unit_rows, in nm from the cell's origin."""
     unit = size["unit"]
-    rows, columns = arrangement(size["units"])
+    _, columns = arrangement(size["units"])
     plan = templates.mos_geometry(unit["w"], unit["l"], columns)
-    cell = _Cell("dac8_block")
+    first_row, _, _ = row_plan(unit)
+    return [(MARGIN + gate + unit["l"] // 2, first_row + unit["w"] // 2) for gate in plan["gates"]]
+
+
+def _unit_rows(size, name, rows, drain, gate):
+    unit = size["unit"]
+    _, columns = arrangement(size["units"])
+    plan = templates.mos_geometry(unit["w"], unit["l"], columns)
+    cell = _Cell(name)
     x0 = tap_y0 = MARGIN
     x1 = x0 + plan["width"]
     first_row, row_pitch, shared = row_plan(unit)
@@ -206,8 +226,8 @@ def block(size):
     cell.vias(metal, [at(x, gate_track) for x in gate_columns])
     cell.wire(metal, at(drain_columns[0], drain_track), at(drain_columns[-1], drain_track), rules.MET1_AREA)
     cell.wire(metal, at(gate_columns[0], gate_track), at(gate_columns[-1], gate_track), rules.MET1_AREA)
-    cell.label(metal, "DRAIN", at(drain_columns[0], drain_track), at(drain_columns[-1], drain_track))
-    cell.label(metal, "VBP", at(gate_columns[0], gate_track), at(gate_columns[-1], gate_track))
+    cell.label(metal, drain, at(drain_columns[0], drain_track), at(drain_columns[-1], drain_track))
+    cell.label(metal, gate, at(gate_columns[0], gate_track), at(gate_columns[-1], gate_track))
 
     # one implant, well and thick oxide over all rows
     enclose = rules.SDM_ENCLOSE_DIFF

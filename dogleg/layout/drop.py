@@ -220,15 +220,9 @@ def _source_columns(size, lsb):
 
 def network(sizing):
     """Straps, stacks, sinks and port of dac8_sources' AVDD as array.py draws it for sizing."""
-    order = array.parse_order(sizing)
-    size = cells.parse_sizing(sizing)
-    rows, columns = array._checked_plan(size)
-    block = cells.block(size)
-    parts = {"dac8_block": block, "dac8_lsb_block": array.lsb_block(size),
-             "dac8_dummy_column": array.dummy(size, rows, 1, "dac8_dummy_column"),
-             "dac8_dummy_row": array.dummy(size, 1, columns, "dac8_dummy_row"),
-             "dac8_dummy_corner": array.dummy(size, 1, 1, "dac8_dummy_corner")}
-    _, _, avdd = array.sources(order, parts)
+    drawn = array.draw(sizing)
+    order, size, avdd = drawn["order"], drawn["size"], drawn["avdd"]
+    block = drawn["parts"]["dac8_block"]
     try:
         unit_amps = _number(sizing["unit"]["current_ua"], "unit current") * 1e-6
     except (KeyError, TypeError) as error:
@@ -246,6 +240,12 @@ def network(sizing):
         units = size["units"] - (1 if lsb else 0)
         for x, share in _source_columns(size, lsb):
             sinks.append(Sink(names[place], x0 + x, y0 + tap, "met1", units * unit_amps * share))
+    # the reference bank's cells, each a row of a block's units
+    row_units = cells.arrangement(size["units"])[1]
+    tap = array._pin_centre(drawn["parts"]["dac8_reference_row"], "AVDD", 1)
+    for x0, y0 in avdd["reference"]:
+        for x, share in _source_columns(size, False):
+            sinks.append(Sink("REFERENCE", x0 + x, y0 + tap, "met1", row_units * unit_amps * share))
     port = (avdd["port"][0], avdd["port"][1], "met3")
     return straps, stacks, sinks, port
 

@@ -489,21 +489,10 @@ def bank(order, parts, pitch_x):
     return cell.design, joins
 
 
-def reference_half(drawn, extent):
-    """An empty cell the size of one half of the reference bank: four units amid dummies in a block's
-    footprint, with the dummy ring and both tie rings that the source array has round its grid."""
-    pitch_x, pitch_y = (round(value * 1000) for value in drawn["pitch"])
-    margin_x = (extent[0] - array.GRID * pitch_x) // 2
-    margin_y = (extent[1] - array.GRID * pitch_y) // 2
-    cell = cells._Cell("dac8_reference_half")
-    cell.rect("prBoundary", 0, 0, pitch_x + 2 * margin_x, pitch_y + 2 * margin_y)
-    return cell.design
-
-
-def reference_study(drawn, halves):
-    """The full-scale error that each gradient gives the reference bank at its drawn halves, in %."""
+def reference_study(drawn, places):
+    """The full-scale error that each gradient gives the reference bank at its drawn units, in %."""
     pitch = drawn["pitch"]
-    places = np.array(halves)
+    places = np.array(places)
     errors = reference.place_error(order_study.block_centres(array.GRID, pitch), places,
                                    array.GRID * max(pitch))
     worst = max(errors, key=lambda name: abs(errors[name]))
@@ -511,10 +500,9 @@ def reference_study(drawn, halves):
             "worst_pct": round(abs(errors[worst]) * 100, 4)}
 
 
-def array_cell(drawn, bank_design, joins, pitch_x, placeholder, extent, band=0):
+def array_cell(drawn, bank_design, joins, pitch_x, extent):
     """dac8_array: the bank under dac8_sources, each drain track running on into its slot, a ptap ring round the
-    bank that shares its top side with the sources' ptap ring, and AVDD tied to the sources' mesh on met3.
-    The lower reference half stands band below the ring, where the switch drivers and the decoder go."""
+    bank that shares its top side with the sources' ptap ring, and AVDD tied to the sources' mesh on met3."""
     cell = cells._Cell("dac8_array")
     sources, avdd = drawn["sources"], drawn["avdd"]
     sources_width = extent[0]
@@ -549,11 +537,10 @@ def array_cell(drawn, bank_design, joins, pitch_x, placeholder, extent, band=0):
                                       x + array.MESH_WIDTH // 2, y + array.MESH_WIDTH // 2))
 
     # ports
-    for pin in sources.pins.values():
-        if pin.netname == "VBP":
-            (x0, y0), (x1, y1) = np.sort(pin.xy, axis=0)
-            array._pin(cell, pin.layer[0], "VBP", (x0, y0 + sources_y, x1, y1 + sources_y))
-            break
+    for net in ("VBP", "IREF", "REFDRAIN"):
+        pin = next(pin for pin in sources.pins.values() if pin.netname == net)
+        (x0, y0), (x1, y1) = np.sort(pin.xy, axis=0)
+        array._pin(cell, pin.layer[0], net, (x0, y0 + sources_y, x1, y1 + sources_y))
     x0, y0, _, y1 = joins["vcp"]
     array._pin(cell, "met1", "VCP", (x0 + bank_x, y0, x0 + bank_x + 2000, y1))
     for net, (x0, y0, _, y1) in joins["buses"].items():
@@ -566,37 +553,22 @@ def array_cell(drawn, bank_design, joins, pitch_x, placeholder, extent, band=0):
                 array._pin(cell, "met2", net, (x - LINE_WIDTH // 2, bottom, x + LINE_WIDTH // 2,
                                                 bottom + array.PIN_LENGTH))
 
-    # reference bank halves, above the sources and below the bank on the grid's vertical centre line
-    sources_top = sources_y + extent[1]
-    _, _, half_width, half_height = array._bbox(placeholder)
-    grid_centre = (grid_x + array.GRID * pitch_x // 2,
-                   sources_y + avdd["blocks"][(0, 0)][1] + array.GRID * round(drawn["pitch"][1] * 1000) // 2)
-    half_x = grid_centre[0] - half_width // 2
-    halves = [("XREFU", half_x, sources_top), ("XREFD", half_x, bottom - band - half_height)]
-
     # lower left corner to the origin
-    shift = np.array([0, -(bottom - band - half_height)])
+    shift = np.array([0, -bottom])
     for element in cell.design.elements.values():
         element.xy = element.xy + shift
-    children = [("dac8_sources", "XS", 0, sources_y), ("dac8_steering", "XT", bank_x, 0)]
-    children += [("dac8_reference_half", name, x, y) for name, x, y in halves]
-    for name, instance, x, y in children:
+    for name, instance, x, y in (("dac8_sources", "XS", 0, sources_y), ("dac8_steering", "XT", bank_x, 0)):
         cell.design.append(Instance(xy=np.array([x, y]) + shift, libname=cells.LIBRARY, cellname=name,
                                     name=instance, transform="R0"))
-    centres = [[(x + half_width / 2 - grid_centre[0]) / 1000, (y + half_height / 2 - grid_centre[1]) / 1000]
-               for _, x, y in halves]
-    edges = [(halves[0][2] - grid_centre[1]) / 1000 - array.GRID * drawn["pitch"][1] / 2,
-             (grid_centre[1] - halves[1][2] - half_height) / 1000 - array.GRID * drawn["pitch"][1] / 2]
-    plan = {"size_um": [half_width / 1000, half_height / 1000],
-            "centres_um": [[round(x + shift[0] / 1000 + grid_centre[0] / 1000, 3),
-                            round(y + shift[1] / 1000 + grid_centre[1] / 1000, 3)] for x, y in centres],
-            "gap_um": [round(value, 3) for value in edges]} | reference_study(drawn, centres)
+    places = drawn["reference_centres"]
+    plan = {"units": len(places), "centres_um": places,
+            "above_grid_um": round(min(y for _, y in places) - array.GRID * drawn["pitch"][1] / 2, 3)}
+    plan |= reference_study(drawn, places)
     return cell.design, plan
 
 
-def draw(sizing, band=0):
-    """Everything that write puts out, drawn before any file is written, with band nm kept free under the
-    steering bank's ring."""
+def draw(sizing):
+    """Everything that write puts out, drawn before any file is written."""
     drawn = array.draw(sizing)
     pitch_x = array._bbox(drawn["parts"]["dac8_block"])[2]
     width = slot_width(pitch_x)
@@ -606,21 +578,20 @@ def draw(sizing, band=0):
     # the sources' extent, its lower left corner on the origin, from the library that is written
     libraries = array.libraries(drawn)
     extent = [round(value * 1000) for value in libraries["dac8_sources"][drawn["sources"].cellname].bounding_box()[1]]
-    placeholder = reference_half(drawn, extent)
-    top, plan = array_cell(drawn, bank_design, joins, pitch_x, placeholder, extent, band)
+    top, plan = array_cell(drawn, bank_design, joins, pitch_x, extent)
     joins["reference_bank"] = plan
     steering_cells = [parts["dac8_steer"], parts["dac8_lsb_steer"], bank_design]
     libraries["dac8_lsb_steer"] = gds.library([parts["dac8_lsb_steer"]])
     libraries["dac8_steering"] = gds.library(steering_cells)
     libraries["dac8_array"] = gds.library(list(drawn["parts"].values()) + [drawn["sources"]] + steering_cells
-                                          + [placeholder, top])
+                                          + [top])
     return drawn, joins, libraries
 
 
-def write(sizing, out_dir, band=0):
+def write(sizing, out_dir):
     """Draw the source array, the steering bank and the cell that holds both, and write out_dir/CELL.gds for
     dac8_lsb_block, dac8_sources, dac8_lsb_steer, dac8_steering and dac8_array, each with its subcells."""
-    drawn, joins, libraries = draw(sizing, band)
+    drawn, joins, libraries = draw(sizing)
     report = array.save(libraries, out_dir)
     report["dac8_sources"] |= array.placed(drawn)
     report["dac8_steering"]["slot_width_um"] = joins["width"] / 1000

@@ -8,6 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from dogleg import ngspice
+from dogleg.netlist import array
 from dogleg.sizing import kit
 from dogleg.sizing.kit import Corner
 from dogleg.sizing.tables import control_start, preamble
@@ -15,6 +16,7 @@ from dogleg.sizing.tables import control_start, preamble
 KEY = "dogleg:check:convergence"
 SIZING = Path("build/dac8/sizing.json")
 NETLIST = Path("build/dac8/netlist/bias_regulated.spice")
+ROW_CELL = "dac8_reference_row"
 WORK = Path("build/convergence")
 STATIC = Path("build/signoff/dac8/spec/static")
 PENDING = Path("signoff/pending")
@@ -88,6 +90,7 @@ def read_log(path, expected: int) -> Reading:
 class Sizing:
     corners: tuple[Corner, ...]
     reference_ua: float
+    reference_rows: int
 
 
 def read_sizing(path) -> Sizing:
@@ -107,20 +110,31 @@ def read_sizing(path) -> Sizing:
         raise ConvergenceError(f"{path}: reference_current_ua is missing or garbled ({error!r})") from None
     if not 0 < reference < math.inf:
         raise ConvergenceError(f"{path}: reference_current_ua = {reference} is not a positive current")
-    return Sizing(corners, reference)
+    try:
+        rows, _ = array.reference_rows(sizing)
+    except array.OrderError as error:
+        raise ConvergenceError(f"{path}: {error}") from None
+    return Sizing(corners, reference, rows)
 
 
-def sweep_deck(where: Corner, netlist: Path, reference_ua: float) -> str:
+def row_netlist(netlist) -> Path:
+    # dogleg netlist writes every cell into one folder
+    return Path(netlist).with_name(f"{ROW_CELL}.spice")
+
+
+def sweep_deck(where: Corner, netlist: Path, reference_ua: float, rows: int) -> str:
     # write the bounds in their shortest form: the fallback count follows the last bit of
     # the swept value, and 2.9450 against 2.945 gave 3 against 6 fallbacks at ss_hot
     start = round(where.avdd - SIDE_STEPS * STEP_V, 6)
     stop = round(where.avdd + SIDE_STEPS * STEP_V, 6)
-    lines = preamble(f"bias_regulated alone, AVDD swept around {where.avdd} V at {where.name}", where)
+    lines = preamble(f"bias_regulated with its reference rows, AVDD swept around {where.avdd} V at {where.name}", where)
     lines += [
         f".include {Path(netlist).resolve()}",
+        f".include {row_netlist(netlist).resolve()}",
         f"VAVDD avdd 0 {where.avdd}",
         f"IREF iref 0 {reference_ua:g}u",
-        "XBIAS avdd 0 iref vbp vcp bias_regulated",
+        "XBIAS avdd 0 iref refdrain vbp vcp bias_regulated",
+        *(f"XR{index} avdd iref refdrain {ROW_CELL}" for index in range(rows)),
         *control_start(),
         f"dc vavdd {start:g} {stop:g} {STEP_V:g}",
         ".endc",
@@ -129,12 +143,14 @@ def sweep_deck(where: Corner, netlist: Path, reference_ua: float) -> str:
     return "\n".join(lines) + "\n"
 
 
-def bias_sweep(where: Corner, netlist: Path, work: Path, reference_ua: float) -> Reading:
+def bias_sweep(where: Corner, netlist: Path, work: Path, reference_ua: float, rows: int) -> Reading:
     if not Path(netlist).is_file():
         raise ConvergenceError(f"{netlist}: no bias netlist; run make dac8 first")
+    if not row_netlist(netlist).is_file():
+        raise ConvergenceError(f"{row_netlist(netlist)}: no reference row netlist; run make dac8 first")
     folder = Path(work) / where.name
     try:
-        ngspice.run(sweep_deck(where, netlist, reference_ua), folder, "bias")
+        ngspice.run(sweep_deck(where, netlist, reference_ua, rows), folder, "bias")
     except ngspice.NgspiceError as error:
         raise ConvergenceError(str(error)) from None
     return read_log(folder / "bias.log", SWEEP_POINTS)
@@ -170,7 +186,8 @@ def collect(sizing: Sizing, netlist: Path, work: Path, static: Path, jobs: int |
 
     workers = min(jobs or len(sizing.corners), len(sizing.corners))
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        sweeps = list(pool.map(lambda where: attempt(lambda: bias_sweep(where, netlist, work, sizing.reference_ua)),
+        sweeps = list(pool.map(lambda where: attempt(lambda: bias_sweep(where, netlist, work, sizing.reference_ua,
+                                                                        sizing.reference_rows)),
                                sizing.corners))
     results = {}
     for where, sweep in zip(sizing.corners, sweeps):
@@ -207,7 +224,7 @@ def main(argv=None) -> int:
                                      description="counts the dc points that fell back from plain newton "
                                                  "in the bias sweep and the static bench")
     parser.add_argument("--sizing", type=Path, default=SIZING)
-    parser.add_argument("--netlist", type=Path, default=NETLIST)
+    parser.add_argument("--netlist", type=Path, default=NETLIST, help=f"the bias, with {ROW_CELL}.spice beside it")
     parser.add_argument("--work", type=Path, default=WORK)
     parser.add_argument("--static", type=Path, default=STATIC, help="signoff's static bench folder, a folder per corner")
     parser.add_argument("--pending", type=Path, default=PENDING)

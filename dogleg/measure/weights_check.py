@@ -10,7 +10,8 @@ from dogleg.netlist import render
 from dogleg.sizing.kit import Corner, KitError, model_library, nominal_of
 
 SIZING = Path("build/dac8/sizing.json")
-NETLISTS = ("netlist/dac8_block.spice", "netlist/dac8_steer.spice", "netlist/bias_regulated.spice", "netlist/dac8.spice")
+NETLISTS = ("netlist/dac8_block.spice", "netlist/dac8_steer.spice", "netlist/dac8_reference_row.spice",
+            "netlist/bias_regulated.spice", "netlist/dac8.spice")
 BENCHES = {"static": "benches/dac8_static.sp", "weights": "benches/dac8_weights.sp"}
 # the nominal run and two fixed mismatch samples, at the nominal corner
 RUNS = (("nominal", "", None), ("sample1", "_mm", 11), ("sample2", "_mm", 12))

@@ -56,6 +56,14 @@ class BiasDesign:
     drop_fingers: tuple = (1, 2, 3, 4)
     decap_um: tuple = (4.0, 4.0)
     compensation_um: tuple = (2.0, 2.0)
+    # wiring capacitance that the drawn bias adds to the loop's nodes, from the extraction of its first layout
+    # (the reference drain's with the two reference rows); sized on gate capacitance alone, the extracted loop
+    # kept 57 degrees at ff_cold
+    layout_stage1_f: float = 13e-15
+    layout_reference_drain_f: float = 25e-15
+    layout_output_f: float = 23e-15
+    # the reference cascode passes its gate's swing to REFDRAIN at about this gain, its body effect included
+    follower_gain: float = 0.8
     edge_s: float = 0.5e-9
 
     def reference_units(self, unit_current: float) -> int:
@@ -177,6 +185,13 @@ def drop_choice(vsg_by_size: dict, windows: dict, margin_v: float) -> Equation:
 
 
 # amplifier
+
+def common_centroid_fingers(width_um: float) -> int:
+    """The fingers of the tables' width that make width_um, when they are an even count of at least 2, else 0."""
+    fingers = width_um / TABLE_WIDTH_UM
+    whole = int(round(fingers))
+    return whole if abs(fingers - whole) < 1e-6 and whole >= 2 and whole % 2 == 0 else 0
+
 
 def offset_sigma(a_vt_in: float, a_vt_load: float, input_um2: float, load_um2: float, gm_ratio: float) -> float:
     # pair constants from per-device ones, load mismatch referred to the input by gm_load / gm_in
@@ -394,6 +409,8 @@ def amplifier_candidates(sizing: dict, tables_dir: Path, design: BiasDesign, uni
     a_vt_p = mismatch_constant(PMOS)
     limit_v = offset_limit(design.amplifier_allotment, design.offset_share, design.offset_sigmas, lam)
     nmos_sizes = [(width, length) for width in design.candidate_widths_um for length in design.input_sink_lengths_um]
+    # the input pair is drawn in common centroid, so each side is an even number of fingers of the tables' width
+    input_sizes = [(width, length) for width, length in nmos_sizes if common_centroid_fingers(width)]
     pmos_sizes = [(width, length) for width in design.candidate_widths_um for length in design.load_lengths_um]
     points = {}
     for kind, sizes in ((NMOS, nmos_sizes), (PMOS, pmos_sizes)):
@@ -404,7 +421,7 @@ def amplifier_candidates(sizing: dict, tables_dir: Path, design: BiasDesign, uni
                 continue
     sinks = design.generator_units + design.replica_units + design.tail_units + design.output_units
     candidates = []
-    for size_in in nmos_sizes:
+    for size_in in input_sizes:
         for size_load in pmos_sizes:
             for size_sink in nmos_sizes:
                 if (NMOS, size_in) not in points or (PMOS, size_load) not in points or (NMOS, size_sink) not in points:
@@ -491,9 +508,10 @@ def size_amplifier(sizing: dict, tables_dir: Path, design: BiasDesign, unit_curr
     reference_units = int(round(design.reference_current_a / unit_current))
     cascode_finger = (float(cascode["w_um"]) / int(cascode["fingers"]), float(cascode["l_um"]))
     gate = COX_F_PER_UM2 * SATURATED_SHARE
-    c_stage1 = gate * size_load[0] * size_load[1] * (1 + ratio)
-    c_refdrain = gate * (reference_units * cascode_finger[0] * cascode_finger[1] + size_in[0] * size_in[1])
-    c_output = gate * reference_units * cascode_finger[0] * cascode_finger[1]
+    c_stage1 = gate * size_load[0] * size_load[1] * (1 + ratio) + design.layout_stage1_f
+    c_refdrain = (gate * (reference_units * cascode_finger[0] * cascode_finger[1] + size_in[0] * size_in[1])
+                  + design.layout_reference_drain_f)
+    c_output = gate * reference_units * cascode_finger[0] * cascode_finger[1] + design.layout_output_f
     needed = {}
     for name, point in points.items():
         gm_in = point["input"].gm_id * unit_current
@@ -502,16 +520,20 @@ def size_amplifier(sizing: dict, tables_dir: Path, design: BiasDesign, unit_curr
         gm_cascode = cascode_point.gm_id * unit_current * reference_units
         poles = [gm_load / (2 * math.pi * c_stage1), gm_cascode / (2 * math.pi * c_refdrain)]
         unity = unity_for_margin(design.phase_margin_deg, poles)
-        needed[name] = ratio * gm_in / 2 / (2 * math.pi * unity)
+        needed[name] = design.follower_gain * ratio * gm_in / 2 / (2 * math.pi * unity)
     worst = pick_highest(needed)
     extra = max(0.0, needed[worst] - c_output)
     fingers = math.ceil(extra / finger_f - 1e-9) if extra > 0 else 0
     equations.append(Equation(
         "amplifier_compensation",
-        {"phase_margin_deg": design.phase_margin_deg, "cox_ff_per_um2": COX_F_PER_UM2 * 1e15,
+        {"phase_margin_deg": design.phase_margin_deg, "follower_gain": design.follower_gain,
+         "cox_ff_per_um2": COX_F_PER_UM2 * 1e15,
          "stage1_ff": c_stage1 * 1e15, "reference_drain_ff": c_refdrain * 1e15, "output_gates_ff": c_output * 1e15,
          "finger_um": list(design.compensation_um), "finger_ff": finger_f * 1e15,
-         "model": "dominant pole at the output, stage 1 and reference drain poles"},
+         "layout_ff": {"stage1": design.layout_stage1_f * 1e15, "reference_drain": design.layout_reference_drain_f * 1e15,
+                       "output": design.layout_output_f * 1e15},
+         "model": "dominant pole at the output, stage 1 and reference drain poles, each node with the drawn "
+                  "bias's wiring and junctions"},
         {"output_needed_ff": {key: value * 1e15 for key, value in needed.items()}, "worst_corner": worst,
          "added_ff": extra * 1e15, "fingers": fingers},
     ))
@@ -584,7 +606,8 @@ def bias_entry(design: BiasDesign, branch: Equation, drop: Equation, link: Equat
         "output_units": design.output_units,
         "drop": device(PMOS, TABLE_WIDTH_UM, drop.result["l_um"], int(round(drop.result["w_um"] / TABLE_WIDTH_UM))),
         "sink": device(NMOS, *sink_size),
-        "input": device(NMOS, *input_size),
+        # fingers of the tables' width, two or more a side, so that the pair is drawn in common centroid
+        "input": device(NMOS, TABLE_WIDTH_UM, input_size[1], int(round(input_size[0] / TABLE_WIDTH_UM))),
         "load": device(PMOS, *load_size),
         "output": device(PMOS, load_size[0], load_size[1], int(round(ratio))),
         "link": device(NMOS, link.result["w_um"], design.link_length_um),
@@ -593,6 +616,51 @@ def bias_entry(design: BiasDesign, branch: Equation, drop: Equation, link: Equat
         "decap_vcp": device(PMOS, design.decap_um[0], design.decap_um[1], decaps[1].result["fingers"]),
         "bias_current_ua": branch.result["bias_current_ua"],
     }
+
+
+def _groups(bias: dict, sizing: dict) -> dict:
+    # (finger width, length, fingers) of each device group that the bias netlist draws
+    def finger(entry):
+        return float(entry["w_um"]) / int(entry["fingers"]), float(entry["l_um"]), int(entry["fingers"])
+
+    unit, cascode, switch = (finger(sizing[key]) for key in ("unit", "cascode", "switch"))
+    sink = finger(bias["sink"])
+    groups = {
+        "reference cascodes": (cascode[0], cascode[1], bias["reference_units"]),
+        "replica drop": (*finger(bias["drop"])[:2], bias["replica_units"] * bias["drop"]["fingers"]),
+        "replica cascodes": (cascode[0], cascode[1], bias["replica_units"]),
+        "replica switches": (switch[0], switch[1], bias["replica_units"]),
+        "generator": (unit[0], unit[1], bias["generator_units"]),
+        "sinks": (sink[0], sink[1], bias["replica_units"] + bias["generator_units"] + bias["tail_units"]
+                  + bias["output_units"]),
+        "input pair": (*finger(bias["input"])[:2], 2 * bias["input"]["fingers"]),
+        "loads": (*finger(bias["load"])[:2], 2 * bias["load"]["fingers"]),
+        "output": finger(bias["output"]),
+        "link": finger(bias["link"]),
+        "compensation": finger(bias["compensation"]),
+        "decap_vbp": finger(bias["decap_vbp"]),
+        "decap_vcp": finger(bias["decap_vcp"]),
+    }
+    return {name: group for name, group in groups.items() if group[2] > 0}
+
+
+def area_estimate(bias: dict, sizing: dict) -> Equation:
+    """The bias's device rows alone: each group one row of shared-diffusion fingers, as wide as the rules make it
+    and as high as its fingers, their gate contacts and the space to the next row."""
+    from dogleg.layout import rules, templates
+
+    rows = {}
+    for name, (width, length, fingers) in _groups(bias, sizing).items():
+        plan = templates.mos_geometry(rules.to_nm(width, name), rules.to_nm(length, name), fingers)
+        rows[name] = plan["width"] * (plan["w"] + plan["head"] + rules.DIFF_SPACE_HV) / 1e6
+    return Equation(
+        "bias_area",
+        {"rows": "one row of shared-diffusion fingers a group, each row's width from the periphery rules' "
+                 "contact and gate spaces, its height the finger, the gate contacts and the diffusion space",
+         "left_out": "wells, taps, the guard ring and the wiring"},
+        {"rows_um2": {name: round(value, 2) for name, value in rows.items()},
+         "devices_um2": round(sum(rows.values()), 1)},
+    )
 
 
 def size_bias(sizing: dict, work_dir: Path, tables_dir: Path, design: BiasDesign):
@@ -639,7 +707,7 @@ def size_bias(sizing: dict, work_dir: Path, tables_dir: Path, design: BiasDesign
     amplifier, sizes = chosen
     amplifier[0].result["candidates_refused"] = refused
     bias = bias_entry(design, branch, drop, link, decaps, sizes, ratio)
-    equations += amplifier + [link] + decaps
+    equations += amplifier + [link] + decaps + [area_estimate(bias, sizing)]
 
     # the generator feeds NBIAS from VBP alone, so the bias holds no state without current
     equations.append(Equation(

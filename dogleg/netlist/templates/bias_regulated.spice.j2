@@ -1,11 +1,11 @@
 * {{ generator }}
-.subckt bias_regulated AVDD AVSS IREF VBP VCP
+* the reference bank stands in the source array (dac8_reference_row); REFDRAIN is its drain
+.subckt bias_regulated AVDD AVSS IREF REFDRAIN VBP VCP
 {% macro fingers(name, drain, gate, source, body, part, count) -%}
 {% for index in range(count) -%}
 X{{ name }}{{ index }} {{ drain }} {{ gate }} {{ source }} {{ body }} {{ part.device }} W={{ part.finger_um }} L={{ part.l_um }} mult=1
 {% endfor -%}
 {% endmacro -%}
-{{ fingers("REF", "REFDRAIN", "IREF", "AVDD", "AVDD", unit, bias.reference_units) -}}
 {{ fingers("REFC", "IREF", "AMPOUT", "REFDRAIN", "AVDD", cascode, bias.reference_units) -}}
 {{ fingers("LINK", "VBP", "AVDD", "IREF", "AVSS", bias.link, bias.link.fingers) -}}
 {{ fingers("DBP", "AVDD", "VBP", "AVDD", "AVDD", bias.decap_vbp, bias.decap_vbp.fingers) -}}

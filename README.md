@@ -2,7 +2,7 @@
 
 dogleg sizes mixed-signal blocks for SKY130 at 3.3 V. It maps a converter specification onto transistor sizes, SPICE netlists and a layout by direct-mapping synthesis: every size comes from a matching, output-impedance, charge-injection, headroom or settling equation evaluated on data that dogleg measures with ngspice. The first block is dac8, an 8-bit segmented current-steering DAC (4-bit unary MSB segment, 4-bit binary LSB segment, 1 uA unit, PMOS sources into 1 kOhm loads). All devices are the kit's 5 V transistors, sky130_fd_pr__pfet_g5v0d10v5 and sky130_fd_pr__nfet_g5v0d10v5.
 
-So far dogleg characterises both devices (ID, gm/ID and gds tables at every corner and a mismatch fit from pair Monte Carlo), sizes dac8 from them, the regulated bias included, renders the whole dac8 netlist (array, row-column decoder, LSB delay, switch drivers and the regulated bias), and draws the two cells that the array repeats, dac8_block (4 x 4 unit sources) and dac8_steer (the cell's cascode and differential switch pair), the source array dac8_sources, the 4 x 4 grid of blocks in the sizer's order with the LSB block dac8_lsb_block, a dummy ring and both tie rings, and dac8_array, which sets the steering bank dac8_steering under the source array, every cell's steering in the slot under its block, with room held for the reference bank (the document dac8 source array). It also draws its own 5 V logic cells on one row height (inverters, nand2, nor2, aoi21 and a gate load) and from them the logic band dac8_logic: a switch driver under every steering cell's slot (dac8_drivers), and under the drivers the row-column decoder and the LSB delay, each select's gates under its own driver (the document dac8 logic cells). The logic check runs on their extracted netlists as well as on the schematic. The static, weights, step, start-up and sfdr benches run on the schematic until dac8 is laid out, and the bias has benches of its own for its operating point, its start-up and its loop. The document dc convergence of the bias and the static benches (doc/) says why the dc sweeps are slow under the kit's hsa mode. What is not built yet is listed in signoff/pending.
+So far dogleg characterises both devices (ID, gm/ID and gds tables at every corner and a mismatch fit from pair Monte Carlo), sizes dac8 from them, the regulated bias included, renders the whole dac8 netlist (array, row-column decoder, LSB delay, switch drivers and the regulated bias), and draws the two cells that the array repeats, dac8_block (4 x 4 unit sources) and dac8_steer (the cell's cascode and differential switch pair), the source array dac8_sources, the 4 x 4 grid of blocks in the sizer's order with the LSB block dac8_lsb_block, a dummy ring and both tie rings, and dac8_array, which sets the steering bank dac8_steering under the source array, every cell's steering in the slot under its block, with the reference bank's 8 units (dac8_reference_row) in the row above the grid inside the dummy ring (the document dac8 source array). It also draws its own 5 V logic cells on one row height (inverters, nand2, nor2, aoi21 and a gate load) and from them the logic band dac8_logic: a switch driver under every steering cell's slot (dac8_drivers), and under the drivers the row-column decoder and the LSB delay, each select's gates under its own driver (the document dac8 logic cells). The logic check runs on their extracted netlists as well as on the schematic. The regulated bias is drawn as bias_regulated, with its amplifier's input pair in common centroid inside a guard ring, and its benches run on its rc extraction as well as on the schematic (the document dac8 bias layout). The static, weights, step, start-up and sfdr benches run on the schematic until dac8 is laid out, and the bias has benches of its own for its operating point, its start-up and its loop. The document dc convergence of the bias and the static benches (doc/) says why the dc sweeps are slow under the kit's hsa mode. What is not built yet is listed in signoff/pending.
 
 ## Use
 

@@ -34,16 +34,22 @@ Full scale follows the array's mean unit over the reference bank's, so a gradien
 
 The bank is split, four units above the grid and four below it beyond the steering bank, on the grid's vertical centre line. With equal gaps the linear gradients cancel, and the quadratic one leaves 0.07 % of the 3 % full-scale window.
 
-The bias is not drawn yet, so dac8_array holds an empty cell for each half, dac8_reference_half, drawn on the boundary layer alone (235/4). It is 42.35 x 12.645 um: a block's footprint for the four units and the dummies round them, with the margins that dac8_sources keeps round its grid for the dummy ring and both tie rings. The upper half sits on the top edge of dac8_sources and the lower half below the logic band that stands under the steering bank's ptap ring (the document dac8 logic cells, Floorplan), both centred on the grid's vertical centre line. Their edges lie 4.335 um above the grid and 53.6 um below it, so the halves' centroid sits about 24 um below the grid's centre, and a gradient across the grid no longer cancels. dogleg layout weighs the drawn places under the same gradients (layout.json, reference_bank); the figures are those of `dogleg layout` on 2026-12-21, after the logic band was drawn.
+The layout puts the bank elsewhere. Below the grid stand the steering bank and, under it, the logic band, so a lower half could not stand 10 um from the grid: the placeholder drawn there sat 53.6 um below it, and the halves gave 0.403 % under the quadratic gradient, past the 0.25 % that the array is allotted against the reference bank. The bank is therefore drawn inside the dummy ring, in the row directly above the grid. It is two dac8_reference_row cells over the two middle block columns, each one row of four units drawn as a dummy row is (the same unit, gate head and ntap row), with their drains on REFDRAIN and their gates on IREF. A row of dummies stands over them and a dummy unit at each end, so every reference unit has the same neighbours as the array's units. dogleg layout weighs the eight drawn unit centres under the same gradients (layout.json, dac8_array, reference_bank); the figures are those of `dogleg layout` on 2026-12-21.
 
-| gradient | full-scale error |
+| place | worst full-scale error |
+|---|---|
+| four units 4.3 um above the grid and four 53.6 um below it, beyond the logic band (the earlier placeholders) | 0.403 % (quadratic) |
+| both halves side by side 4.3 um above the grid | 0.199 % |
+| eight units in one row inside the dummy ring, 1.1 um above the grid (drawn) | 0.102 % (quadratic) |
+
+| gradient | full-scale error, as drawn |
 |---|---|
 | linear along the grid (0 degrees) | 0.000 % |
-| linear, 45 and 135 degrees | 0.186 % |
-| linear across the grid (90 degrees) | 0.263 % |
-| quadratic | -0.403 % (worst) |
+| linear, 45 and 135 degrees | 0.068 % |
+| linear across the grid (90 degrees) | 0.097 % |
+| quadratic | 0.102 % (worst) |
 
-The worst figure is 0.403 % against the 0.070 % that the sizer found with 10 um on both sides, and past the 0.25 % that the array is allotted against the reference bank. Before the logic band was drawn the lower half stood directly under the ring, 28.49 um below the grid, and the worst figure was 0.129 % (linear across the grid). Moving the upper half away to balance the gaps would cancel the linear error but raise the quadratic one, to 0.20 % already at 30 um. Both halves side by side above the grid give 0.199 %, so the reference bank's place is open until it is drawn with the bias. The bank's AVDD and VBP ties must be drawn in metal, because a 20 um li1 tie carrying 8 uA drops 12 mV and moves full scale by 2.6 % (review finding T3).
+The sizer's study above assumes 10 um clear on both sides and is not rerun on the drawn floorplan. REFDRAIN and IREF each leave dac8_sources on a met2 riser to its top edge, 1.5 um either side of the grid's centre line, and the bank's AVDD strap has a met3 strap of the mesh over it with its own via stacks, so its sources are fed in metal (review finding T3). The reference bank's units sit in one row directly over their ntap, as row 0 of a block does, so they take less in-block source drop than the mean MSB unit (0.9 mV against about 1.6 mV in the rc extraction of the sources, Sources bench); the array bench measures the result against the bank.
 
 ## Layout
 
@@ -90,18 +96,19 @@ VCP and AVDD run on met1 rails across the whole bank, and VCP is labelled at bot
 
 ## Array cell
 
-dac8_array sets dac8_steering under dac8_sources, 1.2 um apart for the 2 um spacing between the two high-voltage nwells, and every drain track of dac8_sources runs on in met2 into its slot. A ptap ring to AVSS surrounds the bank, its top side drawn over the bottom side of the sources' ptap ring. Two met3 ties join the bank's AVDD rail to the mesh over the sources' ntap ring, and AVDD is labelled on the mesh at the middle of the grid, as in dac8_sources. The two reference placeholders sit above and below. The cell is 112.64 x 99.125 um, 11165 um2, of which the placeholders take 2 x 12.645 um of the height and the room kept under the ring for the logic band 25.11 um (`dogleg layout`, 2026-12-21). Before that room was kept it was 74.015 um high, 8337 um2.
+dac8_array sets dac8_steering under dac8_sources, 1.2 um apart for the 2 um spacing between the two high-voltage nwells, and every drain track of dac8_sources runs on in met2 into its slot. A ptap ring to AVSS surrounds the bank, its top side drawn over the bottom side of the sources' ptap ring. Two met3 ties join the bank's AVDD rail to the mesh over the sources' ntap ring, and AVDD is labelled on the mesh at the middle of the grid, as in dac8_sources. IREF and REFDRAIN are labelled on their risers at the top edge. The cell is 112.64 x 50.54 um, 5692.8 um2 (`dogleg layout`, 2026-12-21); the logic band stands under it in the top cell (the document dac8 logic cells, Floorplan).
 
 In the run of 2026-12-21 (`signoff run --only drc,lvs,pex`) every cell passed DRC (KLayout and Magic), LVS and extraction. dac8_steer matched 3 devices and 7 ports, dac8_lsb_steer 12 and 16, dac8_steering 57 and 61 and dac8_array 76 and 44. The rc extraction of dac8_array holds 1102 fF and 76,036 resistors.
 
 ## Array bench
 
-benches/dac8_array.sp biases dac8_array as the msb_cell bench biases one cell: a reference block at 16 uA sets VBP and a replica cell sets VCP through ideal amplifiers, so that the replica's source drain sits 1.0 V below AVDD, and both outputs are held at the full-scale output voltage, 0.255 V. Every cell starts on IOUTN. The first operating point gives the IOUTP current with every cell on IOUTN, the leakage of the 19 P switches into IOUTP (0.78 nA at tt), and each following one turns one cell to IOUTP, in select order and then the LSB cells from 3 to 0. Each cell's current is its IOUTP current less the leakage. benches/sources.py prints each cell's current over its unit count and the figures of the sources bench from them.
+benches/dac8_array.sp biases dac8_array through its own reference bank: 8 uA is sunk from REFDRAIN, IREF is tied to VBP, and an ideal amplifier drives VBP so that REFDRAIN sits 1.0 V below AVDD, while a replica cell sets VCP through a second one, and both outputs are held at the full-scale output voltage, 0.255 V. Until the reference bank was drawn, a reference block of 16 units at 16 uA outside the array set VBP. Every cell starts on IOUTN. The first operating point gives the IOUTP current with every cell on IOUTN, the leakage of the 19 P switches into IOUTP (0.78 nA at tt), and each following one turns one cell to IOUTP, in select order and then the LSB cells from 3 to 0. Each cell's current is its IOUTP current less the leakage. benches/sources.py prints each cell's current over its unit count and the figures of the sources bench from them, and the mean MSB unit against the reference bank's unit (msb_against_reference_pct).
 
-On the rc extraction every operating point falls back to dynamic gmin stepping from its cold start, so the deck sets noopiter, which goes there at once and cut a run of four points at tt from 72 s to 43 s with the same currents. A corner still took 2.5 minutes at tt, sf and fs, about 7 minutes at ff_cold and 19.5 minutes at ss_hot, where a point takes about a minute, in the run below (1173 s for the five corners side by side, with other runs on the machine). `make check` therefore runs the bench at tt alone, and the other corners stand as a row of signoff/pending. The figures below are from `signoff sim signoff/dac8.toml array` on 2026-12-21.
+On the rc extraction every operating point falls back to dynamic gmin stepping from its cold start, so the deck sets noopiter, which goes there at once and cut a run of four points at tt from 72 s to 43 s with the same currents. A corner still took 2.5 minutes at tt, sf and fs, about 7 minutes at ff_cold and 19.5 minutes at ss_hot, where a point takes about a minute, in the run below (1173 s for the five corners side by side, with other runs on the machine). `make check` therefore runs the bench at tt alone, and the other corners stand as a row of signoff/pending. The figures below are from `signoff sim signoff/dac8.toml array` on 2026-12-21, with the bench's own 16-unit reference block, except the first row, which is from `signoff sim signoff/dac8.toml array --corner tt` later that day with the array's own reference bank setting VBP. The mean unit moves with the reference, and the spreads and the linearity do not.
 
 | corner | mean unit (uA) | spread, all cells | spread, MSB cells | largest cell error (LSB) | INL (LSB) | DNL (LSB) | leakage into IOUTP (nA) |
 |---|---|---|---|---|---|---|---|
+| tt, with the drawn reference bank | 0.99840 | 0.202 % | 0.0014 % | 0.0059 | 0.0124 | 0.0133 | 0.78 |
 | tt | 0.99546 | 0.202 % | 0.0016 % | 0.0059 | 0.0124 | 0.0133 | 0.78 |
 | ss_hot | 0.99639 | 0.150 % | 0.0015 % | 0.0045 | 0.0092 | 0.0097 | 0.71 |
 | ff_cold | 0.99437 | 0.254 % | 0.0020 % | 0.0074 | 0.0156 | 0.0168 | 0.86 |
@@ -124,24 +131,34 @@ tests/faults/msb_half_width.patch is a deliberate test bug. It gives the MSB cel
 
 ## Sources bench
 
-benches/dac8_sources.sp sets VBP with a reference block of 16 units at 16 uA outside the array and an ideal amplifier, holds every drain of the array 1.04 V below AVDD, inside every corner's drain window, and prints each cell's current. benches/sources.py gives the mean unit current, the spread of the current per unit over the 19 cells and over the 15 MSB cells alone, the largest cell error in LSB against the mean unit, and the DNL and INL of the transfer curve with the MSB cells in select order. `make check` runs it through `signoff sim` on the rc extraction. It prints each cell's current over its unit count as well. The figures below are from `signoff sim signoff/dac8.toml sources` on 2026-12-21, after the drain tracks moved to the slots.
+benches/dac8_sources.sp sets VBP through the array's own reference bank, 8 uA sunk from REFDRAIN with IREF tied to VBP and an ideal amplifier holding REFDRAIN at the drain voltage, holds every drain of the array 1.04 V below AVDD, inside every corner's drain window, and prints each cell's current. benches/sources.py gives the mean unit current, the spread of the current per unit over the 19 cells and over the 15 MSB cells alone, the largest cell error in LSB against the mean unit, and the DNL and INL of the transfer curve with the MSB cells in select order. `make check` runs it through `signoff sim` on the rc extraction. It prints each cell's current over its unit count as well. The figures below are from `signoff sim signoff/dac8.toml sources` on 2026-12-21, with the array's own reference bank setting VBP. With the earlier 16-unit reference block outside the array the mean unit read 0.99434 to 0.99638 uA and the spreads moved by at most 0.001 %.
 
 | corner | mean unit (uA) | spread, all cells | spread, MSB cells | largest cell error (LSB) | INL (LSB) | DNL (LSB) |
 |---|---|---|---|---|---|---|
-| tt | 0.99544 | 0.205 % | 0.0016 % | 0.0059 | 0.0125 | 0.0135 |
-| ss_hot | 0.99638 | 0.157 % | 0.0014 % | 0.0046 | 0.0095 | 0.0102 |
-| ff_cold | 0.99434 | 0.256 % | 0.0020 % | 0.0074 | 0.0156 | 0.0169 |
-| sf | 0.99548 | 0.203 % | 0.0016 % | 0.0059 | 0.0124 | 0.0133 |
-| fs | 0.99540 | 0.207 % | 0.0016 % | 0.0060 | 0.0126 | 0.0136 |
+| tt | 0.99838 | 0.205 % | 0.0014 % | 0.0059 | 0.0125 | 0.0135 |
+| ss_hot | 0.99875 | 0.156 % | 0.0013 % | 0.0046 | 0.0095 | 0.0102 |
+| ff_cold | 0.99797 | 0.256 % | 0.0018 % | 0.0074 | 0.0157 | 0.0169 |
+| sf | 0.99839 | 0.203 % | 0.0014 % | 0.0059 | 0.0124 | 0.0133 |
+| fs | 0.99836 | 0.207 % | 0.0014 % | 0.0060 | 0.0126 | 0.0136 |
 
 On the schematic the spread is below 1e-8 % at tt. With the mesh the 15 MSB cells stay within 0.0014 to 0.0020 % of each other, inside the 0.02 % that the array allows a unit for the AVDD drop. Before the mesh, with one met1 bar a row from the ring, they spread by 0.0049 to 0.0069 %. The LSB groups do not meet it. Inside every block a unit's source reaches the tap strap through its pdiff contacts (585 Ohm each in the kit's extraction), so a row's sources sit 0.9 mV (row 0) to 2.36 mV (row 3) below the strap. The MSB blocks are alike, so this cancels between them, but each LSB group sits in particular rows, and some of the LSB block's sources share a contact between two units. The groups' mean drops lie 1.68 to 2.38 mV against about 1.63 mV for the MSB blocks, so the 1-unit group's source sits 0.75 mV further down, 0.15 % of its current. In LSB the error stays at or below 0.0074, because the LSB groups are small: 0.15 % of one unit is 0.0015 LSB. The units also sit 0.46 % below the bench's reference block, which is fed at its own tap strap, so the reference bank must take the same in-block drop as the array's units. These node voltages were read from the tt deck of the rc extraction of 2026-12-20 with every node printed.
 
 A single unit cannot be placed at the mean drop of an MSB block. In dac8_block a row is source, drain, source, drain, source, so the two outer fingers have a source contact each and the two inner ones share the middle contact, and the drop grows from row 0 to row 3 along the li1 source columns. The mean over the 16 units lies between the rows and between the outer and inner fingers. The rows' drops run from 0.9 to 2.36 mV, about 0.5 mV a row, while 0.02 % of a unit's current is about 0.1 mV of source drop, so the 1-unit group, one finger of one row, meets the limit only if a finger happens to fall on the mean. Meeting 0.02 % for every group needs a block whose in-block drop is several times smaller, for example source columns strapped on met1 with the drains on met2. That changes dac8_block itself and was not tried.
 
+## Array against the reference bank
+
+With the reference bank drawn in the row above the grid, the sources and array benches measure the array against it directly. On the rc extraction the mean MSB unit sits below the bank's unit at every corner. The sources bench gave the figures below (`signoff sim signoff/dac8.toml sources`, 2026-12-21), and the array bench gave -0.155 % at tt on the same day, through the cells' steering.
+
+| corner | tt | ss_hot | ff_cold | sf | fs |
+|---|---|---|---|---|---|
+| MSB unit against the reference bank's | -0.157 % | -0.121 % | -0.196 % | -0.156 % | -0.159 % |
+
+On the schematic the same figure is +0.004 to +0.007 %, because the ideal amplifier's gain of 1000 leaves REFDRAIN about 1.5 mV above its target. The difference is the in-block source drop of the Sources bench. The bank's units sit in one row directly over their ntap, as row 0 of a block does (0.9 mV), while the MSB blocks' units average about 1.6 mV, and 0.7 mV moves a unit by about 0.15 % at its gm/ID. The AVDD mesh itself feeds the bank 11 uV better than the mean MSB block (AVDD drop from the drawn metal). The figure lies inside the 0.25 % that full scale allots to the drop between the reference bank and the array, but the gradient study's 0.102 % shares that allotment, so the two can add to 0.30 % where their signs agree. Giving the bank's units the MSB units' mean drop needs the bank drawn as whole blocks, which was not tried.
+
 ## AVDD drop from the drawn metal
 
-dogleg/layout/drop.py builds a resistor network from the AVDD metal that array.py draws (every strap's layer, width and length, and the via stacks), with each block's 16 uA drawn from its tap strap over its source columns, and solves it. It takes the nominal sheet and via resistances of the kit's Magic extraction rules: 0.125 Ohm/sq for met1 and met2, 0.047 Ohm/sq for met3, 9.3 Ohm an mcon, 4.5 Ohm a via and 3.41 Ohm a via2. `python -m dogleg.layout.drop` printed block drops of 21.4 to 31.2 uV at tt on 2026-12-21, worst DRAIN8 and best DRAIN0, which moves a unit by 0.0020 % at the unit's gm/ID. On the drawing of 2026-12-20, with 443 via stacks, it printed 21.4 to 32.9 uV where the rc extraction's MSB blocks spanned 8.2 uV with the same worst and best blocks, so the model read 1.4 times the extraction there. That comparison was not repeated after the drain tracks moved. The model leaves out the drop inside a block, so it says nothing of the LSB groups. On the met1 bars alone it gave a 620 uV range where the extraction gave 45 uV; the current through the nwell and taps, which the model leaves out, is the likely reason, but that was not checked. tests/test_drop.py holds the network against hand values and holds the drawn mesh under 0.02 %.
+dogleg/layout/drop.py builds a resistor network from the AVDD metal that array.py draws (every strap's layer, width and length, and the via stacks), with each block's 16 uA drawn from its tap strap over its source columns, and solves it. It takes the nominal sheet and via resistances of the kit's Magic extraction rules: 0.125 Ohm/sq for met1 and met2, 0.047 Ohm/sq for met3, 9.3 Ohm an mcon, 4.5 Ohm a via and 3.41 Ohm a via2. `python -m dogleg.layout.drop` printed block drops of 21.4 to 31.2 uV at tt on 2026-12-21, worst DRAIN8 and best DRAIN0, which moves a unit by 0.0020 % at the unit's gm/ID. On the drawing of 2026-12-20, with 443 via stacks, it printed 21.4 to 32.9 uV where the rc extraction's MSB blocks spanned 8.2 uV with the same worst and best blocks, so the model read 1.4 times the extraction there. That comparison was not repeated after the drain tracks moved. The model leaves out the drop inside a block, so it says nothing of the LSB groups. On the met1 bars alone it gave a 620 uV range where the extraction gave 45 uV; the current through the nwell and taps, which the model leaves out, is the likely reason, but that was not checked. The reference bank's cells draw their 8 uA from their own tap strap, which has a met3 strap of the mesh over it, and the model puts them at 16.2 uV against 21.2 to 30.7 uV for the MSB blocks (`python -m dogleg.layout.drop`, 2026-12-21). tests/test_drop.py holds the network against hand values, holds the drawn mesh under 0.02 % and the reference bank's drop against the MSB blocks' mean within the 0.25 % allotted to it.
 
 ## Not drawn yet
 
-The reference bank has a placeholder only, and the LSB block's groups do not take the MSB units' mean drop. Both are open rows of signoff/pending, with the bias and dac8's top layout. The decoder, the LSB delay and the switch drivers are drawn in the logic band (the document dac8 logic cells).
+The LSB block's groups do not take the MSB units' mean drop, and the reference bank does not either. The first is an open row of signoff/pending, with dac8's top layout. The decoder, the LSB delay and the switch drivers are drawn in the logic band (the document dac8 logic cells), and the bias in the document dac8 bias layout.

@@ -103,4 +103,4 @@ All 256 codes gave the right levels at the three corners, and no steady select l
 
 ## Floorplan
 
-The band's top edge meets dac8_array's bottom edge, so each SW line runs on in met2. The lower half of the reference bank, which stood directly under the steering bank's tie ring, moves below the band, and dac8_array keeps the band's 25.11 um free. Its gap to the grid grows from 28.49 to 53.6 um, and the worst full-scale error that the gradients give rises from 0.129 % to 0.403 % (quadratic, layout.json, reference_bank), past the 0.25 % that the array is allotted against the reference bank. With both halves above the grid, side by side at the upper half's 4.335 um gap, the same study gives 0.199 % (linear across the grid, `steering.reference_study` on 2026-12-21). The reference bank's place is settled when it is drawn with the bias, and the placeholder stays under the band until then.
+The band's top edge meets dac8_array's bottom edge in the top cell, so each SW line runs on in met2. The reference bank no longer stands below the bank: it is drawn in the row above the grid, inside the dummy ring (the document dac8 source array, Reference bank), so dac8_array keeps no room for the band and the band stands under it.
