@@ -231,3 +231,17 @@ def test_the_bench_fails_without_signoff(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert bias_loop.main() == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_an_rc_extraction_opens_at_the_piece_that_the_first_cascode_left():
+    text, cascodes = bias_loop.open_loop_cell((CASES / "pieces.spice").read_text())
+    assert cascodes == ["X1", "X2"]
+    header = text.splitlines()[0].split()
+    # the amplifier's side of the break is the first cascode's gate piece, still wired to the rest of its net
+    assert header[-2:] == ["ampout__a_14_31t13", bias_loop.GATE_NET]
+    gates = {line.split()[0]: line.split()[2] for line in text.splitlines() if line.startswith("X")}
+    assert gates["X1"] == gates["X2"] == bias_loop.GATE_NET and gates["X3"] == "ampout__a_14_31t27"
+    assert "Rw2 ampout__a_14_31t13 ampout__a_14_31t14 133.4" in text
+    # the bench drives that port as AMPOUT
+    line = bias_loop.instance("XBIAS", bias_loop.OPEN_CELL, bias_loop.header_ports(text.splitlines()[0]))
+    assert line.split()[-3:-1] == ["ampout", "gates"]

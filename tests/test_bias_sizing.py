@@ -122,3 +122,61 @@ def test_drop_choice_refuses_a_missing_corner_and_no_candidates():
         bias.drop_choice({(0.42, 1.0): {"tt": 1.05}}, WINDOWS, 0.02)
     with pytest.raises(BudgetError):
         bias.drop_choice({}, WINDOWS, 0.02)
+
+
+def test_output_capacitance_hand_value():
+    # one pole at 10 uS / 40 fF, 39.79 MHz, and the other far away: the crossover for 60 degrees is
+    # 39.79 MHz tan 30 = 22.97 MHz, and 0.8 x 4 x 5 uS over 2 pi 22.97 MHz is 110.9 fF
+    design = dataclasses.replace(bias.BiasDesign(8e-6, 24e-6, 0.002, 3.4), phase_margin_deg=60.0, follower_gain=0.8)
+    needed = bias.output_capacitance(design, 4.0, 10e-6, (10e-6, 40e-15), (1.0, 1e-15))
+    assert needed == pytest.approx(110.9e-15, rel=2e-3)
+    # the follower gain scales it, and the nodes may come in either order
+    whole = dataclasses.replace(design, follower_gain=1.0)
+    assert bias.output_capacitance(whole, 4.0, 10e-6, (1.0, 1e-15), (10e-6, 40e-15)) == pytest.approx(needed / 0.8)
+    # wiring on a node lowers its pole and asks for more
+    assert bias.output_capacitance(design, 4.0, 10e-6, (10e-6, 53e-15), (1.0, 1e-15)) > needed
+
+
+@pytest.mark.parametrize("width, fingers", [(0.84, 2), (1.68, 4), (4.2, 10), (0.42, 0), (1.26, 0), (0.5, 0), (0.0, 0)])
+def test_common_centroid_fingers_take_even_counts_of_two_or_more(width, fingers):
+    assert bias.common_centroid_fingers(width) == fingers
+
+
+def _area_sizing():
+    pmos, nmos = "sky130_fd_pr__pfet_g5v0d10v5", "sky130_fd_pr__nfet_g5v0d10v5"
+
+    def device(kind, w, l, fingers=1):
+        return {"device": kind, "w_um": w, "l_um": l, "fingers": fingers}
+
+    sizing = {"unit": device(pmos, 0.42, 5.35), "cascode": device(pmos, 6.72, 0.6, 16),
+              "switch": device(pmos, 6.72, 0.6, 16)}
+    entry = {"reference_units": 8, "generator_units": 2, "replica_units": 4, "tail_units": 2, "output_units": 4,
+             "drop": device(pmos, 0.84, 1.0, 2), "sink": device(nmos, 0.42, 4.0), "input": device(nmos, 0.84, 4.0, 2),
+             "load": device(pmos, 0.42, 4.0), "output": device(pmos, 1.68, 4.0, 4), "link": device(nmos, 0.84, 0.5),
+             "compensation": device(pmos, 36.0, 2.0, 18), "decap_vbp": device(pmos, 4.0, 4.0),
+             "decap_vcp": device(pmos, 4.0, 4.0)}
+    return entry, sizing
+
+
+def test_area_estimate_hand_value_of_one_row():
+    # the link, one nmos finger of 0.84/0.5 um: 0.265 um of diffusion beyond the gate on each side
+    # (licon.11 0.055 + licon.1 0.17 + licon.5a 0.04), so 1.03 um wide; 0.84 um of finger, 0.41 um to the top of
+    # its gate contact (licon.14 0.19 + 0.17 + licon.8 0.05) and 0.3 um to the next row, so 1.55 um high
+    entry, sizing = _area_sizing()
+    result = bias.area_estimate(entry, sizing).result
+    assert result["rows_um2"]["link"] == pytest.approx(1.03 * 1.55, abs=0.01)
+    assert result["devices_um2"] == pytest.approx(sum(result["rows_um2"].values()), abs=0.1)
+    # no compensation fingers, no compensation row
+    entry["compensation"] = {**entry["compensation"], "w_um": 0.0, "fingers": 0}
+    assert "compensation" not in bias.area_estimate(entry, sizing).result["rows_um2"]
+
+
+@pytest.mark.parametrize("garble", ["missing", "text"])
+def test_area_estimate_refuses_a_missing_or_garbled_entry(garble):
+    entry, sizing = _area_sizing()
+    if garble == "missing":
+        del entry["sink"]
+    else:
+        entry["output"]["fingers"] = "four"
+    with pytest.raises(BudgetError, match="missing or garbled"):
+        bias.area_estimate(entry, sizing)

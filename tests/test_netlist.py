@@ -3,6 +3,7 @@ import json
 
 import pytest
 
+from dogleg.netlist import array as netlist_array
 from dogleg.netlist import render
 
 # a whole sizing as dogleg size writes it, trimmed to the keys the netlists read
@@ -150,3 +151,21 @@ def test_a_missing_or_garbled_logic_entry_is_refused(change, message):
     change(sizing["logic"])
     with pytest.raises(render.SizingError, match=message):
         render.render(sizing, "g")
+
+
+@pytest.mark.parametrize("units, cells", [(8, 2), (16, 4)])
+def test_reference_bank_fills_rows_of_a_block_row(units, cells):
+    assert netlist_array.reference_rows({"cell_units": 16, "bias": {"reference_units": units}}) == (cells, 4)
+
+
+@pytest.mark.parametrize("sizing", [
+    {"cell_units": 16, "bias": {"reference_units": 12}},
+    {"cell_units": 16, "bias": {"reference_units": 6}},
+    {"cell_units": 16, "bias": {"reference_units": 24}},
+    {"cell_units": 16, "bias": {"reference_units": 0}},
+    {"cell_units": 16, "bias": {"reference_units": "eight"}},
+    {"cell_units": 16},
+])
+def test_reference_bank_that_cannot_stand_centred_is_refused(sizing):
+    with pytest.raises(netlist_array.OrderError):
+        netlist_array.reference_rows(sizing)

@@ -401,9 +401,9 @@ def sources(order, parts, reference_cells, unit_centres):
         if index in columns:
             children.append(("dac8_reference_row", f"XR{columns.index(index)}", index * pitch_x, span_y))
         else:
-            children.append(("dac8_dummy_row", f"DR{index}_{GRID}", index * pitch_x, span_y))
+            children.append(("dac8_dummy_row", f"DM{index}", index * pitch_x, span_y))
     for name, x, y in (("DBL", -column_width, -row_height), ("DBR", span_x, -row_height),
-                       ("DRL", -column_width, span_y), ("DRR", span_x, span_y),
+                       ("DML", -column_width, span_y), ("DMR", span_x, span_y),
                        ("DTL", -column_width, top_y), ("DTR", span_x, top_y)):
         children.append(("dac8_dummy_corner", name, x, y))
     core = (-column_width, -row_height, span_x + column_width, top_y + row_height)
@@ -474,18 +474,16 @@ def sources(order, parts, reference_cells, unit_centres):
         _pin(cell, "met2", net, (x - MET2_WIDTH // 2, outer[1], x + MET2_WIDTH // 2, outer[1] + PIN_LENGTH))
 
     # reference bank, its drain and gate bars joined across its cells and each taken up to the top edge on met2
-    reference_x = []
     for net in ("REFDRAIN", "IREF"):
         (x0, y0), (x1, y1) = np.sort(reference.pins[net].xy, axis=0)
         y = span_y + (y0 + y1) // 2
         _rect(cell, "met1", (columns[0] * pitch_x + x0, span_y + y0, columns[-1] * pitch_x + x1, span_y + y1))
-        # the two risers stand either side of the grid's centre line, clear of the column-edge mesh's stacks
+        # the two risers stand either side of the grid's centre line
         x = rules.snap(span_x // 2 + (-1 if net == "REFDRAIN" else 1) * REFERENCE_RISER_OFFSET)
         _cut(cell, templates.via1, x, y, vertical=True)
         met2.append((x - MET2_WIDTH // 2, y - pad, x + MET2_WIDTH // 2, outer[3]))
         _rect(cell, "met2", met2[-1])
         _pin(cell, "met2", net, (x - MET2_WIDTH // 2, outer[3] - PIN_LENGTH, x + MET2_WIDTH // 2, outer[3]))
-        reference_x.append(x)
 
     # AVDD mesh, met3 over every block row's and the reference bank's tap strap, every block column edge and the ring
     rows = sorted(row * pitch_y + _pin_centre(block, "AVDD", 1) for row in range(GRID))

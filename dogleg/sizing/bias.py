@@ -453,6 +453,14 @@ def output_mismatch(a_vt_output: float, a_vt_sink: float, size_output, size_sink
     return math.hypot(output, sink)
 
 
+def output_capacitance(design: BiasDesign, ratio: float, gm_in: float, *nodes) -> float:
+    """The capacitance on the amplifier output that puts the loop's crossover where the poles of nodes, each
+    (gm, capacitance), leave the design's phase margin. The output stage carries ratio times half the tail."""
+    poles = [gm / (2 * math.pi * capacitance) for gm, capacitance in nodes]
+    unity = unity_for_margin(design.phase_margin_deg, poles)
+    return design.follower_gain * ratio * gm_in / 2 / (2 * math.pi * unity)
+
+
 def size_amplifier(sizing: dict, tables_dir: Path, design: BiasDesign, unit_current: float, ratio: float,
                    finger_f: float, candidate: tuple, constants: dict, strict: bool = True):
     equations = []
@@ -518,9 +526,7 @@ def size_amplifier(sizing: dict, tables_dir: Path, design: BiasDesign, unit_curr
         gm_load = point["load"].gm_id * unit_current
         cascode_point = table_at(tables_dir, PMOS, tables[name], cascode_finger[1], unit_current, cascode_finger[0])
         gm_cascode = cascode_point.gm_id * unit_current * reference_units
-        poles = [gm_load / (2 * math.pi * c_stage1), gm_cascode / (2 * math.pi * c_refdrain)]
-        unity = unity_for_margin(design.phase_margin_deg, poles)
-        needed[name] = design.follower_gain * ratio * gm_in / 2 / (2 * math.pi * unity)
+        needed[name] = output_capacitance(design, ratio, gm_in, (gm_load, c_stage1), (gm_cascode, c_refdrain))
     worst = pick_highest(needed)
     extra = max(0.0, needed[worst] - c_output)
     fingers = math.ceil(extra / finger_f - 1e-9) if extra > 0 else 0
@@ -619,29 +625,34 @@ def bias_entry(design: BiasDesign, branch: Equation, drop: Equation, link: Equat
 
 
 def _groups(bias: dict, sizing: dict) -> dict:
-    # (finger width, length, fingers) of each device group that the bias netlist draws
+    # (polarity, finger width, length, fingers) of each device group that the bias netlist draws
     def finger(entry):
-        return float(entry["w_um"]) / int(entry["fingers"]), float(entry["l_um"]), int(entry["fingers"])
+        polarity = "n" if entry["device"] == NMOS else "p"
+        count = int(entry["fingers"])
+        # a part that its equation leaves out has no fingers and no row
+        width = float(entry["w_um"]) / count if count else 0.0
+        return polarity, width, float(entry["l_um"]), count
 
-    unit, cascode, switch = (finger(sizing[key]) for key in ("unit", "cascode", "switch"))
-    sink = finger(bias["sink"])
-    groups = {
-        "reference cascodes": (cascode[0], cascode[1], bias["reference_units"]),
-        "replica drop": (*finger(bias["drop"])[:2], bias["replica_units"] * bias["drop"]["fingers"]),
-        "replica cascodes": (cascode[0], cascode[1], bias["replica_units"]),
-        "replica switches": (switch[0], switch[1], bias["replica_units"]),
-        "generator": (unit[0], unit[1], bias["generator_units"]),
-        "sinks": (sink[0], sink[1], bias["replica_units"] + bias["generator_units"] + bias["tail_units"]
-                  + bias["output_units"]),
-        "input pair": (*finger(bias["input"])[:2], 2 * bias["input"]["fingers"]),
-        "loads": (*finger(bias["load"])[:2], 2 * bias["load"]["fingers"]),
-        "output": finger(bias["output"]),
-        "link": finger(bias["link"]),
-        "compensation": finger(bias["compensation"]),
-        "decap_vbp": finger(bias["decap_vbp"]),
-        "decap_vcp": finger(bias["decap_vcp"]),
-    }
-    return {name: group for name, group in groups.items() if group[2] > 0}
+    def times(entry, count):
+        return (*finger(entry)[:3], int(count))
+
+    try:
+        sink = bias["sink"]
+        groups = {
+            "reference cascodes": times(sizing["cascode"], bias["reference_units"]),
+            "replica drop": times(bias["drop"], bias["replica_units"] * bias["drop"]["fingers"]),
+            "replica cascodes": times(sizing["cascode"], bias["replica_units"]),
+            "replica switches": times(sizing["switch"], bias["replica_units"]),
+            "generator": times(sizing["unit"], bias["generator_units"]),
+            "sinks": times(sink, bias["replica_units"] + bias["generator_units"] + bias["tail_units"]
+                           + bias["output_units"]),
+            "input pair": times(bias["input"], 2 * bias["input"]["fingers"]),
+            "loads": times(bias["load"], 2 * bias["load"]["fingers"]),
+            **{name: finger(bias[name]) for name in ("output", "link", "compensation", "decap_vbp", "decap_vcp")},
+        }
+    except (KeyError, TypeError, ValueError, ZeroDivisionError) as error:
+        raise BudgetError(f"the bias entry or the unit, cascode and switch entries are missing or garbled ({error!r})") from None
+    return {name: group for name, group in groups.items() if group[3] > 0}
 
 
 def area_estimate(bias: dict, sizing: dict) -> Equation:
@@ -650,8 +661,8 @@ def area_estimate(bias: dict, sizing: dict) -> Equation:
     from dogleg.layout import rules, templates
 
     rows = {}
-    for name, (width, length, fingers) in _groups(bias, sizing).items():
-        plan = templates.mos_geometry(rules.to_nm(width, name), rules.to_nm(length, name), fingers)
+    for name, (polarity, width, length, fingers) in _groups(bias, sizing).items():
+        plan = templates.mos_geometry(rules.to_nm(width, name), rules.to_nm(length, name), fingers, polarity)
         rows[name] = plan["width"] * (plan["w"] + plan["head"] + rules.DIFF_SPACE_HV) / 1e6
     return Equation(
         "bias_area",

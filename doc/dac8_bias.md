@@ -15,7 +15,7 @@ bias_regulated is drawn by dogleg/layout/bias.py from sizing.json. The layout re
 
 The NMOS devices stand in two rows inside a ptap guard ring on AVSS, contacted and strapped on li1 and met1 all round. The lower row holds the NBIAS diode, the tail and the output sinks on one diffusion with their gate strap shared, then the link. The upper row holds the replica's sinks and the input pair. The pair is one diffusion of fingers A B B A (REFDRAIN, REPDRAIN, REPDRAIN, REFDRAIN) that share TAIL, with the drains at the ends and one dummy finger beyond each end, so both sides have the same gate centroid and every finger has the same neighbours. The dummies have drain, gate and source on the end drain, so LVS drops them.
 
-The PMOS devices stand in one nwell over the ring, with full-width ntap rows strapped on met1 at its bottom and top edges. Its three rows hold the diode loads and the output stage with the generator; the reference cascodes, the replica's cascodes, switches and drop devices; and the VBP decap, the compensation fingers and the VCP decap. Short li1 stubs take each diffusion column and gate strap to met1 tracks in the gaps between rows, and met2 lines join the tracks from row to row and take AVDD and AVSS to their ties. Diodes are closed in li1 inside their device.
+The PMOS devices stand in one nwell over the ring, with full-width ntap rows strapped on met1 at its bottom and top edges. Its three rows hold the diode loads and the output stage with the generator; the reference cascodes, the replica's cascodes, switches and drop devices; and the VBP decap, the compensation fingers and the VCP decap. Short li1 stubs take each diffusion column and gate strap to met1 tracks in the gaps between rows, and met2 lines join the tracks from row to row and take AVDD and AVSS to their ties. Diodes are closed in li1 inside their device. The bias has no start-up devices to draw. Its generator feeds NBIAS from VBP alone, so it holds no state without current, and the sizer sets none (sizing.json, bias_startup); the restart bench below checks the recovery.
 
 | figure | value |
 |---|---|
@@ -28,7 +28,7 @@ The figures are from `signoff run --only drc,lvs,pex` on 2026-12-21, which passe
 
 ## Area
 
-The sizer estimates the area of the bias's device rows alone (sizing.json, bias_area): one row of shared-diffusion fingers a device group, its width from the periphery rules' contact and gate spaces and its height the finger, its gate contacts and one diffusion space. That gives 313.6 um2, 114 um2 of it the compensation fingers. The drawn cell is 3.7 times as large. The estimate leaves out the guard ring, the two ntap rows and the nwell's enclosure and spacing to the ring, which the 5 V rules make wide (0.33 um of nwell beyond p diffusion and ntap, 0.76 um from p diffusion in the nwell to a ptap), and every row gap holds the met1 tracks that join the device columns (0.26 um wide on a 0.4 um pitch). The row of decaps and compensation fingers sets the width, so the other rows are a half to three quarters full. The architecture allots 5000 um2 to the bias and its decoupling, and the drawn cell takes 23 % of it.
+The sizer estimates the area of the bias's device rows alone (sizing.json, bias_area): one row of shared-diffusion fingers a device group, its width from the periphery rules' contact and gate spaces and its height the finger, its gate contacts and one diffusion space. That gives 310.4 um2, 114 um2 of it the compensation fingers. The drawn cell is 3.8 times as large. The estimate leaves out the guard ring, the two ntap rows and the nwell's enclosure and spacing to the ring, which the 5 V rules make wide (0.33 um of nwell beyond p diffusion and ntap, 0.76 um from p diffusion in the nwell to a ptap), and every row gap holds the met1 tracks that join the device columns (0.26 um wide on a 0.4 um pitch). The row of decaps and compensation fingers sets the width, so the other rows are a half to three quarters full. The architecture allots 5000 um2 to the bias and its decoupling, and the drawn cell takes 23 % of it.
 
 ## Bias bench on the extraction
 

@@ -56,7 +56,7 @@ The regulated bias is sized in `dogleg size` after the budgets, in dogleg/sizing
 | amplifier gain, output copying the load at four times its current | 35.8 at ss_hot, 58.3 at tt | 33.9 |
 | output range of the sized sink and output, 0.1 V margin | 0.049 V to spare at ss_hot | |
 | compensation on the amplifier output for 60 degrees with the stage-1 and reference drain poles, the drawn bias's wiring on each node and the reference cascode's follower gain of 0.8 | 213 fF needed at ff_cold, 18 PMOS fingers of 2/2 um | |
-| area of the device rows alone, one row of shared-diffusion fingers a group | 313.6 um2 | 5000 um2 allotted to the bias and its decoupling |
+| area of the device rows alone, one row of shared-diffusion fingers a group | 310.4 um2 | 5000 um2 allotted to the bias and its decoupling |
 | link, resistance at VBP against 0.2 of the reference bank's 1/gm | 0.84/0.5 um NMOS, 9.44 kOhm at fs | 12.0 kOhm at fs |
 | VBP decap, charge of one 16-unit cell's switching in 20 ns scaled to full scale, held to 0.1 LSB | 0.031 pF needed at ff_cold, one 4/4 um finger (0.043 pF) | |
 | VCP decap, the same with the unit's gds/ID as the line's weight | 0.019 pF needed at ff_cold, one 4/4 um finger (0.043 pF) | |
