@@ -1,6 +1,6 @@
 # dac8 source array
 
-The 255 unit sources of dac8 sit in a 4 x 4 grid of blocks. Fifteen blocks are the MSB cells' dac8_block, 16 units each with one drain, and the sixteenth is dac8_lsb_block, which holds the 8, 4, 2 and 1 unit groups of the LSB cells and one spare unit drawn as a dummy. The blocks abut, so the grid's pitch is the drawn block, 23.43 um wide and 3.975 um high, and the grid is 93.72 um by 15.9 um. Under the grid sits the steering bank, one slot for each block, and dac8_array holds the two with room kept for the reference bank above and below them.
+The 255 unit sources of dac8 sit in a 4 x 4 grid of blocks. Fifteen blocks are the MSB cells' dac8_block, 16 units each with one drain, and the sixteenth is dac8_lsb_block, which holds the 8, 4, 2 and 1 unit groups of the LSB cells and one spare unit drawn as a dummy. The blocks abut, so the grid's pitch is the drawn block, 23.43 um wide and 3.975 um high, and the grid is 93.72 um by 15.9 um. Over the grid, inside its dummy ring, stands the reference bank, and under the grid the steering bank, one slot for each block. dac8_array holds the sources and the steering bank.
 
 ## Order
 
@@ -58,7 +58,8 @@ dogleg/layout/array.py draws the source array from sizing.json, and `make dac8` 
 | cell | size | contents |
 |---|---|---|
 | dac8_lsb_block | 23.43 x 4.145 um | the LSB cells' 8, 4, 2 and 1 units and the spare, on the block's unit plan |
-| dac8_sources | 112.64 x 24.57 um, 2767.6 um2 | the 4 x 4 grid of blocks, a dummy ring, an ntap ring to AVDD and a ptap ring to AVSS |
+| dac8_reference_row | 23.43 x 1.815 um | one row of four reference units, drawn to a dummy row's extent |
+| dac8_sources | 112.64 x 26.385 um, 2972.0 um2 | the 4 x 4 grid of blocks, the reference bank's row above it, a dummy ring, an ntap ring to AVDD and a ptap ring to AVSS |
 
 The LSB block keeps the units of dac8_block, four rows of four fingers, but draws every row as drain, source, drain, source, drain, so that the two end fingers of a row have drains of their own. Rows count from the bottom and fingers from the left.
 
@@ -72,9 +73,9 @@ The LSB block keeps the units of dac8_block, four rows of four fingers, but draw
 
 The spare's gate is cut from the three units below it, which needs 0.47 um of poly space between rows where dac8_block has 0.30 um. Row 3 and its gate head therefore sit 0.17 um higher than in dac8_block, into the well margin that the block above leaves empty, and the three units under the spare take VBP through a poly bridge under row 0. The LSB block still sits on the 3.975 um pitch.
 
-In dac8_sources the blocks are instances of the block cells at their places (XBrow_column), with layout.json recording the order and each block's centre. A ring of dummy units one unit deep surrounds the grid, every dummy with drain, gate and source on AVDD, so that LVS drops them. Each block's drain runs on a met2 track of its own to the bottom edge, at the x where its slot of the steering bank takes it, and is labelled there (DRAIN0 to DRAIN14 by select, DRAINL3 to DRAINL0). Where that x lies past the end of the block's drain bar, a met1 stub reaches it. VBP runs on a met1 bar over each row of blocks between met2 trunks at both ends. AVDD reaches the blocks through a met3 mesh: 2 um straps over every row of block tap straps and along every block column's edge, and 1.5 um straps over the four sides of the ntap ring, tied down through 446 via stacks (via1 and via2 every 1.44 um where the drain and VBP met2 leave room, 12 to 16 a block). AVDD is labelled on the mesh in the middle of the array, so the rc extraction takes its port there.
+In dac8_sources the blocks are instances of the block cells at their places (XBrow_column), with layout.json recording the order and each block's centre. A ring of dummy units one unit deep surrounds the grid and the reference bank's row above it, every dummy with drain, gate and source on AVDD, so that LVS drops them. Each block's drain runs on a met2 track of its own to the bottom edge, at the x where its slot of the steering bank takes it, and is labelled there (DRAIN0 to DRAIN14 by select, DRAINL3 to DRAINL0). Where that x lies past the end of the block's drain bar, a met1 stub reaches it. VBP runs on a met1 bar over each row of blocks between met2 trunks at both ends. AVDD reaches the blocks through a met3 mesh: 2 um straps over every row of block tap straps and along every block column's edge, and 1.5 um straps over the four sides of the ntap ring, with one more 2 um strap over the reference bank's tap strap, tied down through 523 via stacks (via1 and via2 every 1.44 um where the drain, VBP and reference met2 leave room, 12 to 16 a block). AVDD is labelled on the mesh in the middle of the array, so the rc extraction takes its port there.
 
-`signoff run` checks both cells in DRC (KLayout and Magic), LVS and extraction, and extracts dac8_sources with parasitics = "rc". In the run of 2026-12-21 (`signoff run --only drc,lvs,pex`) dac8_lsb_block matched 4 devices and 6 ports and dac8_sources 19 devices and 22 ports, after 69 dummies (68 in the ring and the spare) were dropped. The rc extraction of dac8_sources holds 593.7 fF and 64,668 resistors.
+`signoff run` checks both cells in DRC (KLayout and Magic), LVS and extraction, and extracts dac8_sources with parasitics = "rc". In the run of 2026-12-21 (`signoff run --only drc,lvs,pex`) dac8_lsb_block matched 4 devices and 6 ports, dac8_reference_row 1 and 3, and dac8_sources 21 devices and 24 ports, after 79 dummies (78 in the ring and the spare) were dropped. The rc extraction of dac8_sources holds 640.5 fF and 66,384 resistors.
 
 ## Steering bank
 
@@ -98,7 +99,7 @@ VCP and AVDD run on met1 rails across the whole bank, and VCP is labelled at bot
 
 dac8_array sets dac8_steering under dac8_sources, 1.2 um apart for the 2 um spacing between the two high-voltage nwells, and every drain track of dac8_sources runs on in met2 into its slot. A ptap ring to AVSS surrounds the bank, its top side drawn over the bottom side of the sources' ptap ring. Two met3 ties join the bank's AVDD rail to the mesh over the sources' ntap ring, and AVDD is labelled on the mesh at the middle of the grid, as in dac8_sources. IREF and REFDRAIN are labelled on their risers at the top edge. The cell is 112.64 x 50.54 um, 5692.8 um2 (`dogleg layout`, 2026-12-21); the logic band stands under it in the top cell (the document dac8 logic cells, Floorplan).
 
-In the run of 2026-12-21 (`signoff run --only drc,lvs,pex`) every cell passed DRC (KLayout and Magic), LVS and extraction. dac8_steer matched 3 devices and 7 ports, dac8_lsb_steer 12 and 16, dac8_steering 57 and 61 and dac8_array 76 and 44. The rc extraction of dac8_array holds 1102 fF and 76,036 resistors.
+In the run of 2026-12-21 (`signoff run --only drc,lvs,pex`) every cell passed DRC (KLayout and Magic), LVS and extraction. dac8_steer matched 3 devices and 7 ports, dac8_lsb_steer 12 and 16, dac8_steering 57 and 61 and dac8_array 78 and 46. The rc extraction of dac8_array holds 1149 fF and 77,279 resistors.
 
 ## Array bench
 
