@@ -1,9 +1,9 @@
 dac8 array: each cell's current into IOUTP in turn, through its own cascode and switch
 
-* the bias is made in the bench with ideal amplifiers. The array's own reference bank sets VBP
-* with 8 uA sunk from its drain, which is held 1.0 V below AVDD, and a replica cell sets VCP so
-* that its source drain sits at the same voltage. Both outputs are held at the full-scale
-* output voltage
+* the bias is made in the bench with ideal amplifiers, as in the msb_cell bench: a reference
+* block at 16 uA sets VBP and a replica cell sets VCP, so that the replica's source drain sits
+* 1.0 V below AVDD; both outputs are held at the full-scale output voltage. The array's own
+* reference bank takes VBP on its gate with its drain held at the replica's drain voltage
 .param vsd = 1.0
 .param vout = 0.255
 .param gain = 1000
@@ -16,10 +16,13 @@ VAVDD avdd 0 {vdd}
 VAVSS avss 0 0
 VTARGET avdd target {vsd}
 
-* reference bank and replica cell
-VREF refdrain refsink 0
-IREF refsink 0 8u
-EBP vbp 0 refdrain target {gain}
+* reference block and replica cell
+* the loop closes through a block outside the array, because through the array's own bank on
+* the rc extraction the bench took 2.5 times as long at tt
+IREF reference 0 16u
+XREF avdd vbp reference dac8_block
+EBP vbp 0 reference target {gain}
+VREF refdrain target 0
 XREPBLOCK avdd vbp replica dac8_block
 XREPSTEER avdd vcp replica 0 avdd replicap replican dac8_steer
 VREPP replicap 0 {vout}
@@ -71,7 +74,7 @@ VSWNL1 swnl1 0 0
 VSWPL0 swpl0 0 {vdd}
 VSWNL0 swnl0 0 0
 
-.nodeset v(vbp)={vdd-1.75} v(vcp)={vdd-2.4} v(refdrain)={vdd-1.0} v(replica)={vdd-1.0}
+.nodeset v(vbp)={vdd-1.75} v(vcp)={vdd-2.4} v(reference)={vdd-1.0} v(replica)={vdd-1.0}
 
 * with every cell on IOUTN, the IOUTP current is the drain junctions' leakage of all 19
 * switches, and it is taken off every cell

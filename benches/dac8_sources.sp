@@ -1,18 +1,20 @@
 dac8 sources: every cell's current over its unit count, drains held inside the drain window
 
-* the array's own reference bank sets VBP, as in the regulated bias. Its gate is VBP, 8 uA
-* is sunk from its drain, and an ideal amplifier holds that drain at the target. Every
-* drain of the array is held 1.04 V below AVDD, inside the drain window that dogleg size
-* reports at every corner
+* a reference block of 16 units at 16 uA sets VBP with an ideal amplifier, as the
+* regulated bias will; every drain of the array is held 1.04 V below AVDD, inside
+* the drain window that dogleg size reports at every corner, and so is the drain of the
+* array's own reference bank, whose gate is VBP
 .param vsd = 1.04
 .param gain = 1000
 
 VAVDD avdd 0 {vdd}
 VAVSS avss 0 0
 VTARGET avdd target {vsd}
-VREF refdrain refsink 0
-IREF refsink 0 8u
-EBP vbp 0 refdrain target {gain}
+* the loop closes through a block outside the array, as in the array bench
+IREF reference 0 16u
+XREF avdd vbp reference dac8_block
+EBP vbp 0 reference target {gain}
+VREF refdrain target 0
 
 XSRC avdd avss vbp vbp refdrain drain0 drain1 drain2 drain3 drain4 drain5 drain6 drain7 drain8 drain9 drain10
 + drain11 drain12 drain13 drain14 drainl3 drainl2 drainl1 drainl0 dac8_sources
@@ -36,7 +38,7 @@ VDL2 drainl2 0 {vdd-vsd}
 VDL1 drainl1 0 {vdd-vsd}
 VDL0 drainl0 0 {vdd-vsd}
 
-.nodeset v(vbp)={vdd-1.75} v(refdrain)={vdd-1.04}
+.nodeset v(vbp)={vdd-1.75} v(reference)={vdd-1.04}
 
 .control
 set num_threads=1

@@ -103,13 +103,13 @@ In the run of 2026-12-21 (`signoff run --only drc,lvs,pex`) every cell passed DR
 
 ## Array bench
 
-benches/dac8_array.sp biases dac8_array through its own reference bank: 8 uA is sunk from REFDRAIN, IREF is tied to VBP, and an ideal amplifier drives VBP so that REFDRAIN sits 1.0 V below AVDD, while a replica cell sets VCP through a second one, and both outputs are held at the full-scale output voltage, 0.255 V. Until the reference bank was drawn, a reference block of 16 units at 16 uA outside the array set VBP. Every cell starts on IOUTN. The first operating point gives the IOUTP current with every cell on IOUTN, the leakage of the 19 P switches into IOUTP (0.78 nA at tt), and each following one turns one cell to IOUTP, in select order and then the LSB cells from 3 to 0. Each cell's current is its IOUTP current less the leakage. benches/sources.py prints each cell's current over its unit count and the figures of the sources bench from them, and the mean MSB unit against the reference bank's unit (msb_against_reference_pct).
+benches/dac8_array.sp biases dac8_array as the msb_cell bench biases one cell: a reference block at 16 uA sets VBP and a replica cell sets VCP through ideal amplifiers, so that the replica's source drain sits 1.0 V below AVDD, and both outputs are held at the full-scale output voltage, 0.255 V. The array's own reference bank takes VBP on its gate (IREF) with its drain held at the replica's drain voltage, and its current is printed. With the loop closed through the array's own bank instead, 8 uA sunk from REFDRAIN, the bench took 446 s at tt against 178 s (`signoff sim signoff/dac8.toml array --corner tt` on three cores each, 2026-12-21), with the same spreads. Every cell starts on IOUTN. The first operating point gives the IOUTP current with every cell on IOUTN, the leakage of the 19 P switches into IOUTP (0.78 nA at tt), and each following one turns one cell to IOUTP, in select order and then the LSB cells from 3 to 0. Each cell's current is its IOUTP current less the leakage. benches/sources.py prints each cell's current over its unit count and the figures of the sources bench from them, and the mean MSB unit against the reference bank's unit (msb_against_reference_pct).
 
-On the rc extraction every operating point falls back to dynamic gmin stepping from its cold start, so the deck sets noopiter, which goes there at once and cut a run of four points at tt from 72 s to 43 s with the same currents. A corner still took 2.5 minutes at tt, sf and fs, about 7 minutes at ff_cold and 19.5 minutes at ss_hot, where a point takes about a minute, in the run below (1173 s for the five corners side by side, with other runs on the machine). `make check` therefore runs the bench at tt alone, and the other corners stand as a row of signoff/pending. The figures below are from `signoff sim signoff/dac8.toml array` on 2026-12-21, with the bench's own 16-unit reference block, except the first row, which is from `signoff sim signoff/dac8.toml array --corner tt` later that day with the array's own reference bank setting VBP. The mean unit moves with the reference, and the spreads and the linearity do not.
+On the rc extraction every operating point falls back to dynamic gmin stepping from its cold start, so the deck sets noopiter, which goes there at once and cut a run of four points at tt from 72 s to 43 s with the same currents. A corner still took 2.5 minutes at tt, sf and fs, about 7 minutes at ff_cold and 19.5 minutes at ss_hot, where a point takes about a minute, in the run below (1173 s for the five corners side by side, with other runs on the machine). `make check` therefore runs the bench at tt alone, and the other corners stand as a row of signoff/pending. The figures below are from `signoff sim signoff/dac8.toml array` on 2026-12-21, before the reference bank was drawn, except the first row, which is from `signoff sim signoff/dac8.toml array --corner tt` later that day with the bank drawn.
 
 | corner | mean unit (uA) | spread, all cells | spread, MSB cells | largest cell error (LSB) | INL (LSB) | DNL (LSB) | leakage into IOUTP (nA) |
 |---|---|---|---|---|---|---|---|
-| tt, with the drawn reference bank | 0.99840 | 0.202 % | 0.0014 % | 0.0059 | 0.0124 | 0.0133 | 0.78 |
+| tt, with the drawn reference bank | 0.99547 | 0.202 % | 0.0014 % | 0.0059 | 0.0124 | 0.0133 | 0.78 |
 | tt | 0.99546 | 0.202 % | 0.0016 % | 0.0059 | 0.0124 | 0.0133 | 0.78 |
 | ss_hot | 0.99639 | 0.150 % | 0.0015 % | 0.0045 | 0.0092 | 0.0097 | 0.71 |
 | ff_cold | 0.99437 | 0.254 % | 0.0020 % | 0.0074 | 0.0156 | 0.0168 | 0.86 |
@@ -132,15 +132,15 @@ tests/faults/msb_half_width.patch is a deliberate test bug. It gives the MSB cel
 
 ## Sources bench
 
-benches/dac8_sources.sp sets VBP through the array's own reference bank, 8 uA sunk from REFDRAIN with IREF tied to VBP and an ideal amplifier holding REFDRAIN at the drain voltage, holds every drain of the array 1.04 V below AVDD, inside every corner's drain window, and prints each cell's current. benches/sources.py gives the mean unit current, the spread of the current per unit over the 19 cells and over the 15 MSB cells alone, the largest cell error in LSB against the mean unit, and the DNL and INL of the transfer curve with the MSB cells in select order. `make check` runs it through `signoff sim` on the rc extraction. It prints each cell's current over its unit count as well. The figures below are from `signoff sim signoff/dac8.toml sources` on 2026-12-21, with the array's own reference bank setting VBP. With the earlier 16-unit reference block outside the array the mean unit read 0.99434 to 0.99638 uA and the spreads moved by at most 0.001 %.
+benches/dac8_sources.sp sets VBP with a reference block of 16 units at 16 uA outside the array and an ideal amplifier, holds every drain of the array and of its reference bank 1.04 V below AVDD, inside every corner's drain window, and prints each cell's current. benches/sources.py gives the mean unit current, the spread of the current per unit over the 19 cells and over the 15 MSB cells alone, the largest cell error in LSB against the mean unit, and the DNL and INL of the transfer curve with the MSB cells in select order. `make check` runs it through `signoff sim` on the rc extraction. It prints each cell's current over its unit count as well. The figures below are from `signoff sim signoff/dac8.toml sources` on 2026-12-21, with the reference bank drawn.
 
 | corner | mean unit (uA) | spread, all cells | spread, MSB cells | largest cell error (LSB) | INL (LSB) | DNL (LSB) |
 |---|---|---|---|---|---|---|
-| tt | 0.99838 | 0.205 % | 0.0014 % | 0.0059 | 0.0125 | 0.0135 |
-| ss_hot | 0.99875 | 0.156 % | 0.0013 % | 0.0046 | 0.0095 | 0.0102 |
-| ff_cold | 0.99797 | 0.256 % | 0.0018 % | 0.0074 | 0.0157 | 0.0169 |
-| sf | 0.99839 | 0.203 % | 0.0014 % | 0.0059 | 0.0124 | 0.0133 |
-| fs | 0.99836 | 0.207 % | 0.0014 % | 0.0060 | 0.0126 | 0.0136 |
+| tt | 0.99545 | 0.205 % | 0.0014 % | 0.0059 | 0.0125 | 0.0135 |
+| ss_hot | 0.99638 | 0.156 % | 0.0013 % | 0.0046 | 0.0095 | 0.0102 |
+| ff_cold | 0.99434 | 0.256 % | 0.0018 % | 0.0074 | 0.0156 | 0.0169 |
+| sf | 0.99548 | 0.203 % | 0.0014 % | 0.0059 | 0.0124 | 0.0133 |
+| fs | 0.99540 | 0.207 % | 0.0014 % | 0.0060 | 0.0126 | 0.0136 |
 
 On the schematic the spread is below 1e-8 % at tt. With the mesh the 15 MSB cells stay within 0.0014 to 0.0020 % of each other, inside the 0.02 % that the array allows a unit for the AVDD drop. Before the mesh, with one met1 bar a row from the ring, they spread by 0.0049 to 0.0069 %. The LSB groups do not meet it. Inside every block a unit's source reaches the tap strap through its pdiff contacts (585 Ohm each in the kit's extraction), so a row's sources sit 0.9 mV (row 0) to 2.36 mV (row 3) below the strap. The MSB blocks are alike, so this cancels between them, but each LSB group sits in particular rows, and some of the LSB block's sources share a contact between two units. The groups' mean drops lie 1.68 to 2.38 mV against about 1.63 mV for the MSB blocks, so the 1-unit group's source sits 0.75 mV further down, 0.15 % of its current. In LSB the error stays at or below 0.0074, because the LSB groups are small: 0.15 % of one unit is 0.0015 LSB. The units also sit 0.46 % below the bench's reference block, which is fed at its own tap strap, so the reference bank must take the same in-block drop as the array's units. These node voltages were read from the tt deck of the rc extraction of 2026-12-20 with every node printed.
 
@@ -148,13 +148,13 @@ A single unit cannot be placed at the mean drop of an MSB block. In dac8_block a
 
 ## Array against the reference bank
 
-With the reference bank drawn in the row above the grid, the sources and array benches measure the array against it directly. On the rc extraction the mean MSB unit sits below the bank's unit at every corner. The sources bench gave the figures below (`signoff sim signoff/dac8.toml sources`, 2026-12-21), and the array bench gave -0.155 % at tt on the same day, through the cells' steering.
+With the reference bank drawn in the row above the grid, the sources and array benches measure the array against it directly. On the rc extraction the mean MSB unit sits below the bank's unit at every corner. The sources bench gave the figures below (`signoff sim signoff/dac8.toml sources`, 2026-12-21), and the array bench gave -0.160 % at tt on the same day, through the cells' steering.
 
 | corner | tt | ss_hot | ff_cold | sf | fs |
 |---|---|---|---|---|---|
-| MSB unit against the reference bank's | -0.157 % | -0.121 % | -0.196 % | -0.156 % | -0.159 % |
+| MSB unit against the reference bank's | -0.161 % | -0.128 % | -0.201 % | -0.160 % | -0.163 % |
 
-On the schematic the same figure is +0.004 to +0.007 %, because the ideal amplifier's gain of 1000 leaves REFDRAIN about 1.5 mV above its target. The difference is the in-block source drop of the Sources bench. The bank's units sit in one row directly over their ntap, as row 0 of a block does (0.9 mV), while the MSB blocks' units average about 1.6 mV, and 0.7 mV moves a unit by about 0.15 % at its gm/ID. The AVDD mesh itself feeds the bank 11 uV better than the mean MSB block (AVDD drop from the drawn metal). The figure lies inside the 0.25 % that full scale allots to the drop between the reference bank and the array, but the gradient study's 0.102 % shares that allotment, so the two can add to 0.30 % where their signs agree. Giving the bank's units the MSB units' mean drop needs the bank drawn as whole blocks, which was not tried.
+On the schematic the same figure is below 1e-8 % at tt. The difference is the in-block source drop of the Sources bench. The bank's units sit in one row directly over their ntap, as row 0 of a block does (0.9 mV), while the MSB blocks' units average about 1.6 mV, and 0.7 mV moves a unit by about 0.15 % at its gm/ID. The AVDD mesh itself feeds the bank 11 uV better than the mean MSB block (AVDD drop from the drawn metal). The figure lies inside the 0.25 % that full scale allots to the drop between the reference bank and the array, but the gradient study's 0.102 % shares that allotment, so the two can add to 0.30 % where their signs agree. Giving the bank's units the MSB units' mean drop needs the bank drawn as whole blocks, which was not tried.
 
 ## AVDD drop from the drawn metal
 
