@@ -12,9 +12,8 @@ from dogleg.layout import bias, templates
 from dogleg.netlist.render import SizingError
 
 CASES = Path(__file__).parent / "cases"
-# the bias case with the pair's sides in two fingers of the tables' width, as the sizer now writes them
+# the bias case, its pair one 0.84 um device a side as the sizer writes it
 SIZING = json.loads((CASES / "bias" / "sizing.json").read_text())
-SIZING["bias"]["input"] |= {"w_um": 0.84, "fingers": 2}
 POLY, DIFF, NWELL = (66, 20), (65, 20), (64, 20)
 MET2_PIN, MET2_LABEL = (69, 16), (69, 5)
 
@@ -35,11 +34,14 @@ def written(tmp_path_factory):
 
 
 def _netlist_devices(sizing):
+    # the pair's devices as the fingers of 0.42 um that the layout draws them in
     devices = Counter()
     for line in bias.netlist(sizing).splitlines():
         if line.startswith("X"):
-            _, _, _, _, _, model, width, length, _ = line.split()
-            devices["p" if "pfet" in model else "n", float(width[2:]), float(length[2:])] += 1
+            name, _, _, _, _, model, width, length, _ = line.split()
+            width = float(width[2:])
+            split = round(width / 0.42) if name[1:4] in ("INR", "INP") else 1
+            devices["p" if "pfet" in model else "n", round(width / split, 3), float(length[2:])] += split
     return devices
 
 
@@ -91,9 +93,12 @@ def test_every_group_is_drawn_on_its_own_nets():
     drawn = bias.fingers(bias.floorplan(found))
     assert set(drawn) == set(found)
     for name, group in found.items():
-        assert drawn[name]["fingers"] == group["fingers"], name
+        # the same gate width in all, the pair's in fingers of the narrowest width
+        assert drawn[name]["fingers"] * drawn[name]["w"] == group["fingers"] * group["w"], name
         assert drawn[name]["nets"] == {(group["gate"], *sorted((group["drain"], group["source"])))}, name
-        assert (drawn[name]["w"], drawn[name]["l"]) == (group["w"], group["l"]), name
+        assert drawn[name]["l"] == group["l"], name
+        if name not in bias.PAIR:
+            assert (drawn[name]["fingers"], drawn[name]["w"]) == (group["fingers"], group["w"]), name
 
 
 @pytest.mark.parametrize("fingers", [2, 4])
@@ -151,3 +156,15 @@ def test_a_group_with_no_place_in_the_floorplan_is_refused():
     found["SPARE"] = found["LINK"]
     with pytest.raises(SizingError, match="no place for SPARE"):
         bias.floorplan(found)
+
+
+def test_a_wide_side_is_drawn_as_fingers_of_the_narrowest_width():
+    # one 0.84 um device a side, as the sizer writes it, is drawn as two 0.42 um fingers a side
+    sizing = _changed(input=SIZING["bias"]["input"] | {"w_um": 0.84, "fingers": 1})
+    found = bias.groups(sizing)
+    rows = bias.floorplan(found)
+    pair = next(instance for row in rows for instance in row["instances"] if instance["pair"])
+    assert pair["w"] == 420 and Counter(pair["sides"]) == {"INR": 2, "INP": 2, bias.DUMMY: 2}
+    drawn = bias.fingers(rows)
+    for side in bias.PAIR:
+        assert drawn[side]["fingers"] * drawn[side]["w"] == found[side]["fingers"] * found[side]["w"] == 840

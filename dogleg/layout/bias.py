@@ -108,16 +108,19 @@ def _pair(found):
     for key in ("source", "polarity", "w", "l", "fingers"):
         if a[key] != b[key]:
             raise SizingError(f"the input pair's sides differ in {key} ({a[key]} and {b[key]})")
-    if a["fingers"] % 2:
-        raise SizingError(f"bias.input: {a['fingers']} finger(s) a side, but the pair is drawn A B B A and needs "
+    # each side's device is drawn as fingers of the narrowest width that divides it, which LVS merges again
+    split = a["w"] // rules.GATE_WIDTH_MIN if a["w"] % rules.GATE_WIDTH_MIN == 0 else 1
+    count = a["fingers"] * split
+    if count % 2:
+        raise SizingError(f"bias.input: {count} finger(s) a side, but the pair is drawn A B B A and needs "
                           "an even number of fingers a side")
-    sides = [PAIR[index % 4 in (1, 2)] for index in range(2 * a["fingers"])]
+    sides = [PAIR[index % 4 in (1, 2)] for index in range(2 * count)]
     columns = [a["drain"]]
     for side in sides:
         columns.append(a["source"] if columns[-1] != a["source"] else found[side]["drain"])
     # a dummy at each end, shorted to the end drains, gives the end fingers the same neighbours as the inner ones
     gates = [a["drain"]] + [found[side]["gate"] for side in sides] + [a["drain"]]
-    return {"groups": list(PAIR), "polarity": a["polarity"], "w": a["w"], "l": a["l"],
+    return {"groups": list(PAIR), "polarity": a["polarity"], "w": a["w"] // split, "l": a["l"],
             "columns": [a["drain"]] + columns + [a["drain"]], "gates": gates,
             "sides": [DUMMY] + sides + [DUMMY], "pair": True}
 

@@ -612,8 +612,8 @@ def bias_entry(design: BiasDesign, branch: Equation, drop: Equation, link: Equat
         "output_units": design.output_units,
         "drop": device(PMOS, TABLE_WIDTH_UM, drop.result["l_um"], int(round(drop.result["w_um"] / TABLE_WIDTH_UM))),
         "sink": device(NMOS, *sink_size),
-        # fingers of the tables' width, two or more a side, so that the pair is drawn in common centroid
-        "input": device(NMOS, TABLE_WIDTH_UM, input_size[1], int(round(input_size[0] / TABLE_WIDTH_UM))),
+        # one device a side, which the layout draws in common centroid as fingers of the tables' width
+        "input": device(NMOS, *input_size),
         "load": device(PMOS, *load_size),
         "output": device(PMOS, load_size[0], load_size[1], int(round(ratio))),
         "link": device(NMOS, link.result["w_um"], design.link_length_um),

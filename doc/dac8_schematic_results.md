@@ -128,17 +128,17 @@ tests/test_faults.py also applies each patch to a copy: the faulty sizer returns
 
 ## Bias bench
 
-benches/dac8_bias.sp runs bias_regulated and the reference bank (two dac8_reference_row cells, on the bias's own supply so that the bias current below includes them) with one 16-unit cell (dac8_block and dac8_steer, switch on, output held at 0.255 V) and 8 uA sunk from IREF, and then a start-up transient in which AVDD ramps from 0 in 1 us. benches/dac8_bias_restart.sp starts the bias from the state that held the earlier design without current (amplifier output, IREF, VBP and VCP at AVDD, NBIAS at AVSS, held through an operating point) and compares VBP and the amplifier output at 20 us with the operating point. The figures were printed by `signoff sim signoff/dac8.toml bias --schematic` and `signoff sim signoff/dac8.toml bias_restart --schematic` on 2026-12-21, on the sizing with the input pair in two fingers a side and 18 compensation fingers (dac8 sizing, Bias). The same benches on the rc extraction of the drawn bias are set beside these in the document dac8 bias layout.
+benches/dac8_bias.sp runs bias_regulated and the reference bank (two dac8_reference_row cells, on the bias's own supply so that the bias current below includes them) with one 16-unit cell (dac8_block and dac8_steer, switch on, output held at 0.255 V) and 8 uA sunk from IREF, and then a start-up transient in which AVDD ramps from 0 in 1 us. benches/dac8_bias_restart.sp starts the bias from the state that held the earlier design without current (amplifier output, IREF, VBP and VCP at AVDD, NBIAS at AVSS, held through an operating point) and compares VBP and the amplifier output at 20 us with the operating point. The figures were printed by `signoff sim signoff/dac8.toml bias --schematic` and `signoff sim signoff/dac8.toml bias_restart --schematic` on 2026-12-21, on the sizing with 18 compensation fingers (dac8 sizing, Bias). The same benches on the rc extraction of the drawn bias are set beside these in the document dac8 bias layout.
 
 | corner | amplifier output (V) | reference minus array drain (mV) | cell current error (%) | array source V_SD (V) | bias current over I_REF (uA) | supply ramp, within 1 % after (us) | restart, VBP within 1 mV after (us) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.797 | 5.55 | 0.015 | 1.123 | 12.11 | 0.64 | 0.13 |
-| ss_hot | 0.626 | 3.09 | 0.022 | 1.038 | 11.95 | 0.77 | 0.18 |
-| ff_cold | 1.056 | 5.64 | 0.013 | 1.164 | 12.22 | 0.54 | 0.10 |
-| sf | 0.558 | 8.41 | 0.019 | 1.219 | 11.99 | 0.73 | 0.16 |
-| fs | 1.041 | 4.09 | 0.013 | 1.025 | 12.16 | 0.63 | 0.13 |
+| tt | 0.797 | 5.35 | 0.014 | 1.123 | 12.10 | 0.64 | 0.13 |
+| ss_hot | 0.626 | 2.89 | 0.021 | 1.038 | 11.95 | 0.65 | 0.18 |
+| ff_cold | 1.056 | 5.62 | 0.013 | 1.164 | 12.22 | 0.53 | 0.10 |
+| sf | 0.557 | 7.99 | 0.018 | 1.219 | 11.99 | 0.73 | 0.16 |
+| fs | 1.041 | 4.07 | 0.013 | 1.025 | 12.16 | 0.63 | 0.13 |
 
-The drain difference stays under 10 mV at every corner without mismatch. It comes from the amplifier's finite gain and moves a cell by 0.013 to 0.022 %, inside the half of the 0.2 % allotment that the sizer gives to the gain. The array source's V_SD lies inside each corner's drain window (1.022 to 1.064 V at ss_hot). Both start-up transients return within 1 us at every corner. The drain difference over mismatch was not part of this bench. With the input pair as one 0.84 um finger a side the drain difference was 0.02 to 0.4 mV smaller (5.35 mV at tt).
+The drain difference stays under 10 mV at every corner without mismatch. It comes from the amplifier's finite gain and moves a cell by 0.013 to 0.021 %, inside the half of the 0.2 % allotment that the sizer gives to the gain. The array source's V_SD lies inside each corner's drain window (1.022 to 1.064 V at ss_hot). Both start-up transients return within 1 us at every corner. The drain difference over mismatch was not part of this bench. With two 0.42 um devices a side in the pair the drain difference was 0.02 to 0.4 mV larger (5.55 mV at tt).
 
 ## Bias loop
 
@@ -146,13 +146,13 @@ benches/bias_loop.py, a signoff command bench on bias_regulated and the referenc
 
 | corner | dc loop gain (dB) | unity-gain frequency (MHz) | phase margin (degrees) |
 |---|---|---|---|
-| tt | 34.6 | 6.85 | 72.4 |
-| ss_hot | 21.1 | 4.76 | 78.6 |
-| ff_cold | 41.5 | 9.03 | 70.6 |
-| sf | 26.4 | 6.78 | 74.0 |
-| fs | 37.5 | 6.84 | 72.3 |
+| tt | 34.8 | 6.97 | 72.1 |
+| ss_hot | 21.7 | 5.08 | 77.2 |
+| ff_cold | 41.3 | 8.87 | 71.0 |
+| sf | 26.5 | 6.89 | 73.7 |
+| fs | 37.7 | 6.98 | 72.0 |
 
-The sizer targets 60 degrees. Its pole model now carries the reference cascode's follower gain (0.80 with body effect) and the wiring of the drawn bias on each node, so the schematic, which has neither the wiring nor the junction areas, keeps 10 to 19 degrees more, and the extraction 2 to 11 degrees more (the document dac8 bias layout). With 14 compensation fingers, before both were added, the schematic kept 66.1 to 74.8 degrees. On an earlier sizing (0.42/4.75 um unit, 185 fF) the same bench gave 8.68 MHz and 67.2 degrees at tt, which agreed within about 20 % with gm/C at the operating point (10.5 MHz) and with the step response to a 0.1 uA step on IREF (6.6 % overshoot, an equivalent two-pole loop of 10.1 MHz and 62.6 degrees). The dc loop gain at ss_hot and sf, where the amplifier's output sits lowest, is well under the sizer's gain figure (35.8 at ss_hot), which is the pending row dogleg:check:amplifier_gain.
+The sizer targets 60 degrees. Its pole model now carries the reference cascode's follower gain (0.80 with body effect) and the wiring of the drawn bias on each node, so the schematic, which has neither the wiring nor the junction areas, keeps 11 to 17 degrees more, and the extraction 2 to 11 degrees more (the document dac8 bias layout). With 14 compensation fingers, before both were added, the schematic kept 66.5 to 73.2 degrees. On an earlier sizing (0.42/4.75 um unit, 185 fF) the same bench gave 8.68 MHz and 67.2 degrees at tt, which agreed within about 20 % with gm/C at the operating point (10.5 MHz) and with the step response to a 0.1 uA step on IREF (6.6 % overshoot, an equivalent two-pole loop of 10.1 MHz and 62.6 degrees). The dc loop gain at ss_hot and sf, where the amplifier's output sits lowest, is well under the sizer's gain figure (35.8 at ss_hot), which is the pending row dogleg:check:amplifier_gain.
 
 ## Amplifier offset's share of full scale
 

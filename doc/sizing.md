@@ -52,16 +52,16 @@ The regulated bias is sized in `dogleg size` after the budgets, in dogleg/sizing
 |---|---|---|
 | branch currents, one unit a finger: generator 2, replica 4, tail 2, output 4 | 12 uA over I_REF | 24 uA allotted to the bias |
 | replica drop, fingers of 0.42 um sharing a unit's current, V_SG inside every corner's drain window with 10 mV to spare, nearest the ss_hot centre | two fingers of 0.42/1 um a unit, V_SG 1.041 V at ss_hot (window 1.022 to 1.064 V) | |
-| amplifier offset, input pair, diode loads and the output stage's current error referred to the input | input 0.84/4 um as two fingers of 0.42 um a side, loads 0.42/4 um, sinks 0.42/4 um, sigma 10.3 mV (8.42 mV first stage, 5.94 mV second) | 12.9 mV, half of 0.2 % at 3.4 sigma |
+| amplifier offset, input pair, diode loads and the output stage's current error referred to the input | input 0.84/4 um a side, drawn as two fingers of 0.42 um, loads 0.42/4 um, sinks 0.42/4 um, sigma 10.3 mV (8.42 mV first stage, 5.94 mV second) | 12.9 mV, half of 0.2 % at 3.4 sigma |
 | amplifier gain, output copying the load at four times its current | 35.8 at ss_hot, 58.3 at tt | 33.9 |
 | output range of the sized sink and output, 0.1 V margin | 0.049 V to spare at ss_hot | |
 | compensation on the amplifier output for 60 degrees with the stage-1 and reference drain poles, the drawn bias's wiring on each node and the reference cascode's follower gain of 0.8 | 213 fF needed at ff_cold, 18 PMOS fingers of 2/2 um | |
-| area of the device rows alone, one row of shared-diffusion fingers a group | 310.4 um2 | 5000 um2 allotted to the bias and its decoupling |
+| area of the device rows alone, one row of shared-diffusion fingers a group | 304.4 um2 | 5000 um2 allotted to the bias and its decoupling |
 | link, resistance at VBP against 0.2 of the reference bank's 1/gm | 0.84/0.5 um NMOS, 9.44 kOhm at fs | 12.0 kOhm at fs |
 | VBP decap, charge of one 16-unit cell's switching in 20 ns scaled to full scale, held to 0.1 LSB | 0.031 pF needed at ff_cold, one 4/4 um finger (0.043 pF) | |
 | VCP decap, the same with the unit's gds/ID as the line's weight | 0.019 pF needed at ff_cold, one 4/4 um finger (0.043 pF) | |
 
-A drain difference dV between the reference bank and the array moves full scale by dV times the unit's gds/ID (0.023 per volt at tt from the tables for the 5.35 um unit). Half of the amplifier's 0.2 % share goes to its offset at 3.4 sigma and half to its finite gain over a swing of half the lowest supply. The offset adds the input pair (pair constant sqrt(2) times the kit's 8.2 mV um), the loads referred by gm_load/gm_in, and the relative error between the output device and its sink over gm_in/2. Among the candidates within that bound the sizer takes the least area that also meets the gain and the output range. The candidates keep the input pair and the sinks at 4 um or longer and the loads at 2 um or longer, because shorter devices made most points of the whole converter's code sweep fall back to gmin stepping (dc convergence of the bias and the static benches). The input pair's width is taken in fingers of the tables' 0.42 um, an even number a side, because the layout draws the pair in common centroid (the document dac8 bias layout). The compensation and decap fingers come from each finger's cgg in an ngspice operating point at each corner. The compensation's pole model adds to each loop node the wiring that the extraction of the first drawn bias found there (13 fF on the stage-1 output, 25 fF on the reference drain with the two reference rows, 23 fF on the amplifier output), and scales the loop by the reference cascode's follower gain, 0.8 with its body effect. With neither, the sizer asked for 14 fingers and the extracted loop kept 57 degrees at ff_cold.
+A drain difference dV between the reference bank and the array moves full scale by dV times the unit's gds/ID (0.023 per volt at tt from the tables for the 5.35 um unit). Half of the amplifier's 0.2 % share goes to its offset at 3.4 sigma and half to its finite gain over a swing of half the lowest supply. The offset adds the input pair (pair constant sqrt(2) times the kit's 8.2 mV um), the loads referred by gm_load/gm_in, and the relative error between the output device and its sink over gm_in/2. Among the candidates within that bound the sizer takes the least area that also meets the gain and the output range. The candidates keep the input pair and the sinks at 4 um or longer and the loads at 2 um or longer, because shorter devices made most points of the whole converter's code sweep fall back to gmin stepping (dc convergence of the bias and the static benches). The input pair's width must split into an even number of fingers of the tables' 0.42 um, because the layout draws the pair in common centroid (the document dac8 bias layout). The netlist keeps one device a side: with two 0.42 um devices a side the static bench fell back to gmin stepping at all 256 codes at ff_cold and took 181 s for the corner, against 91 s with one device a side (`signoff sim signoff/dac8.toml static --schematic --corner ff_cold`, 2026-12-21). The compensation and decap fingers come from each finger's cgg in an ngspice operating point at each corner. The compensation's pole model adds to each loop node the wiring that the extraction of the first drawn bias found there (13 fF on the stage-1 output, 25 fF on the reference drain with the two reference rows, 23 fF on the amplifier output), and scales the loop by the reference cascode's follower gain, 0.8 with its body effect. With neither, the sizer asked for 14 fingers and the extracted loop kept 57 degrees at ff_cold.
 
 The generator mirrors VBP straight into the NBIAS diode. The earlier generator took its cascode gate from VCP, which is set by a sink on NBIAS, so the bias held a second state with no current and needed a start-up path. With VBP alone behind NBIAS a collapsed reference pulls IREF and VBP low and turns the generator on, so the start-up path is left out (the bias_startup entry). benches/dac8_bias_restart.sp starts the bias from that state and benches/dac8_bias.sp from a supply ramp at every corner (dac8 on the schematic, Bias bench).
 
