@@ -52,4 +52,4 @@ The sizer estimates the area of the bias's device rows alone (sizing.json, bias_
 
 The extraction moves the operating point by a few millivolts. The drain difference grows by 1.0 to 1.5 mV and stays under 10 mV, and the cell current stays within 0.024 % of 16 units. The loop loses 6 to 9 degrees and about a fifth of its crossover frequency to the wiring. With the 14 compensation fingers that the sizer first chose, from gate capacitance alone, the extracted loop kept 57.2 degrees at ff_cold (59.3 at tt) against the sizer's 60, and adding fingers to the extracted netlist gave 59.6 degrees with two more and 61.8 with four (bias_loop.py on the edited ff_cold netlist). The sizer now adds the extracted wiring of the first layout to its loop nodes (13 fF on STAGE1, 25 fF on REFDRAIN with the two reference rows, 23 fF on AMPOUT) and the reference cascode's follower gain of 0.8 that its pole model had left out. It asks for 18 fingers, and the extracted loop keeps 62.1 to 71.4 degrees.
 
-During the supply ramp the extracted bias follows AVDD more closely than the schematic. At tt, on the sizing with 14 compensation fingers, the cell current lay 0.5 to 1.7 % from its final value over the last 0.4 us of the ramp, where the schematic stays inside 1 % from about 0.64 us, so the extraction's last exit from the 1 % band is the end of the ramp itself (1.00 us). 10 us after the ramp the current is within 3e-5 % of its operating point at every corner. The restart bench now starts from an operating point with the amplifier output, IREF, VBP and VCP held at AVDD and NBIAS at AVSS, instead of from those values with every other node at 0 V, because in an rc extraction an initial condition reaches a net's other pieces only through that operating point. The cell then carries 0.16 nA at the start (tt). With the earlier start the restart took 0.05 to 0.07 us longer on the schematic, on a sizing with 14 compensation fingers and two 0.42 um devices a side in the pair.
+During the supply ramp the extracted bias follows AVDD more closely than the schematic. At tt, on the sizing with 14 compensation fingers, the cell current lay 0.5 to 1.7 % from its final value over the last 0.4 us of the ramp, where the schematic stays inside 1 % from about 0.64 us, so the extraction's last exit from the 1 % band is the end of the ramp itself (1.00 us). The ramp times of both, here and in the table, were measured with an ideal 8 uA source on IREF and hold for that source alone (dac8 on the schematic, Start-up bench). 10 us after the ramp the current is within 3e-5 % of its operating point at every corner. The restart bench now starts from an operating point with the amplifier output, IREF, VBP and VCP held at AVDD and NBIAS at AVSS, instead of from those values with every other node at 0 V, because in an rc extraction an initial condition reaches a net's other pieces only through that operating point. The cell then carries 0.16 nA at the start (tt). With the earlier start the restart took 0.05 to 0.07 us longer on the schematic, on a sizing with 14 compensation fingers and two 0.42 um devices a side in the pair.

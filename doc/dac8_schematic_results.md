@@ -98,7 +98,7 @@ In the clean-clone CI run of 350d107 on 2026-12-21 (`taskset -c 0,1`) the logic 
 
 ## Start-up bench
 
-benches/dac8_startup.sp holds code 255 with the data inputs on AVDD, ramps AVDD from 0 to the corner's value in 1 us with 8 uA sunk from IREF, and compares IOUTP at 11 us with the operating point at the full supply.
+benches/dac8_startup.sp holds code 255 with the data inputs on AVDD, ramps AVDD from 0 to the corner's value in 1 us with 8 uA sunk from IREF by an ideal current source, and compares IOUTP at 11 us with the operating point at the full supply.
 
 | corner | error at 11 us (%) | within 1 % after (us) |
 |---|---|---|
@@ -109,7 +109,7 @@ benches/dac8_startup.sp holds code 255 with the data inputs on AVDD, ramps AVDD 
 | fs | 9.4e-6 | 0.96 |
 | limit | 1 | |
 
-The converter is within 1 % about 1 us after the ramp, against 2.2 to 2.7 us with the first bias and its start-up path.
+Both columns were measured with the ideal 8 uA source on IREF. While AVDD is still low that source keeps drawing 8 uA and pulls the IREF pin below AVSS. The architecture has the user sink I_REF from the pin, and a real sink, such as a current mirror, cannot pull its pin below AVSS. With such a sink the converter comes within 1 % of full scale later than the last column gives. The project has not measured how much later, so the column is no start-up time for the converter as it will be used. The first bias with its start-up path, on the same ideal source, came within 1 % after 2.2 to 2.7 us.
 
 ## SFDR bench
 
@@ -128,7 +128,7 @@ tests/test_faults.py also applies each patch to a copy: the faulty sizer returns
 
 ## Bias bench
 
-benches/dac8_bias.sp runs bias_regulated and the reference bank (two dac8_reference_row cells, on the bias's own supply so that the bias current below includes them) with one 16-unit cell (dac8_block and dac8_steer, switch on, output held at 0.255 V) and 8 uA sunk from IREF, and then a start-up transient in which AVDD ramps from 0 in 1 us. benches/dac8_bias_restart.sp starts the bias from the state that held the earlier design without current (amplifier output, IREF, VBP and VCP at AVDD, NBIAS at AVSS, held through an operating point) and compares VBP and the amplifier output at 20 us with the operating point. The figures were printed by `signoff sim signoff/dac8.toml bias --schematic` and `signoff sim signoff/dac8.toml bias_restart --schematic` on 2026-12-21, on the sizing with 18 compensation fingers (dac8 sizing, Bias). The same benches on the rc extraction of the drawn bias are set beside these in the document dac8 bias layout.
+benches/dac8_bias.sp runs bias_regulated and the reference bank (two dac8_reference_row cells, on the bias's own supply so that the bias current below includes them) with one 16-unit cell (dac8_block and dac8_steer, switch on, output held at 0.255 V) and 8 uA sunk from IREF by the same ideal current source as the Start-up bench, and then a start-up transient in which AVDD ramps from 0 in 1 us. benches/dac8_bias_restart.sp starts the bias from the state that held the earlier design without current (amplifier output, IREF, VBP and VCP at AVDD, NBIAS at AVSS, held through an operating point) and compares VBP and the amplifier output at 20 us with the operating point. The figures were printed by `signoff sim signoff/dac8.toml bias --schematic` and `signoff sim signoff/dac8.toml bias_restart --schematic` on 2026-12-21, on the sizing with 18 compensation fingers (dac8 sizing, Bias). The same benches on the rc extraction of the drawn bias are set beside these in the document dac8 bias layout.
 
 | corner | amplifier output (V) | reference minus array drain (mV) | cell current error (%) | array source V_SD (V) | bias current over I_REF (uA) | supply ramp, within 1 % after (us) | restart, VBP within 1 mV after (us) |
 |---|---|---|---|---|---|---|---|
@@ -138,7 +138,7 @@ benches/dac8_bias.sp runs bias_regulated and the reference bank (two dac8_refere
 | sf | 0.557 | 7.99 | 0.018 | 1.219 | 11.99 | 0.73 | 0.16 |
 | fs | 1.041 | 4.07 | 0.013 | 1.025 | 12.16 | 0.63 | 0.13 |
 
-The drain difference stays under 10 mV at every corner without mismatch. It comes from the amplifier's finite gain and moves a cell by 0.013 to 0.021 %, inside the half of the 0.2 % allotment that the sizer gives to the gain. The array source's V_SD lies inside each corner's drain window (1.022 to 1.064 V at ss_hot). Both start-up transients return within 1 us at every corner. The drain difference over mismatch was not part of this bench. With two 0.42 um devices a side in the pair the drain difference was 0.02 to 0.4 mV larger (5.55 mV at tt).
+The drain difference stays under 10 mV at every corner without mismatch. It comes from the amplifier's finite gain and moves a cell by 0.013 to 0.021 %, inside the half of the 0.2 % allotment that the sizer gives to the gain. The array source's V_SD lies inside each corner's drain window (1.022 to 1.064 V at ss_hot). Both start-up transients return within 1 us at every corner; the supply-ramp times hold for that ideal source alone (Start-up bench). The drain difference over mismatch was not part of this bench. With two 0.42 um devices a side in the pair the drain difference was 0.02 to 0.4 mV larger (5.55 mV at tt).
 
 ## Bias loop
 
